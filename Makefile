@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/onevra.toml
+
+.PHONY: all sizing sim test unit signoff pending clean
+
+all: test
+
+sizing:
+	$(PYTHON) -m sizing.tables
+	$(PYTHON) -m sizing.core
+	$(PYTHON) -m sizing.bias_dac
+	$(PYTHON) -m sizing.ptat_ref
+
+sim:
+	signoff sim $(CONFIG) function --corner tt
+	@cat build/signoff/onevra.sim.function/spec/table.md
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+test: sizing unit signoff pending
+
+clean:
+	rm -rf build

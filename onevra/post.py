@@ -1,0 +1,127 @@
+import argparse
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+from onevra import measure
+
+
+def folder():
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    return Path(name)
+
+
+def differential(path):
+    """The differential output current, into the macro's pins, from an i(voutp) i(voutn) record."""
+    t, (load_p, load_n) = measure.read_wrdata(path, 2)
+    return t, load_n - load_p
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise SystemExit(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
+
+
+def function(where):
+    t, out = differential(where / "function.dat")
+    fit = measure.sine_fit_multi(t, out, [100e3, 3e6])
+    drive = 20e-6
+    gain_low, gain_high = fit.amplitudes / drive
+    report("gain_db", 20 * math.log10(gain_low))
+    report("rejection_db", 20 * math.log10(gain_low / gain_high))
+    report("phase_low_deg", math.degrees(fit.phases[0]))
+
+
+def read_raw(path):
+    """Node voltages of an ngspice ascii raw file, by lower-case name."""
+    text = Path(path).read_text()
+    head, marker, body = text.partition("Values:")
+    if not marker:
+        raise SystemExit(f"{path} has no values")
+    names = []
+    count = None
+    lines = head.splitlines()
+    for number, line in enumerate(lines):
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        if line.startswith("Variables:"):
+            names = [row.split()[1].lower() for row in lines[number + 1:number + 1 + count]]
+    if not names or len(names) != count:
+        raise SystemExit(f"{path} has a garbled header")
+    tokens = body.split()
+    if len(tokens) % (count + 1):
+        raise SystemExit(f"{path} is cut short")
+    values = np.array(tokens, dtype=float).reshape(-1, count + 1)[:, 1:]
+    return dict(zip(names, values.T))
+
+
+# collector, base and emitter of every npn13G2 group, per half
+NPN_HALF = {
+    "q_i": ("x{h}", "vbb", "ve{h}"),
+    "q_f": ("ve{h}", "xin{h}.nf", "0"),
+    "t1a": ("xcore.x{h}.n1", "xcore.x{h}.n1", "ve{h}"),
+    "t1b": ("xcore.x{h}.k1", "xcore.x{h}.n1", "xcore.x{h}.e2"),
+    "t2a": ("xcore.x{h}.n2", "xcore.x{h}.n2", "xcore.x{h}.e1"),
+    "t2b": ("xcore.x{h}.k2", "xcore.x{h}.n2", "xcore.x{h}.e3"),
+    "t3a": ("v3{h}", "v3{h}", "xcore.x{h}.e2"),
+    "q_ef_1": ("xcore.x{h}.xf1.c", "xcore.x{h}.n1", "xcore.x{h}.e1"),
+    "q_fb_1": ("xcore.x{h}.e1", "xcore.x{h}.xf1.nf", "0"),
+    "q_ef_2": ("xcore.x{h}.xf2.c", "xcore.x{h}.n2", "xcore.x{h}.e2"),
+    "q_fb_2": ("xcore.x{h}.e2", "xcore.x{h}.xf2.nf", "0"),
+    "q_ef2_3": ("xcore.x{h}.xf3.c", "v3{h}", "xcore.x{h}.e3"),
+    "q_fb_3": ("xcore.x{h}.e3", "xcore.x{h}.xf3.nf", "0"),
+    "q_ef1": ("xout{h}.cf", "v3{h}", "xout{h}.eo"),
+    "q_fbo": ("xout{h}.eo", "xout{h}.nf", "0"),
+    "q_o": ("out{h}", "vbb", "xout{h}.eo"),
+}
+
+
+def npn_nodes():
+    for half in "pn":
+        for name, nodes in NPN_HALF.items():
+            yield f"{name}_{half}", [node.format(h=half) for node in nodes]
+
+
+def voltage(record, node):
+    if node == "0":
+        return 0.0
+    key = "v(xdut." + node + ")" if not node.startswith("out") else f"v({node})"
+    if key not in record:
+        raise SystemExit(f"node {node} is missing from the record")
+    return record[key]
+
+
+def vce(where):
+    worst_vce, least_vce, worst_vbc = [], [], []
+    for name in ("vce31.raw", "vce1.raw"):
+        record = read_raw(where / name)
+        for device, (collector, base, emitter) in npn_nodes():
+            c, b, e = (voltage(record, node) for node in (collector, base, emitter))
+            worst_vce.append((np.max(c - e), device))
+            least_vce.append((np.min(c - e), device))
+            worst_vbc.append((np.max(b - c), device))
+    top, least, bc = max(worst_vce), min(least_vce), max(worst_vbc)
+    report("vce_max_v", top[0])
+    report("vce_min_v", least[0])
+    report("vbc_max_v", bc[0])
+    print(f"largest vce at {top[1]}, least at {least[1]}, largest vbc at {bc[1]}")
+
+
+BENCHES = {"function": function, "vce": vce}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", type=Path)
+    args = parser.parse_args()
+    BENCHES[args.bench](args.folder or folder())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+* both halves of the leapfrog log-domain core
+
+.subckt core_pair vdda vddd vss vep ven v3p v3n vtp vtpc vbn vcol shape0 shape1 shape2 shape3 shape4 shape5
+xp vdda vss vep v3p vtp vtpc vbn vcol shape0 shape1 shape2 shape3 shape4 shape5 ld_core
+* half n carries the same trim, held at its untrimmed code 32
+xn vdda vss ven v3n vtp vtpc vbn vcol vss vss vss vss vss vddd ld_core
+.ends
+
+.subckt ld_core vdda vss ve n3 vtp vtpc vbn vcol s0 s1 s2 s3 s4 s5
+
+* section 1: lossy, input term in, section 2 fed back
+xc1a n1 vss cap_cmim w=70.8u l=70.8u ; 7.5 pf units, c1 = 30 pf for 1 mhz at i_tune 5 ua
+xc1b n1 vss cap_cmim w=70.8u l=70.8u
+xc1c n1 vss cap_cmim w=70.8u l=70.8u
+xc1d n1 vss cap_cmim w=70.8u l=70.8u
+xt1a n1 n1 ve vss npn16 ; input term, draws 2 i_g from c1
+xt1b k1 n1 e2 vss npn16 ; feedback from section 2, pushed back in by the mirror
+xk1 m1 vcol k1 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide, so its source moves little with the term current
+xm1d m1 m1 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; unit geometry, vsg 0.92 v at 5 ua, pole near 70 mhz
+xm1o n1 m1 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; 180 um2 for matching
+xtune1 vdda n1 vtp vtpc unit_source ; the loss of section 1
+xf1 vdda vss n1 e1 vtp vtpc vbn follower
+
+* section 2: lossless
+xc2a n2 vss cap_cmim w=70.8u l=70.8u ; c2 = 2 c1
+xc2b n2 vss cap_cmim w=70.8u l=70.8u
+xc2c n2 vss cap_cmim w=70.8u l=70.8u
+xc2d n2 vss cap_cmim w=70.8u l=70.8u
+xc2e n2 vss cap_cmim w=70.8u l=70.8u
+xc2f n2 vss cap_cmim w=70.8u l=70.8u
+xc2g n2 vss cap_cmim w=70.8u l=70.8u
+xc2h n2 vss cap_cmim w=70.8u l=70.8u
+xt2a n2 n2 e1 vss npn16 ; from section 1
+xt2b k2 n2 e3 vss npn16 ; from section 3 through q_ef2
+xk2 m2 vcol k2 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as xk1
+xm2d m2 m2 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; as xm1d
+xm2o n2 m2 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; as xm1o
+* shape trim scales i_g of this follower
+xf2 vdda vss n2 e2 vtp vtpc vbn s0 s1 s2 s3 s4 s5 follower_trim
+
+* section 3: lossy, drives q_ef2 for the feedback to section 2
+xc3a n3 vss cap_cmim w=70.8u l=70.8u
+xc3b n3 vss cap_cmim w=70.8u l=70.8u
+xc3c n3 vss cap_cmim w=70.8u l=70.8u
+xc3d n3 vss cap_cmim w=70.8u l=70.8u
+xt3a n3 n3 e2 vss npn16 ; from section 2
+xtune3 vdda n3 vtp vtpc unit_source ; the loss of section 3
+xf3 vdda vss n3 e3 vtp vtpc vbn follower
+
+* start-up clamps: a state left at 0 V never recovers, so each cap node is held
+* up near v_bb at power-up; in operation they sit 0.1 v or more below conduction
+xsu1 vdda vcol n1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu2 vdda vcol n2 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu3 vdda vcol n3 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+cw_n1 n1 vss 100f
+cw_n2 n2 vss 100f
+cw_n3 n3 vss 100f
+cw_e1 e1 vss 50f
+cw_e2 e2 vss 80f
+cw_e3 e3 vss 50f
+.ends
+
+* emitter follower forced to i_g by a feedback sink on its emitter
+.subckt follower vdda vss b e vtp vtpc vbn
+xq c b e vss npn16 ; same units as the terms it drives
+xsrc vdda c vtp vtpc unit_source ; i_g into the collector node
+xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, c sits near 1.5 v
+xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 ua
+xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
+xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
+cw_c c vss 30f
+.ends
+
+.subckt follower_trim vdda vss b e vtp vtpc vbn s0 s1 s2 s3 s4 s5
+xq c b e vss npn16
+xmg g vtp vdda vdda sg13_hv_pmos w=37.2u l=6u as=12.6p ad=12.6p ps=75.08u pd=75.08u ; 1.24 units, shape takes 0 to 0.47 units off
+xmgc c vtpc g vdda sg13_hv_pmos w=37.2u l=1u as=12.6p ad=12.6p ps=75.08u pd=75.08u ; cascode
+xtrim c vbn vss s0 s1 s2 s3 s4 s5 trim_sink
+xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, c sits near 1.5 v
+xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 ua
+xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
+xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
+cw_c c vss 30f
+.ends

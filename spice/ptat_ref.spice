@@ -1,0 +1,108 @@
+.subckt ptat_ref vdda vddd vss trim0 trim1 trim2 trim3 vbb vcol vtp vtpc vbn idac
+
+* delta-vbe cell
+xq1 b b vss vss npn13G2 Nx=1 selft=0 $ unit, 1.25 uA
+xq8a c8 b e8 vss npn13G2 Nx=1 selft=0 $ eight separate units for the 1:8 ratio
+xq8b c8 b e8 vss npn13G2 Nx=1 selft=0
+xq8c c8 b e8 vss npn13G2 Nx=1 selft=0
+xq8d c8 b e8 vss npn13G2 Nx=1 selft=0
+xq8e c8 b e8 vss npn13G2 Nx=1 selft=0
+xq8f c8 b e8 vss npn13G2 Nx=1 selft=0
+xq8g c8 b e8 vss npn13G2 Nx=1 selft=0
+xq8h c8 b e8 vss npn13G2 Nx=1 selft=0
+xr1 e8 vss vss rppd w=1u l=171.8u b=0 $ vt ln8 over 1.25 uA, tuned for 5.0 uA at code 8
+xnc8 g tt c8 vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ keeps vce of the eight near 0.4 v
+xp1 b g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 0.25 uA units, long for low lambda
+xp2 g g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u
+
+* start-up
+* The pull-up leaks about 0.2 uA for good; the injector itself is off once vn is up.
+xpst s vss vdda vdda sg13_hv_pmos w=0.5u l=100u as=0.155p ad=0.155p ps=1.62u pd=1.62u $ weak pull-up
+xnst2 s vn vss vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ 40 sink units of drive
+xnst g s b vss sg13_hv_nmos w=1u l=1u as=0.31p ad=0.31p ps=2.62u pd=2.62u $ injects into the q1 diode
+
+* unit sink diode
+xp3 vn g vdda vdda sg13_hv_pmos w=2u l=10u m=10 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 2.5 uA
+xnd vn vn sd vss sg13_hv_nmos w=1u l=10u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 13 units of i8/26
+xsd sd vddd vss vss sg13_hv_nmos w=1u l=0.5u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ replica of the trim switch drop
+
+* trim array
+xnf dref vn sf vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ fixed 18 units
+xn3 dref vn s3 vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn2 dref vn s2 vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn1 dref vn s1 vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn0 dref vn s0 vss sg13_hv_nmos w=1u l=10u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xsf sf vddd vss vss sg13_hv_nmos w=1u l=0.5u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ always on, same drop as the bits
+xs3 s3 trim3 vss vss sg13_hv_nmos w=1u l=0.5u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ one finger per unit
+xs2 s2 trim2 vss vss sg13_hv_nmos w=1u l=0.5u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xs1 s1 trim1 vss vss sg13_hv_nmos w=1u l=0.5u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xs0 s0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+
+* tune reference stack
+xpr ar vtp vdda vdda sg13_hv_pmos w=10u l=20u as=3.1p ad=3.1p ps=20.62u pd=20.62u $ unit geometry
+xprc dref vtpc ar vdda sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u $ cascode geometry
+
+* reference follower
+* The diode is closed through a follower because the unit runs in triode and needs up to
+* 2.4 v of gate drive, which leaves no room for the trim array under vtp.
+xmf vdda dref vtp vss sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u $ weak inversion for gm
+xnfb vtp vn vss vss sg13_hv_nmos w=1u l=10u m=21 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 4 uA
+xmex vss dref vtp vtp sg13_hv_pmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ pulls vtp down at power-up only
+xrd dref dz vss rppd w=0.5u l=150u b=0 $ 78 kohm zero
+xcd dz vss cap_cmim w=40u l=40u $ 2.4 pf dominant pole
+
+* cascode bias
+* vtpc sits a fixed drop plus a trimmed drop below vdda, so the unit vds stays near
+* 0.22 v at slow_cold code 0 and near 0.3 v at fast_hot code 8.
+xrf vdda nr vss rppd w=0.5u l=231u b=0 $ 120 kohm
+xnr nr vn vss vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ ptat share of the fixed drop
+xmv2 nr cv bv vss sg13_hv_nmos w=1u l=2u as=0.31p ad=0.31p ps=2.62u pd=2.62u $ vbe share of the fixed drop
+xpcc vtpc vtpc nr vdda sg13_hv_pmos w=2.5u l=2u as=0.775p ad=0.775p ps=5.62u pd=5.62u $ cascode density at i8/4
+xcf vtpc vn sf vss sg13_hv_nmos w=1u l=40u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ quarter units on the trim switches
+xc3 vtpc vn s3 vss sg13_hv_nmos w=1u l=40u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xc2 vtpc vn s2 vss sg13_hv_nmos w=1u l=40u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xc1 vtpc vn s1 vss sg13_hv_nmos w=1u l=40u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xc0 vtpc vn s0 vss sg13_hv_nmos w=1u l=40u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+
+* loop bias
+xpb ab vtp vdda vdda sg13_hv_pmos w=4u l=20u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ 0.4 of a unit stack
+xpbc vbn vtpc ab vdda sg13_hv_pmos w=4u l=2u as=1.24p ad=1.24p ps=8.62u pd=8.62u
+xnb vbn vbn vss vss sg13_hv_nmos w=4u l=8u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ load geometry
+
+* two vbe reference
+xp4 tt g vdda vdda sg13_hv_pmos w=2u l=10u m=6 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 0.5 uA string plus 1 uA replica
+xqa qa qa vss vss npn13G2 Nx=1 selft=0 $ 0.5 uA gives 1.30 v for two
+xqb tt tt qa vss npn13G2 Nx=1 selft=0
+xm1r g1 g1 tt tt sg13_hv_pmos w=10u l=1u as=3.1p ad=3.1p ps=20.62u pd=20.62u $ quarter of m1 at its density
+xcg1 g1 vss cap_cmim w=26u l=26u $ holds the m1 gate still
+xng1 g1 vn vss vss sg13_hv_nmos w=1u l=10u m=5 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 1 uA
+
+* vbb buffer
+xptop vbb g vdda vdda sg13_hv_pmos w=2u l=10u m=48 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 12 uA, 4 uA of load range
+xm1 x g1 vbb vbb sg13_hv_pmos w=10u l=1u m=4 as=3.1p ad=3.1p ps=20.62u pd=20.62u $ weak inversion for gm
+xnx x vn vss vss sg13_hv_nmos w=1u l=10u m=20 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 4 uA
+xq2 c2 x vss vss npn13G2 Nx=1 selft=0 $ shunt, gm of a bipolar
+xrc vbb c2 vss rppd w=0.5u l=48u b=0 $ 25 kohm, keeps vce of q2 off vbb
+xrz x xz vss rppd w=0.5u l=120u b=0 $ 62 kohm damping
+xcx xz vss cap_cmim w=5u l=5u $ sets 70 ohm at 1 mhz
+xrs vbb bs vss rppd w=1u l=6u b=0 $ 1.6 kohm snubber
+xcs bs vss cap_cmim w=100u l=100u $ 15 pf, damps the 2 pf load
+
+* collector cascode rail
+* A follower can't reach vcol, which is 1.1 v above v_bb, so the rail is a replica
+* cascode diode stood on v_bb minus a ptat drop.
+xpp vcol g vdda vdda sg13_hv_pmos w=2u l=10u m=10 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 2.5 uA
+xmr vcol vcol k vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ cascode geometry
+xrk vbb k vss rppd w=0.5u l=180u b=0 $ 94 kohm, 0.09 v drop
+xnk k vn vss vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 3.5 uA, 1 uA through xrk
+xccol vcol vss cap_cmim w=25u l=25u $ 0.9 pf
+
+* flat dac unit
+xp5 cv g vdda vdda sg13_hv_pmos w=2u l=10u m=4 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 1 uA into qv
+xncv cv tt qv vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ keeps vce of qv near 0.45 v
+xqv qv bv vss vss npn13G2 Nx=1 selft=0 $ unit at 1 uA
+xmv idac cv bv vss sg13_hv_nmos w=4u l=2u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ carries vbe over r to the pin
+xrv bv vss vss rppd w=0.5u l=405u b=0 $ 210 kohm
+xccv cv vss cap_cmim w=18u l=18u $ 0.5 pf loop pole
+xni idac vn vss vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ ptat share, cancels the vbe slope
+.ends

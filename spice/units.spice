@@ -1,0 +1,41 @@
+* i_tune or i_g, one unit of the reference's mirror
+.subckt unit_source vdda out vtp vtpc
+xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xmc out vtpc g vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+.ends
+
+* 6-bit sink trim, lsb 0.75% of i_g, code 32 untrimmed
+.subckt trim_sink node vbn vss b0 b1 b2 b3 b4 b5
+xs0 node vbn d0 vss sg13_hv_nmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xs1 node vbn d1 vss sg13_hv_nmos w=0.6u l=32u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xs2 node vbn d2 vss sg13_hv_nmos w=1.2u l=32u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xs3 node vbn d3 vss sg13_hv_nmos w=2.4u l=32u as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xs4 node vbn d4 vss sg13_hv_nmos w=4.8u l=32u as=1.63p ad=1.63p ps=10.28u pd=10.28u
+xs5 node vbn d5 vss sg13_hv_nmos w=9.6u l=32u as=3.26p ad=3.26p ps=19.88u pd=19.88u
+xw0 d0 b0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw1 d1 b1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw2 d2 b2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw3 d3 b3 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw4 d4 b4 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw5 d5 b5 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends
+
+* sixteen matched units, never one device with m
+.subckt npn16 c b e vss
+xq1 c b e vss npn13G2 Nx=1 selft=0
+xq2 c b e vss npn13G2 Nx=1 selft=0
+xq3 c b e vss npn13G2 Nx=1 selft=0
+xq4 c b e vss npn13G2 Nx=1 selft=0
+xq5 c b e vss npn13G2 Nx=1 selft=0
+xq6 c b e vss npn13G2 Nx=1 selft=0
+xq7 c b e vss npn13G2 Nx=1 selft=0
+xq8 c b e vss npn13G2 Nx=1 selft=0
+xq9 c b e vss npn13G2 Nx=1 selft=0
+xq10 c b e vss npn13G2 Nx=1 selft=0
+xq11 c b e vss npn13G2 Nx=1 selft=0
+xq12 c b e vss npn13G2 Nx=1 selft=0
+xq13 c b e vss npn13G2 Nx=1 selft=0
+xq14 c b e vss npn13G2 Nx=1 selft=0
+xq15 c b e vss npn13G2 Nx=1 selft=0
+xq16 c b e vss npn13G2 Nx=1 selft=0
+.ends
