@@ -22,7 +22,7 @@ xpuc du vtpc au vddl sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u
 vu du 0 pwl(0 0 10u 1.2)
 xpw aw vtp vddl vddl sg13_hv_pmos w=10u l=20u as=3.1p ad=3.1p ps=20.62u pd=20.62u
 xpwc dw vtpc aw vddl sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u
-vw dw 0 pwl(0 0 10u 1.2 60u 1.2 60.1u 0.3 64u 0.3 64.1u {vdd-0.55})
+vw dw 0 pwl(0 0 10u 1.2 46u 1.2 46.1u 0.3 50u 0.3 50.1u {vdd-0.55})
 
 * loop bias load
 xnl dl vbn 0 0 sg13_hv_nmos w=4u l=8u as=1.24p ad=1.24p ps=8.62u pd=8.62u
@@ -47,32 +47,32 @@ vlb db 0 1.0
 cvbb vbb 0 2p
 
 * vbb load: 1 uA at 1 MHz, then steps of 3 uA
-iac vbb 0 sin(0 1u 1meg 44u)
-istep vbb 0 pwl(0 0 54u 0 54.001u 3u 56u 3u 56.001u -3u 58u -3u 58.001u 0)
+iac vbb 0 sin(0 1u 1meg 32u)
+istep vbb 0 pwl(0 0 40u 0 40.001u 3u 42u 3u 42.001u -3u 44u -3u 44.001u 0)
 
 .control
 set num_threads=1
 save vdd#branch vu#branch vw#branch vid#branch vl#branch vbb vcol vtp vtpc vbn idac s5 s10 s15 vddl au aw xref.b xref.c8 xref.e8 xref.qa xref.tt xref.qv xref.c2
-tran 2n 68u 30u uic
+tran 2n 54u 29u uic
 let iu = i(vu)
 let iw = i(vw)
 let isup = -i(vdd)
 let vdsu = v(vddl)-v(au)
 let vdsw = v(vddl)-v(aw)
-meas tran itune avg iu from=40u to=44u
-meas tran idacv avg i(vid) from=40u to=44u
-meas tran pinv avg v(idac) from=40u to=44u
-meas tran ibn avg i(vl) from=40u to=44u
+meas tran itune avg iu from=30u to=32u
+meas tran idacv avg i(vid) from=30u to=32u
+meas tran pinv avg v(idac) from=30u to=32u
+meas tran ibn avg i(vl) from=30u to=32u
 let ibn = -ibn
-meas tran isupv avg isup from=40u to=44u
-meas tran vbbv avg v(vbb) from=40u to=44u
-meas tran vcolv avg v(vcol) from=40u to=44u
-meas tran vtpv avg v(vtp) from=40u to=44u
-meas tran vtpcv avg v(vtpc) from=40u to=44u
-meas tran vdsuv avg vdsu from=40u to=44u
-meas tran s5v avg v(s5) from=40u to=44u
-meas tran s10v avg v(s10) from=40u to=44u
-meas tran s15v avg v(s15) from=40u to=44u
+meas tran isupv avg isup from=30u to=32u
+meas tran vbbv avg v(vbb) from=30u to=32u
+meas tran vcolv avg v(vcol) from=30u to=32u
+meas tran vtpv avg v(vtp) from=30u to=32u
+meas tran vtpcv avg v(vtpc) from=30u to=32u
+meas tran vdsuv avg vdsu from=30u to=32u
+meas tran s5v avg v(s5) from=30u to=32u
+meas tran s10v avg v(s10) from=30u to=32u
+meas tran s15v avg v(s15) from=30u to=32u
 let itune_ua = itune*1e6
 let idac_ua = idacv*1e6
 let ibn_ua = ibn*1e6
@@ -114,18 +114,18 @@ echo "vce_max_v = $&vcehi"
 echo "vce_min_v = $&vcelo"
 
 * output impedance from the 1 MHz load current
-meas tran vpk max v(vbb) from=50u to=52u
-meas tran vvl min v(vbb) from=50u to=52u
+meas tran vpk max v(vbb) from=36u to=38u
+meas tran vvl min v(vbb) from=36u to=38u
 let zout = (vpk-vvl)/2/1u
 echo "zout_1mhz_ohm = $&zout"
 
 * load steps
-meas tran vset1 avg v(vbb) from=55.5u to=56u
-meas tran vmin1 min v(vbb) from=54u to=54.2u
-meas tran vmax1 max v(vbb) from=54.02u to=55u
-meas tran vset2 avg v(vbb) from=57.5u to=58u
-meas tran vmax2 max v(vbb) from=56u to=56.2u
-meas tran vmin2 min v(vbb) from=56.02u to=57u
+meas tran vset1 avg v(vbb) from=41.5u to=42u
+meas tran vmin1 min v(vbb) from=40u to=40.2u
+meas tran vmax1 max v(vbb) from=40.02u to=41u
+meas tran vset2 avg v(vbb) from=43.5u to=44u
+meas tran vmax2 max v(vbb) from=42u to=42.2u
+meas tran vmin2 min v(vbb) from=42.02u to=43u
 let dip = 1000*(vset1-vmin1)
 let over1 = 100*(vmax1-vset1)/(vset1-vmin1)
 let over2 = 100*(vset2-vmin2)/(vmax2-vset2)
@@ -134,10 +134,10 @@ echo "step_overshoot_rise_pct = $&over1"
 echo "step_overshoot_fall_pct = $&over2"
 
 * unit stack compliance
-meas tran iref avg iu from=62u to=64u
-meas tran ilo avg iw from=62u to=64u
-meas tran ihi avg iw from=66u to=68u
-meas tran vdstop avg vdsw from=66u to=68u
+meas tran iref avg iu from=48u to=50u
+meas tran ilo avg iw from=48u to=50u
+meas tran ihi avg iw from=52u to=54u
+meas tran vdstop avg vdsw from=52u to=54u
 let elo = 100*(ilo/iref-1)
 let ehi = 100*(ihi/iref-1)
 echo "compliance_low_pct = $&elo"

@@ -125,10 +125,12 @@ def run(folder, name, text, timeout=600):
     lines = []
     with subprocess.Popen(
         command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace"
-    ) as process:
+    ) as process, log.open("w") as record:
         try:
             for line in process.stdout:
                 lines.append(line)
+                record.write(line)
+                record.flush()
                 if FATAL.search(line):
                     process.kill()
                     break
@@ -136,14 +138,12 @@ def run(folder, name, text, timeout=600):
         except subprocess.TimeoutExpired:
             process.kill()
             process.wait()
-            log.write_text("".join(lines))
             raise SimulationError(f"{path.name} ran over {timeout} s") from None
         finally:
             if process.poll() is None:
                 process.kill()
                 process.wait()
     output = "".join(lines)
-    log.write_text(output)
     check_log(output, path.name)
     if process.returncode != 0:
         raise SimulationError(f"{path.name}: ngspice exited with {process.returncode}")
@@ -180,21 +180,24 @@ def read_raw(path):
     return dict(zip(names, values.T))
 
 
-# nodes that follow the logic inputs: a hint left from another code holds them
-# on the wrong side and the .op then fails
-LOGIC_NODES = re.compile(r"_hb?$|\.en\d|\.xls|\.xdac\.|\.xtrim\.|\.xref\.s\d$")
+# a trim switch node sits at 0 v when its switch is on and floats up below the
+# sink when it is off; a hint at 0 v converges either way, while a hint left
+# from an off switch stalls the .op once several switches are on
+SWITCH_NODES = re.compile(r"\.xtrim\.d\d$|\.xref\.s\d$")
 
 
 def nodeset_lines(record, prefix="xdut."):
-    """Nodesets from the last point of a transient record, for the macro's analog nodes."""
+    """Nodesets from the last point of a transient record, for the macro's nodes and its input pins."""
     lines = []
     for name, values in sorted(record.items()):
         match = re.fullmatch(r"v\((.+)\)", name)
         if not match or "#" in match.group(1):
             continue
         node = match.group(1)
-        if node.startswith(prefix) and not LOGIC_NODES.search(node):
-            lines.append(f".nodeset v({node})={values[-1]:.6g}")
+        if not node.startswith(prefix) and node not in ("inp", "inn"):
+            continue
+        value = 0.0 if SWITCH_NODES.search(node) else values[-1]
+        lines.append(f".nodeset v({node})={value:.6g}")
     if not lines:
         raise SimulationError("the settling record holds none of the macro's nodes")
     return "\n".join(lines) + "\n"

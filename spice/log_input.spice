@@ -3,7 +3,7 @@
 .subckt log_input vdda vss pin x ve vbb vbn zero
 
 * pin switches, zero takes the pin off x and ties it to vss
-xsw_pass pin zero x vdda sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pmos passes x at 1.5 v, few kohm
+xsw_pass pin zero x vdda sg13_hv_pmos w=20u l=0.45u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; stays in triode at 250 ua out of the pin, 0.2 v drop
 xsw_tie pin zero vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; only sinks the source current
 
 * q_i

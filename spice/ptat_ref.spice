@@ -53,10 +53,10 @@ xcd dz vss cap_cmim w=40u l=40u $ 2.4 pf dominant pole
 
 * cascode bias
 * vtpc sits a fixed drop plus a trimmed drop below vdda, so the unit vds stays near
-* 0.22 v at slow_cold code 0 and near 0.3 v at fast_hot code 8.
-xrf vdda nr vss rppd w=0.5u l=231u b=0 $ 120 kohm
-xnr nr vn vss vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ ptat share of the fixed drop
-xmv2 nr cv bv vss sg13_hv_nmos w=1u l=2u as=0.31p ad=0.31p ps=2.62u pd=2.62u $ vbe share of the fixed drop
+* 0.23 v at slow_cold code 0 and near 0.3 v at fast_hot code 8.
+xrf vdda nr vss rppd w=0.5u l=168u b=0 $ 86 kohm
+xnr nr vn vss vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ ptat share of the fixed drop
+xmv2 nr cv bv vss sg13_hv_nmos w=1.8u l=2u as=0.558p ad=0.558p ps=4.22u pd=4.22u $ vbe share of the fixed drop
 xpcc vtpc vtpc nr vdda sg13_hv_pmos w=2.5u l=2u as=0.775p ad=0.775p ps=5.62u pd=5.62u $ cascode density at i8/4
 xcf vtpc vn sf vss sg13_hv_nmos w=1u l=40u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ quarter units on the trim switches
 xc3 vtpc vn s3 vss sg13_hv_nmos w=1u l=40u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
@@ -102,7 +102,7 @@ xp5 cv g vdda vdda sg13_hv_pmos w=2u l=10u m=4 as=0.62p ad=0.62p ps=4.62u pd=4.6
 xncv cv tt qv vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ keeps vce of qv near 0.45 v
 xqv qv bv vss vss npn13G2 Nx=1 selft=0 $ unit at 1 uA
 xmv idac cv bv vss sg13_hv_nmos w=4u l=2u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ carries vbe over r to the pin
-xrv bv vss vss rppd w=0.5u l=405u b=0 $ 210 kohm
+xrv bv vss vss rppd w=0.5u l=354u b=0 $ 184 kohm
 xccv cv vss cap_cmim w=18u l=18u $ 0.5 pf loop pole
 xni idac vn vss vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ ptat share, cancels the vbe slope
 .ends

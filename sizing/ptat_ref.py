@@ -1,0 +1,285 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# run as a script, the package root is not on the path yet
+if __package__ in (None, ""):
+    sys.path.insert(0, str(ROOT))
+
+from sizing import tables
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+CELL = ROOT / "spice" / "ptat_ref.spice"
+
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27, 2.5, 1.2),
+    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 0, 2.3, 1.08),
+    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 85, 2.7, 1.32),
+}
+
+I8 = 5.0e-6
+TRIM_UNITS = 26
+FIXED_UNITS = 18
+SINK_DIODE_UNITS = 13
+CORE_TO_SINK = 2
+PMOS_UNIT = 2e-6
+VBB_TARGET = 1.30
+DAC_UNIT = 4.05e-6
+VBE_CURRENT = 1e-6
+CASCODE_CURRENTS = (5e-6, 10e-6, 15e-6)
+CASCODE_DROP = 0.2
+REPLICA_CURRENT = 2.5e-6
+RAIL_SHUNT = 1e-6
+BUFFER_BIAS = 4e-6
+SHUNT_CURRENT = 8e-6
+LOAD_CAP = 2e-12
+ZOUT_TARGET = 70.0
+UNIT_STACKS = 30
+FOLLOWER_BIAS = 4e-6
+FOLLOWER_WIDTH = 20e-6
+VDS_SLOW_CODE0 = 0.22
+VDS_FAST_CODE8 = 0.30
+MIM_DENSITY = 1.5e-3
+
+
+def ngspice(body, corner="tt", cell=False):
+    mos, res, cap, hbt, temp, vdd, vddd = CORNERS[corner]
+    deck = [
+        "ptat_ref sizing",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
+        f".lib {MODELS}/cornerRES.lib {res}",
+        f".lib {MODELS}/cornerCAP.lib {cap}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}",
+        f".temp {temp}",
+        f".param vdd={vdd} vddd={vddd}",
+        ".option method=gear reltol=1e-4",
+    ]
+    if cell:
+        deck.append(f".include {CELL}")
+    deck += [body, ".end", ""]
+    with tempfile.TemporaryDirectory(prefix="ptat_ref_") as folder:
+        (Path(folder) / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\n"
+            + "".join(f"osdi {OSDI}/{name}.osdi\n" for name in ("psp103", "r3_cmc")))
+        (Path(folder) / "deck.sp").write_text("\n".join(deck))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                capture_output=True, text=True, timeout=300)
+    values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)", result.stdout, re.M))
+    if result.returncode != 0 or not values:
+        raise RuntimeError("ngspice failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    return {name: float(value) for name, value in values.items()}
+
+
+def mos(name, kind, drain, gate, source, bulk, width, length):
+    junction = width * 0.31e-6
+    perimeter = 2 * (width + 0.31e-6)
+    return (f"x{name} {drain} {gate} {source} {bulk} sg13_hv_{kind} w={width:g} l={length:g} "
+            f"as={junction:g} ad={junction:g} ps={perimeter:g} pd={perimeter:g}")
+
+
+def rppd_length(resistance, width):
+    # kit rppd with its heads, scaled from one trial length
+    trial = 100e-6
+    body = "\n".join([
+        "vr a 0 1",
+        f"xr a 0 0 rppd w={width:g} l={trial:g} b=0",
+        ".control",
+        "op",
+        "let r = 1 / abs(i(vr))",
+        "echo \"r = $&r\"",
+        ".endc",
+    ])
+    return trial * resistance / ngspice(body)["r"]
+
+
+def solve(function, target, low, high):
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def cascode_vgs(source, replica_source):
+    # vgs of the core's collector cascodes and of the replica, each source lifted off the bulk
+    currents = (REPLICA_CURRENT,) + CASCODE_CURRENTS
+    sources = (replica_source,) + (source,) * len(CASCODE_CURRENTS)
+    lines = []
+    for k, (current, lift) in enumerate(zip(currents, sources)):
+        lines += [f"vs{k} s{k} 0 {lift:g}", f"i{k} 0 d{k} {current:g}",
+                  mos(f"n{k}", "nmos", f"d{k}", f"d{k}", f"s{k}", "0", 4e-6, 1e-6)]
+    lines += [".control", "op"] + [f"echo \"vgs{k} = $&v(d{k})\"" for k in range(len(currents))] + [".endc"]
+    result = ngspice("\n".join(lines))
+    return [result[f"vgs{k}"] - lift for k, lift in enumerate(sources)]
+
+
+def unit_gate_cap():
+    body = "\n".join([
+        "vdd vdd 0 2.5",
+        "vg g 0 dc 0.65 ac 1",
+        "vc c 0 1.25",
+        mos("u", "pmos", "a", "g", "vdd", "vdd", 10e-6, 20e-6),
+        mos("c", "pmos", "d", "c", "a", "vdd", 10e-6, 2e-6),
+        "vd d 0 1.2",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let cg = abs(imag(i(vg))) / (2 * 3.14159265 * 1e6)",
+        "echo \"cg = $&cg\"",
+        ".endc",
+    ])
+    return ngspice(body)["cg"]
+
+
+def unit_triode(corner, current, vds):
+    # gate drive and transconductance of the unit device held at a low vds
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"vd vdd d {vds:g}",
+        "vg vdd g 1.5",
+        mos("u", "pmos", "d", "g", "vdd", "vdd", 10e-6, 20e-6),
+        ".control",
+        "dc vg 0.8 2.7 0.005",
+        "let id = -i(vd)",
+        f"meas dc vsg when id={current:g}",
+        f"meas dc vsg2 when id={current * 1.02:g}",
+        "let gm = 0.02 * " + f"{current:g}" + " / (vsg2 - vsg)",
+        "echo \"vsg = $&vsg\"",
+        "echo \"gm = $&gm\"",
+        ".endc",
+    ])
+    result = ngspice(body, corner)
+    return result["vsg"], result["gm"]
+
+
+def calibrate():
+    # the cell itself at code 8, to pin i8 on the core resistor
+    body = "\n".join([
+        "xref vdda vddd 0 0 0 0 vddd vbb vcol vtp vtpc vbn idac ptat_ref",
+        "vdd vdda 0 pwl(0 0 10u {vdd})",
+        "vdl vddd 0 {vddd}",
+        mos("u", "pmos", "a", "vtp", "vdda", "vdda", 10e-6, 20e-6),
+        mos("uc", "pmos", "d", "vtpc", "a", "vdda", 10e-6, 2e-6),
+        "vu d 0 pwl(0 0 10u 1.2)",
+        "vi vdda idac 1.0",
+        ".control",
+        "tran 20n 40u uic",
+        "meas tran itune avg i(vu) from=35u to=40u",
+        "meas tran idac avg i(vi) from=35u to=40u",
+        "meas tran vbb avg v(vbb) from=35u to=40u",
+        "echo \"itune = $&itune\"",
+        "echo \"idac = $&idac\"",
+        "echo \"vbb = $&vbb\"",
+        ".endc",
+    ])
+    return ngspice(body, cell=True)
+
+
+def main():
+    print("ptat_ref sizing, unit npn13G2 and sg13_hv tables at 27 C, sweeps where a table falls short")
+    if not (tables.TABLES / "npn.csv").is_file():
+        tables.generate()
+
+    unit = I8 / TRIM_UNITS
+    branch = SINK_DIODE_UNITS * unit / CORE_TO_SINK
+    print(f"\ntrim unit {unit * 1e9:.1f} nA: {FIXED_UNITS} fixed plus 8/4/2/1, step {100 / TRIM_UNITS:.2f}% of code 8")
+    print(f"  code 0 {100 * (FIXED_UNITS / TRIM_UNITS - 1):+.1f}%, code 15 {100 * ((FIXED_UNITS + 15) / TRIM_UNITS - 1):+.1f}%")
+
+    # delta-vbe cell
+    delta = float(tables.vbe_at(branch) - tables.vbe_at(branch / 8))
+    core = delta / branch
+    print(f"\ncore branch {branch * 1e6:.3f} uA, so the sink diode of {SINK_DIODE_UNITS} units takes {CORE_TO_SINK} branches")
+    print(f"  delta vbe of 1 and 8 units {delta * 1e3:.2f} mV, r1 {core / 1e3:.1f} kohm, "
+          f"rppd w=1u l={rppd_length(core, 1e-6) * 1e6:.1f}u")
+    print(f"  pmos unit w={PMOS_UNIT * 1e6:g}u l=10u at {branch / 5 * 1e6:.2f} uA, m=5 per branch")
+
+    # two vbe string
+    string = solve(lambda current: 2 * float(tables.vbe_at(current)), VBB_TARGET, 1e-8, 1e-4)
+    print(f"\nv_bb string: 2 vbe = {VBB_TARGET} V at {string * 1e6:.2f} uA per unit, "
+          f"{branch / 5 * 2 * 1e6:.2f} uA used (two pmos units)")
+    cold, hot = (2 * float(tables.vbe_at(string, temp)) for temp in (0.0, 85.0))
+    print(f"  v_bb {cold:.3f} V at 0 C and {hot:.3f} V at 85 C")
+
+    # flat dac unit
+    vbe = {temp: float(tables.vbe_at(VBE_CURRENT * (273.15 + temp) / 300.15, temp)) for temp in (0.0, 27.0, 85.0)}
+    vbe_slope = (vbe[85.0] - vbe[0.0]) / 85 / vbe[27.0]
+    ptat_slope = 1 / 300.15
+    share = ptat_slope / (ptat_slope - vbe_slope)
+    r_vbe = vbe[27.0] / (share * DAC_UNIT)
+    ptat_units = (1 - share) * DAC_UNIT / unit
+    print(f"\nflat dac unit {DAC_UNIT * 1e6:.2f} uA: vbe slope {vbe_slope * 1e6:.0f} ppm/K at {VBE_CURRENT * 1e6:g} uA, "
+          f"vbe/r share {share:.2f}")
+    print(f"  vbe/r {share * DAC_UNIT * 1e6:.2f} uA, r {r_vbe / 1e3:.0f} kohm, ptat share {ptat_units:.1f} sink units")
+
+    # vbb buffer
+    gm1 = float(tables.gm_id_at("pmos", 1e-6, BUFFER_BIAS / 40e-6)) * BUFFER_BIAS
+    gm2 = SHUNT_CURRENT / float(tables.nvt_at(SHUNT_CURRENT))
+    omega = 2 * math.pi * 1e6
+    cx = gm1 * gm2 * ZOUT_TARGET / omega
+    print(f"\nvbb buffer: m1 40u/1u at {BUFFER_BIAS * 1e6:g} uA gm {gm1 * 1e6:.0f} uS, q2 at {SHUNT_CURRENT * 1e6:g} uA "
+          f"gm {gm2 * 1e6:.0f} uS")
+    print(f"  zout at 1 MHz is w cx / (gm1 gm2), {ZOUT_TARGET:g} ohm allows {cx * 1e15:.0f} fF at x in all, most of it parasitic")
+    resonance = math.sqrt(gm1 * gm2 / (cx * LOAD_CAP))
+    snubber = 1 / (1.4 * resonance * LOAD_CAP)
+    print(f"  resonance with {LOAD_CAP * 1e12:g} pF near {resonance / 2 / math.pi / 1e6:.0f} MHz, "
+          f"snubber near {snubber:.0f} ohm with a capacitor several times the load")
+
+    # collector cascode rail
+    source = VBB_TARGET - CASCODE_DROP
+    drop = 0.1
+    for _ in range(3):
+        replica, *cascodes = cascode_vgs(source, VBB_TARGET - drop)
+        drop = CASCODE_DROP - (cascodes[1] - replica)
+    print(f"\nvcol: cascode 4u/1u vgs at 5/10/15 uA "
+          + "/".join(f"{value:.3f}" for value in cascodes) + f" V, replica at {REPLICA_CURRENT * 1e6:g} uA {replica:.3f} V")
+    print(f"  replica source {drop:.3f} V below v_bb, rk {drop / RAIL_SHUNT / 1e3:.0f} kohm at {RAIL_SHUNT * 1e6:g} uA, "
+          f"rppd w=0.5u l={rppd_length(drop / RAIL_SHUNT, 0.5e-6) * 1e6:.0f}u")
+
+    # tune reference and cascode bias
+    gate = unit_gate_cap()
+    load = UNIT_STACKS * gate
+    slow_vsg, _ = unit_triode("slow_cold", 0.69 * 0.83 * I8, VDS_SLOW_CODE0)
+    fast_vsg, fast_gm = unit_triode("fast_hot", 1.32 * I8, VDS_FAST_CODE8)
+    follower = float(tables.gm_id_at("nmos", 1e-6, FOLLOWER_BIAS / FOLLOWER_WIDTH)) * FOLLOWER_BIAS
+    pole = 1.73 * fast_gm * load / follower
+    print(f"\nunit gate {gate * 1e12:.2f} pF, {UNIT_STACKS} stacks {load * 1e12:.0f} pF on vtp")
+    print(f"  unit vsg {slow_vsg:.2f} V at slow_cold code 0 with vds {VDS_SLOW_CODE0} V, "
+          f"{fast_vsg:.2f} V at fast_hot code 8 with vds {VDS_FAST_CODE8} V, gm {fast_gm * 1e6:.1f} uS")
+    print(f"  follower gm {follower * 1e6:.0f} uS at {FOLLOWER_BIAS * 1e6:g} uA, reference pole at least "
+          f"{pole * 1e12:.1f} pF for 60 deg, cmim side {math.sqrt(pole / MIM_DENSITY) * 1e6:.0f}u")
+    ratio = 1.32 / (0.69 * 0.83)
+    trimmed = (VDS_FAST_CODE8 - VDS_SLOW_CODE0) / (ratio - 1) / 0.69 / 0.83
+    fixed = VDS_SLOW_CODE0 - trimmed * 0.69 * 0.83
+    print(f"  vtpc drop {fixed:.3f} V fixed plus {trimmed:.3f} V at code 8 that follows i_tune")
+    quarter = I8 / 4
+    r_drop = trimmed / quarter
+    flat = fixed / r_drop
+    mirror = share * flat
+    print(f"  trimmed part from quarter units ({quarter * 1e6:.2f} uA at code 8), rf {r_drop / 1e3:.1f} kohm, "
+          f"rppd w=0.5u l={rppd_length(r_drop, 0.5e-6) * 1e6:.0f}u")
+    print(f"  fixed part {flat * 1e6:.2f} uA: vbe/r share {mirror * 1e6:.2f} uA from a second follower "
+          f"w={4e-6 * mirror / (share * DAC_UNIT) * 1e6:.1f}u beside the 4u one, ptat share {(flat - mirror) / unit:.1f} units")
+    total = share * DAC_UNIT + mirror
+    print(f"  vbe/r resistor then carries {total * 1e6:.2f} uA, {vbe[27.0] / total / 1e3:.0f} kohm, "
+          f"rppd w=0.5u l={rppd_length(vbe[27.0] / total, 0.5e-6) * 1e6:.0f}u")
+
+    # check on the cell as drawn
+    result = calibrate()
+    scale = result["itune"] / I8
+    print(f"\ncell at tt: i_tune code 8 {result['itune'] * 1e6:.3f} uA, idac {result['idac'] * 1e6:.3f} uA, "
+          f"v_bb {result['vbb']:.3f} V")
+    print(f"  r1 for exactly {I8 * 1e6:g} uA: scale its length by {scale:.4f}")
+
+
+if __name__ == "__main__":
+    main()

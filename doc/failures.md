@@ -1,0 +1,47 @@
+# Design failures
+
+Each entry is a failure met while designing Onevra, with its cause and its fix.
+
+## Unit current source with no headroom
+
+The first unit source for I_tune and I_g was an sg13_hv_pmos of 10u/20u. At 5 uA it needs a source-gate voltage
+of about 1.8 V, so with its cascode it left under 1 V for the cap nodes at 2.3 V. The unit is now 30u/6u (180 um2,
+about 0.9 V source-gate voltage at 5 uA, 0.25% current sigma), with a 30u/1u cascode.
+
+## Lossless section stuck after power-up
+
+In a transient from zero, the cap node of section 2 stayed near 0 V for good. Section 2 has no loss current, and
+both of its terms are off while its cap node sits below their emitters, so nothing charges it. The other sections
+then sat at the wrong levels and the outputs carried 17 mA. Each cap node now has a small start-up clamp, an
+sg13_hv_nmos of 0.5u/4u from vdda with its gate on vcol, which lifts the node close to V_BB at power-up and is
+off by more than 0.1 V in operation (about 2.5 nA of leakage at code 16, tt).
+
+## Operating point of the whole macro
+
+ngspice finds no operating point for the whole macro from its default start: gmin stepping, source stepping and
+its transient operating point all fail. The chains of exponential junctions behind current-source nodes start too
+far from the solution. A hint of the main node voltages (.nodeset) makes it converge in about a second for one
+half at one code. Benches that need an operating point start from the end of a short transient instead.
+
+## Bias leaking out of the pins in transients
+
+A transient started from zero begins with the 1 uF coupling capacitors of the pin sources empty, so about 1.5 uA
+flowed out of each pin through the 1 MOhm resistor for the whole run. At code 1 the outputs read 2.55 uA instead
+of 4 uA. The bench fixture now charges those capacitors to the pin level during the first 12 us, as they would be
+long after power-up.
+
+## Negative-term collectors saturate at full-scale input
+
+With a single-ended peak equal to the bias at code 1, the states come close to zero at the troughs and the cap
+nodes rise by up to 0.25 V. The collectors of the mirrored terms sit at vcol less one gate-source voltage, near
+1.1 V, so those terms saturate (Vce down to 7 mV, Vbc up to 0.86 V, vce bench, tt, 2.7 V, schematic). Widening
+their cascodes to 20u/1u did not remove it. This is open: the cure is to keep the states away from zero (bias-only
+terms that lift every state, equal in both halves) or to let the cascode level follow the cap node.
+
+## Pin switch limiting the outflow at code 31
+
+At code 31 with a peak of half the bias, Q_i's current stopped falling once about 49 uA left X through the pin,
+which gave 4.8% THD (thd bench, tt, schematic, with an ideal reference). The pass switch of the zero function, an
+sg13_hv_pmos of 4u/0.45u, saturated, the pin fell to -0.6 V and the tie nmos and its junction then fed the source
+from vss. The pass switch is now 20u/0.45u, which stays in triode with a 0.2 V drop at 250 uA, and Q_i follows the
+input down to 62 uA.
