@@ -29,11 +29,11 @@ xnl dl vbn 0 0 sg13_hv_nmos w=4u l=8u as=1.24p ad=1.24p ps=8.62u pd=8.62u
 vl dl 0 1.0
 
 * collector cascodes at 5, 10 and 15 uA
-xk5 vddl vcol s5 0 sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u
+xk5 vddl vcol s5 0 sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u
 ik5 s5 0 pwl(0 0 20u 0 21u 5u)
-xk10 vddl vcol s10 0 sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u
+xk10 vddl vcol s10 0 sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u
 ik10 s10 0 pwl(0 0 20u 0 21u 10u)
-xk15 vddl vcol s15 0 sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u
+xk15 vddl vcol s15 0 sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u
 ik15 s15 0 pwl(0 0 20u 0 21u 15u)
 
 * dac diode and the remaining loads

@@ -29,13 +29,26 @@ def sar(measure_step, width=WIDTH):
     """Successive approximation on the sign of the step, as the tester sets bal.
 
     A positive step means half p still has the larger gain, so the trial bit
-    stays and a higher code lowers that gain further.
+    stays and a higher code lowers that gain further. Each code is measured
+    once.
     """
+    seen = {}
+
+    def step(code):
+        if code not in seen:
+            seen[code] = measure_step(code)
+        return seen[code]
+
     code = 0
     for k in reversed(range(width)):
         trial = code | (1 << k)
-        if measure_step(trial) > 0:
+        if step(trial) > 0:
             code = trial
+
+    # the sign leaves the code just below the balance, and the code above
+    # can lie nearer to it
+    if code < 2**width - 1 and abs(step(code + 1)) < abs(step(code)):
+        code += 1
     return code
 
 
@@ -96,11 +109,19 @@ def control():
         "",
         "* bal from the dc step between codes 6 and 28, input pins tied",
         set_fixed("zero", 1),
+        "let rises = vector(64)*0",
+        "let measured = vector(64)*0",
         "let balcode = 0",
         "let weight = 32",
-        "while weight >= 1",
-        "let trial = balcode + weight",
-        set_code("bal", "trial"),
+        "let phase = 0",
+        "while phase < 3",
+        "if phase eq 0",
+        "let probe = balcode + weight",
+        "else",
+        "let probe = balcode + phase - 1",
+        "end",
+        "if measured[probe] eq 0",
+        set_code("bal", "probe"),
         set_fixed("code", BAL_CODES[0]),
         "op",
         "let const.lowside = i(voutn) - i(voutp)",
@@ -111,11 +132,29 @@ def control():
         "let const.rise = i(voutn) - i(voutp) - const.lowside",
         "setplot const",
         "destroy all",
-        'echo "bal_trial $&trial $&rise"',
-        "if rise > 0",
-        "let balcode = trial",
+        "let rises[probe] = rise",
+        "let measured[probe] = 1",
+        'echo "bal_trial $&probe $&rise"',
+        "end",
+        "if phase eq 0",
+        "if rises[probe] > 0",
+        "let balcode = probe",
         "end",
         "let weight = weight / 2",
+        "if weight < 1",
+        "let phase = 1",
+        "end",
+        "else",
+        "if phase eq 2",
+        "if abs(rises[probe]) < abs(rises[balcode])",
+        "let balcode = probe",
+        "end",
+        "end",
+        "let phase = phase + 1",
+        "if balcode eq 63",
+        "let phase = 3",
+        "end",
+        "end",
         "end",
         set_code("bal", "balcode"),
         'echo "bal_code $&balcode"',
@@ -154,22 +193,19 @@ def control():
         'echo "shape_code $&lowcode"',
         "",
         "* differential and common-mode responses with both trims",
-        "foreach biascode " + " ".join(str(code) for code in FINAL_CODES),
-        "let codevalue = $biascode",
-        set_code("code", "codevalue"),
-        "alter iinn acphase = 0",
-        f"ac dec 20 {BAND[0]:g} {BAND[1]:g}",
-        "let response = i(voutn) - i(voutp)",
-        "wrdata cmrr_dm_$biascode.dat response",
-        "setplot const",
-        "destroy all",
-        "alter iinn acphase = 180",
-        f"ac dec 20 {BAND[0]:g} {BAND[1]:g}",
-        "let response = i(voutn) - i(voutp)",
-        "wrdata cmrr_cm_$biascode.dat response",
-        "setplot const",
-        "destroy all",
-        "end",
+    ]
+    for code in FINAL_CODES:
+        for name, phase in (("dm", 0), ("cm", 180)):
+            lines += [
+                set_fixed("code", code),
+                f"alter iinn acphase = {phase}",
+                f"ac dec 20 {BAND[0]:g} {BAND[1]:g}",
+                "let response = i(voutn) - i(voutp)",
+                f"wrdata cmrr_{name}_{code}.dat response",
+                "setplot const",
+                "destroy all",
+            ]
+    lines += [
         'echo "cmrr_done 1"',
         ".endc",
     ]

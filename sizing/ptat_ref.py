@@ -36,6 +36,7 @@ VBB_TARGET = 1.30
 DAC_UNIT = 4.05e-6
 VBE_CURRENT = 1e-6
 CASCODE_CURRENTS = (5e-6, 10e-6, 15e-6)
+CASCODE_WIDTH = 20e-6
 CASCODE_DROP = 0.2
 REPLICA_CURRENT = 2.5e-6
 RAIL_SHUNT = 1e-6
@@ -117,8 +118,9 @@ def cascode_vgs(source, replica_source):
     sources = (replica_source,) + (source,) * len(CASCODE_CURRENTS)
     lines = []
     for k, (current, lift) in enumerate(zip(currents, sources)):
+        width = 4e-6 if k == 0 else CASCODE_WIDTH
         lines += [f"vs{k} s{k} 0 {lift:g}", f"i{k} 0 d{k} {current:g}",
-                  mos(f"n{k}", "nmos", f"d{k}", f"d{k}", f"s{k}", "0", 4e-6, 1e-6)]
+                  mos(f"n{k}", "nmos", f"d{k}", f"d{k}", f"s{k}", "0", width, 1e-6)]
     lines += [".control", "op"] + [f"echo \"vgs{k} = $&v(d{k})\"" for k in range(len(currents))] + [".endc"]
     result = ngspice("\n".join(lines))
     return [result[f"vgs{k}"] - lift for k, lift in enumerate(sources)]
@@ -240,8 +242,8 @@ def main():
     for _ in range(3):
         replica, *cascodes = cascode_vgs(source, VBB_TARGET - drop)
         drop = CASCODE_DROP - (cascodes[1] - replica)
-    print(f"\nvcol: cascode 4u/1u vgs at 5/10/15 uA "
-          + "/".join(f"{value:.3f}" for value in cascodes) + f" V, replica at {REPLICA_CURRENT * 1e6:g} uA {replica:.3f} V")
+    print(f"\nvcol: cascode {CASCODE_WIDTH * 1e6:g}u/1u vgs at 5/10/15 uA "
+          + "/".join(f"{value:.3f}" for value in cascodes) + f" V, replica 4u/1u at {REPLICA_CURRENT * 1e6:g} uA {replica:.3f} V")
     print(f"  replica source {drop:.3f} V below v_bb, rk {drop / RAIL_SHUNT / 1e3:.0f} kohm at {RAIL_SHUNT * 1e6:g} uA, "
           f"rppd w=0.5u l={rppd_length(drop / RAIL_SHUNT, 0.5e-6) * 1e6:.0f}u")
 

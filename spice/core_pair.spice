@@ -69,6 +69,7 @@ xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 
 xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 ua
 xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
 xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
+xcd vss c vss vss sg13_hv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 1.9 pf, dominant pole of the loop near 20 mhz
 cw_c c vss 30f
 .ends
 
@@ -81,5 +82,6 @@ xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; 
 xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 ua
 xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
 xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
+xcd vss c vss vss sg13_hv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 1.9 pf, dominant pole of the loop near 20 mhz
 cw_c c vss 30f
 .ends

@@ -89,11 +89,11 @@ xrs vbb bs vss rppd w=1u l=6u b=0 $ 1.6 kohm snubber
 xcs bs vss cap_cmim w=100u l=100u $ 15 pf, damps the 2 pf load
 
 * collector cascode rail
-* A follower can't reach vcol, which is 1.1 v above v_bb, so the rail is a replica
+* A follower can't reach vcol, a cascode vgs above v_bb, so the rail is a replica
 * cascode diode stood on v_bb minus a ptat drop.
 xpp vcol g vdda vdda sg13_hv_pmos w=2u l=10u m=10 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 2.5 uA
-xmr vcol vcol k vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ cascode geometry
-xrk vbb k vss rppd w=0.5u l=180u b=0 $ 94 kohm, 0.09 v drop
+xmr vcol vcol k vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ density of a 20u cascode at 12 uA
+xrk vbb k vss rppd w=0.5u l=400u b=0 $ 208 kohm, 0.2 v drop
 xnk k vn vss vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 3.5 uA, 1 uA through xrk
 xccol vcol vss cap_cmim w=25u l=25u $ 0.9 pf
 

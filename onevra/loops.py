@@ -1,0 +1,132 @@
+import argparse
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from onevra import measure, ngspice
+from onevra.smallsignal import hints, untrimmed
+
+# each loop is broken at the base of its feedback npn, the one point every path of the loop crosses
+BREAKS = {
+    "log_input": r"^(xqf\s+\S+\s+)(nf)(\s)",
+    "follower": r"^(xqfb\s+\S+\s+)(nf)(\s)",
+    "follower_trim": r"^(xqfb\s+\S+\s+)(nf)(\s)",
+    "log_output": r"^(xqfb\s+\S+\s+)(nf)(\s)",
+}
+
+# instances of half p; half n is the same circuit
+LOOPS = {
+    "input": "xdut.xinp",
+    "follower_1": "xdut.xcore.xp.xf1",
+    "follower_2": "xdut.xcore.xp.xf2",
+    "follower_3": "xdut.xcore.xp.xf3",
+    "output": "xdut.xoutp",
+}
+
+
+def probed(netlist):
+    """The cells with a Tian probe at every loop break: 0 V and 0 A, so the operating point is the same."""
+    text = Path(netlist).read_text()
+    out, subckt, done = [], None, set()
+    for line in text.splitlines():
+        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            subckt = match.group(1).lower()
+        elif re.match(r"\s*\.ends", line, re.IGNORECASE):
+            subckt = None
+        pattern = BREAKS.get(subckt)
+        if pattern and re.match(pattern, line, re.IGNORECASE):
+            out.append(re.sub(pattern, r"\1nf_loop\3", line, count=1, flags=re.IGNORECASE))
+            out.append("vloop nf_loop nf dc 0 ac 0")
+            out.append("iloop 0 nf_loop dc 0 ac 0")
+            done.add(subckt)
+            continue
+        out.append(line)
+    missing = set(BREAKS) - done
+    if missing:
+        raise ngspice.SimulationError(f"no loop break found in {', '.join(sorted(missing))}")
+    return "\n".join(out) + "\n"
+
+
+def loop_gain(voltage_run, current_run):
+    """Tian's loop gain from the voltage and the current injection at one break.
+
+    Each run holds v(driver), v(load) and i(vloop), the current from the load side to the driver side.
+    """
+    driver, load, _ = voltage_run
+    _, _, current = current_run
+    forward = -driver / load
+    backward = current / (1 - current)
+    return (forward * backward - 1) / (forward + backward + 2)
+
+
+def phase_margin(freq, gain):
+    """Phase margin in degrees at the first unity crossing; 180 where the loop gain never reaches 1."""
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(magnitude)) or len(freq) < 2:
+        raise measure.MeasureError("loop gain record is garbled")
+    if magnitude[0] < 1:
+        return 180.0, float("nan")
+    below = np.nonzero(magnitude < 1)[0]
+    if not below.size:
+        raise measure.MeasureError("loop gain never falls below 1 in the sweep")
+    k = below[0]
+
+    # the filter's own poles put a sharp doublet in the input loop below its crossing, which fools a
+    # phase unwrapped from dc; the phase is taken near the crossing alone, as a lag of 0 to 360 degrees
+    pair = np.unwrap(np.angle(gain[k - 1:k + 1]))
+    fraction = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = pair[0] + fraction * (pair[1] - pair[0])
+    crossing = -((-crossing) % (2 * math.pi))
+    unity = math.exp(math.log(freq[k - 1]) + fraction * (math.log(freq[k]) - math.log(freq[k - 1])))
+    return 180.0 + math.degrees(crossing), unity
+
+
+def deck_body(setup, code, start):
+    steps = []
+    for name, path in LOOPS.items():
+        source, sink = f"@v.{path}.vloop[acmag]", f"@i.{path}.iloop[acmag]"
+        for run, (vmag, imag) in (("v", (1, 0)), ("i", (0, 1))):
+            steps += [
+                f"alter {source} = {vmag}",
+                f"alter {sink} = {imag}",
+                "ac dec 50 1k 10g",
+                f"wrdata {name}_{run}_{code}.dat v({path}.nf) v({path}.nf_loop) i(v.{path}.vloop)",
+            ]
+        steps += [f"alter {source} = 0", f"alter {sink} = 0"]
+    return ngspice.fixture(untrimmed(code)) + start + "\n.control\nop\n" + "\n".join(steps) + "\n.endc\n"
+
+
+def run(setup):
+    netlist = setup.folder / "probed.spice"
+    netlist.write_text(probed(setup.netlist))
+    worst = None
+    for code in (1, 31):
+        start = hints(setup, f"loops_settle_{code}", code)
+        text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, start))
+        ngspice.run(setup.folder, f"loops_{code}", text)
+        for name in LOOPS:
+            records = []
+            for kind in ("v", "i"):
+                freq, values = measure.read_wrdata(setup.folder / f"{name}_{kind}_{code}.dat", 3, complex_values=True)
+                records.append(values)
+            margin, unity = phase_margin(freq, loop_gain(*records))
+            print(f"phase_margin_deg = {margin:.6g}")
+            print(f"{name} at code {code}: unity gain at {unity / 1e6:.3g} mhz, dc loop gain {20 * math.log10(abs(loop_gain(*records)[0])):.1f} db")
+            if worst is None or margin < worst[0]:
+                worst = (margin, name, code)
+    print(f"least phase margin: {worst[1]} at code {worst[2]}")
+
+
+def main():
+    argparse.ArgumentParser().parse_args()
+    try:
+        run(ngspice.Setup.from_environment())
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"loops: {error}")
+
+
+if __name__ == "__main__":
+    main()

@@ -45,3 +45,11 @@ which gave 4.8% THD (thd bench, tt, schematic, with an ideal reference). The pas
 sg13_hv_pmos of 4u/0.45u, saturated, the pin fell to -0.6 V and the tie nmos and its junction then fed the source
 from vss. The pass switch is now 20u/0.45u, which stays in triode with a 0.2 V drop at 250 uA, and Q_i follows the
 input down to 62 uA.
+
+## Follower loops with too little phase margin
+
+The feedback loops that force each follower to I_g first had their unity gain near 95 MHz, where the emitter and
+sink nodes add their poles, and only 33 to 35 degrees of margin (22 degrees for the output follower at code 1;
+loops bench, tt, schematic, ideal reference). A MOS capacitor from each collector node to vss now sets a dominant
+pole: about 1.9 pF in the core followers and 3.7 pF in the output follower, whose emitter also carries Q_o. The
+loops now cross near 13 and 6 MHz with 78 to 85 degrees.
