@@ -17,11 +17,11 @@ rt3 t3 t3x 100
 
 * unit stacks into 1.2 V and into a stepped drain
 * drain sources follow the supply ramp to keep the pmos drains reverse biased
-xpu au vtp vddl vddl sg13_hv_pmos w=10u l=20u as=3.1p ad=3.1p ps=20.62u pd=20.62u
-xpuc du vtpc au vddl sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u
+xpu au vtp vddl vddl sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xpuc du vtpc au vddl sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
 vu du 0 pwl(0 0 10u 1.2)
-xpw aw vtp vddl vddl sg13_hv_pmos w=10u l=20u as=3.1p ad=3.1p ps=20.62u pd=20.62u
-xpwc dw vtpc aw vddl sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u
+xpw aw vtp vddl vddl sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xpwc dw vtpc aw vddl sg13_hv_pmos w=30u l=1u as=3.1p ad=3.1p ps=20.62u pd=20.62u
 vw dw 0 pwl(0 0 10u 1.2 46u 1.2 46.1u 0.3 50u 0.3 50.1u {vdd-0.55})
 
 * loop bias load
@@ -39,8 +39,8 @@ ik15 s15 0 pwl(0 0 20u 0 21u 15u)
 * dac diode and the remaining loads
 xpd idacd idacd vddl vddl sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u
 vid idacd idac 0
-xlu al vtp vddl vddl sg13_hv_pmos w=10u l=20u m=28 as=3.1p ad=3.1p ps=20.62u pd=20.62u
-xluc dl2 vtpc al vddl sg13_hv_pmos w=10u l=2u m=28 as=3.1p ad=3.1p ps=20.62u pd=20.62u
+xlu al vtp vddl vddl sg13_hv_pmos w=30u l=6u m=28 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xluc dl2 vtpc al vddl sg13_hv_pmos w=30u l=1u m=28 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 vlu dl2 0 pwl(0 0 10u 1.4)
 xlb db vbn 0 0 sg13_hv_nmos w=4u l=8u m=19 as=1.24p ad=1.24p ps=8.62u pd=8.62u
 vlb db 0 1.0

@@ -15,13 +15,13 @@ vt3 t3x 0 pwl(0 0 70u 0 70.001u {vddd})
 rt3 t3 t3x 100
 
 * unit stack into 1.2 V
-xpu au vtp vdda vdda sg13_hv_pmos w=10u l=20u as=3.1p ad=3.1p ps=20.62u pd=20.62u
-xpuc du vtpc au vdda sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u
+xpu au vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xpuc du vtpc au vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
 vu du 0 1.2
 
 * loads of the cores and the dac
-xlu al vtp vdda vdda sg13_hv_pmos w=10u l=20u m=29 as=3.1p ad=3.1p ps=20.62u pd=20.62u
-xluc dl vtpc al vdda sg13_hv_pmos w=10u l=2u m=29 as=3.1p ad=3.1p ps=20.62u pd=20.62u
+xlu al vtp vdda vdda sg13_hv_pmos w=30u l=6u m=29 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xluc dl vtpc al vdda sg13_hv_pmos w=30u l=1u m=29 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 vlu dl 0 1.4
 xlb db vbn 0 0 sg13_hv_nmos w=4u l=8u m=20 as=1.24p ad=1.24p ps=8.62u pd=8.62u
 vlb db 0 1.0

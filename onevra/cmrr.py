@@ -6,6 +6,7 @@ import numpy as np
 
 from onevra import measure
 from onevra.ngspice import (
+    UNTRIMMED,
     SimulationError,
     Setup,
     deck,
@@ -47,8 +48,10 @@ def sar(measure_step, width=WIDTH):
 
     # the sign leaves the code just below the balance, and the code above
     # can lie nearer to it
-    if code < 2**width - 1 and abs(step(code + 1)) < abs(step(code)):
-        code += 1
+    if code < 2**width - 1:
+        here = step(code)
+        if abs(step(code + 1)) < abs(here):
+            code += 1
     return code
 
 
@@ -102,7 +105,7 @@ def control():
         "set num_threads=1",
         "setplot const",
         "",
-        "* results of an analysis are copied into vectors made here first",
+        "* an analysis plot can update a const vector but not create one",
         "let lowside = 0",
         "let rise = 0",
         "let residue = 0",
@@ -213,7 +216,7 @@ def control():
 
 
 def search_deck(setup, header, nodesets):
-    codes = {"code": 16, "trim": 8, "bal": 32, "shape": 32, "zero": 0}
+    codes = dict(UNTRIMMED, code=16)
     body = "\n".join(
         [
             fixture(codes),

@@ -5,6 +5,7 @@ import numpy as np
 
 from onevra import measure
 from onevra.ngspice import (
+    UNTRIMMED,
     SimulationError,
     Setup,
     deck,
@@ -19,7 +20,6 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 2.5
 TARGET = 1e6
 TRIM_CODES = range(16)
-UNTRIMMED = 8
 CHECK_CODES = (1, 31)
 SWEEP = "ac dec 40 10k 10meg"
 
@@ -28,7 +28,7 @@ def choose(f3db_by_trim, target=TARGET):
     """Trim code whose f3db lies closest to target; a tie goes to the code nearer the untrimmed one."""
     if not f3db_by_trim:
         raise SimulationError("no trim code was measured")
-    return min(f3db_by_trim, key=lambda code: (abs(f3db_by_trim[code] - target), abs(code - UNTRIMMED), code))
+    return min(f3db_by_trim, key=lambda code: (abs(f3db_by_trim[code] - target), abs(code - UNTRIMMED["trim"]), code))
 
 
 def f3db(path):
@@ -47,7 +47,7 @@ def sweep_deck(setup, header, nodesets, trim, code, runs, title):
     lines.append(".endc")
     body = "\n".join(
         [
-            fixture({"code": code, "trim": trim, "bal": 32, "shape": 32, "zero": 0}),
+            fixture(dict(UNTRIMMED, code=code, trim=trim)),
             "* unit current into inp and out of inn",
             "iinp 0 inp dc 0 ac 1",
             "iinn inn 0 dc 0 ac 1",
@@ -77,23 +77,22 @@ def main():
     nodesets = settle(setup, "ftrim_search_settle", search_header)
     runs = [(f"ftrim_trim{trim}", "trim", trim) for trim in TRIM_CODES]
     title = f"ftrim: trim search at {SEARCH_TEMP} C and {SEARCH_VDD} V, code 16"
-    run(folder, "ftrim_search", sweep_deck(setup, search_header, nodesets, UNTRIMMED, 16, runs, title))
+    run(folder, "ftrim_search", sweep_deck(setup, search_header, nodesets, UNTRIMMED["trim"], 16, runs, title))
     found = {trim: f3db(folder / f"{name}.dat") for name, _, trim in runs}
     trim = choose(found)
     print("trim search: " + ", ".join(f"{code} {found[code] / 1e6:.4f}" for code in TRIM_CODES) + " MHz")
 
-    # the corner's own temperature and supply, trim held
+    # the corner's own temperature and supply, trim held; each code settles on
+    # its own, because at slow_cold the .op at code 1 fails from a code 16 start
     corner_header = folder / "ftrim_corner_header.spice"
     corner_header.write_text(header_text(setup.header))
-    if corner_header.read_text() != search_header.read_text():
-        nodesets = settle(setup, "ftrim_corner_settle", corner_header)
-    runs = [(f"ftrim_code{code}", "code", code) for code in CHECK_CODES]
-    title = f"ftrim: f3db at codes 1 and 31 with trim {trim}"
-    run(folder, "ftrim_corner", sweep_deck(setup, corner_header, nodesets, trim, 16, runs, title))
-    for name, _, code in runs:
-        value = f3db(folder / f"{name}.dat")
+    for code in CHECK_CODES:
+        nodesets = settle(setup, f"ftrim_settle_code{code}", corner_header, code=code)
+        runs = [(f"ftrim_code{code}", "code", code)]
+        title = f"ftrim: f3db at code {code} with trim {trim}"
+        run(folder, f"ftrim_code{code}", sweep_deck(setup, corner_header, nodesets, trim, code, runs, title))
         print(f"code {code}:")
-        report("f3db_mhz", value / 1e6)
+        report("f3db_mhz", f3db(folder / f"ftrim_code{code}.dat") / 1e6)
     report("trim_code", trim)
 
 

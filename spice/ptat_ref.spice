@@ -16,7 +16,7 @@ xp1 b g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62
 xp2 g g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u
 
 * start-up
-* The pull-up leaks about 0.2 uA for good; the injector itself is off once vn is up.
+* the pull-up leaks about 0.2 uA for good, while the injector is off once vn is up.
 xpst s vss vdda vdda sg13_hv_pmos w=0.5u l=100u as=0.155p ad=0.155p ps=1.62u pd=1.62u $ weak pull-up
 xnst2 s vn vss vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ 40 sink units of drive
 xnst g s b vss sg13_hv_nmos w=1u l=1u as=0.31p ad=0.31p ps=2.62u pd=2.62u $ injects into the q1 diode
@@ -27,29 +27,20 @@ xnd vn vn sd vss sg13_hv_nmos w=1u l=10u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62
 xsd sd vddd vss vss sg13_hv_nmos w=1u l=0.5u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ replica of the trim switch drop
 
 * trim array
-xnf dref vn sf vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ fixed 18 units
-xn3 dref vn s3 vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xn2 dref vn s2 vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xn1 dref vn s1 vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xn0 dref vn s0 vss sg13_hv_nmos w=1u l=10u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xnf vtp vn sf vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ fixed 18 units
+xn3 vtp vn s3 vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn2 vtp vn s2 vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn1 vtp vn s1 vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn0 vtp vn s0 vss sg13_hv_nmos w=1u l=10u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xsf sf vddd vss vss sg13_hv_nmos w=1u l=0.5u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ always on, same drop as the bits
 xs3 s3 trim3 vss vss sg13_hv_nmos w=1u l=0.5u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ one finger per unit
 xs2 s2 trim2 vss vss sg13_hv_nmos w=1u l=0.5u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xs1 s1 trim1 vss vss sg13_hv_nmos w=1u l=0.5u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xs0 s0 trim0 vss vss sg13_hv_nmos w=1u l=0.5u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 
-* tune reference stack
-xpr ar vtp vdda vdda sg13_hv_pmos w=10u l=20u as=3.1p ad=3.1p ps=20.62u pd=20.62u $ unit geometry
-xprc dref vtpc ar vdda sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u $ cascode geometry
-
-* reference follower
-* The diode is closed through a follower because the unit runs in triode and needs up to
-* 2.4 v of gate drive, which leaves no room for the trim array under vtp.
-xmf vdda dref vtp vss sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u $ weak inversion for gm
-xnfb vtp vn vss vss sg13_hv_nmos w=1u l=10u m=21 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 4 uA
-xmex vss dref vtp vtp sg13_hv_pmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ pulls vtp down at power-up only
-xrd dref dz vss rppd w=0.5u l=150u b=0 $ 78 kohm zero
-xcd dz vss cap_cmim w=40u l=40u $ 2.4 pf dominant pole
+* tune reference stack, diode connected through its cascode
+xpr ar vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u $ unit geometry
+xprc vtp vtpc ar vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u $ cascode geometry
 
 * cascode bias
 * vtpc sits a fixed drop plus a trimmed drop below vdda, so the unit vds stays near
@@ -57,7 +48,7 @@ xcd dz vss cap_cmim w=40u l=40u $ 2.4 pf dominant pole
 xrf vdda nr vss rppd w=0.5u l=168u b=0 $ 86 kohm
 xnr nr vn vss vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ ptat share of the fixed drop
 xmv2 nr cv bv vss sg13_hv_nmos w=1.8u l=2u as=0.558p ad=0.558p ps=4.22u pd=4.22u $ vbe share of the fixed drop
-xpcc vtpc vtpc nr vdda sg13_hv_pmos w=2.5u l=2u as=0.775p ad=0.775p ps=5.62u pd=5.62u $ cascode density at i8/4
+xpcc vtpc vtpc nr vdda sg13_hv_pmos w=7.5u l=1u as=2.55p ad=2.55p ps=15.68u pd=15.68u $ cascode density at i8/4
 xcf vtpc vn sf vss sg13_hv_nmos w=1u l=40u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ quarter units on the trim switches
 xc3 vtpc vn s3 vss sg13_hv_nmos w=1u l=40u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xc2 vtpc vn s2 vss sg13_hv_nmos w=1u l=40u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
@@ -65,12 +56,12 @@ xc1 vtpc vn s1 vss sg13_hv_nmos w=1u l=40u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.6
 xc0 vtpc vn s0 vss sg13_hv_nmos w=1u l=40u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 
 * loop bias
-xpb ab vtp vdda vdda sg13_hv_pmos w=4u l=20u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ 0.4 of a unit stack
-xpbc vbn vtpc ab vdda sg13_hv_pmos w=4u l=2u as=1.24p ad=1.24p ps=8.62u pd=8.62u
+xpb ab vtp vdda vdda sg13_hv_pmos w=12u l=6u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 0.4 of a unit stack
+xpbc vbn vtpc ab vdda sg13_hv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xnb vbn vbn vss vss sg13_hv_nmos w=4u l=8u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ load geometry
 
 * two vbe reference
-xp4 tt g vdda vdda sg13_hv_pmos w=2u l=10u m=6 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 0.5 uA string plus 1 uA replica
+xp4 tt g vdda vdda sg13_hv_pmos w=2u l=10u m=10 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 0.5 uA string, 1 uA replica, 1 uA to the vcol drop
 xqa qa qa vss vss npn13G2 Nx=1 selft=0 $ 0.5 uA gives 1.30 v for two
 xqb tt tt qa vss npn13G2 Nx=1 selft=0
 xm1r g1 g1 tt tt sg13_hv_pmos w=10u l=1u as=3.1p ad=3.1p ps=20.62u pd=20.62u $ quarter of m1 at its density
@@ -89,11 +80,12 @@ xrs vbb bs vss rppd w=1u l=6u b=0 $ 1.6 kohm snubber
 xcs bs vss cap_cmim w=100u l=100u $ 15 pf, damps the 2 pf load
 
 * collector cascode rail
-* A follower can't reach vcol, a cascode vgs above v_bb, so the rail is a replica
-* cascode diode stood on v_bb minus a ptat drop.
+* a follower can't reach vcol, a cascode vgs above v_bb, so the rail is a replica cascode
+* diode stood on the 2 vbe string less a ptat drop. it hangs on the string and not on the
+* buffered v_bb because the core's start-up clamps need it while q_o overloads v_bb.
 xpp vcol g vdda vdda sg13_hv_pmos w=2u l=10u m=10 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 2.5 uA
 xmr vcol vcol k vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ density of a 20u cascode at 12 uA
-xrk vbb k vss rppd w=0.5u l=400u b=0 $ 208 kohm, 0.2 v drop
+xrk tt k vss rppd w=0.5u l=400u b=0 $ 208 kohm, 0.2 v drop
 xnk k vn vss vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 3.5 uA, 1 uA through xrk
 xccol vcol vss cap_cmim w=25u l=25u $ 0.9 pf
 

@@ -53,3 +53,12 @@ sink nodes add their poles, and only 33 to 35 degrees of margin (22 degrees for 
 loops bench, tt, schematic, ideal reference). A MOS capacitor from each collector node to vss now sets a dominant
 pole: about 1.9 pF in the core followers and 3.7 pF in the output follower, whose emitter also carries Q_o. The
 loops now cross near 13 and 6 MHz with 78 to 85 degrees.
+
+## Start-up stuck with the real reference
+
+With the reference block in place of ideal bias lines, the macro powered up into a stuck state drawing 2.6 mA,
+with 4.4 mA in each output (power bench, tt, schematic). While the cap nodes are still low, the output follower's
+loop pulls Q_o's emitter to ground, the base current of Q_o overloads the V_BB buffer, V_BB falls to 0.86 V, and
+vcol, which was derived from V_BB, falls with it, so the start-up clamps could not lift the cap nodes. vcol now
+hangs on the unbuffered 2 Vbe string of the reference, which fed 1 uA more for it, and the macro starts in about
+12 us.
