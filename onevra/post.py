@@ -97,9 +97,11 @@ def voltage(record, node):
 
 
 def vce(where):
-    worst_vce, least_vce, worst_vbc = [], [], []
+    worst_vce, least_vce, worst_vbc, headroom = [], [], [], []
     for name in ("vce31.raw", "vce1.raw"):
         record = read_raw(where / name)
+        for half in "pn":
+            headroom.append(np.min(record["v(vdda)"] - voltage(record, f"x{half}")))
         for device, (collector, base, emitter) in npn_nodes():
             c, b, e = (voltage(record, node) for node in (collector, base, emitter))
             worst_vce.append((np.max(c - e), device))
@@ -109,6 +111,7 @@ def vce(where):
     report("vce_max_v", top[0])
     report("vce_min_v", least[0])
     report("vbc_max_v", bc[0])
+    report("dac_headroom_min_v", min(headroom))
     print(f"largest vce at {top[1]}, least at {least[1]}, largest vbc at {bc[1]}")
 
 

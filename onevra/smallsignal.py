@@ -2,10 +2,9 @@ import argparse
 import math
 import re
 
-from onevra import ngspice
+import numpy as np
 
-CODES = list(range(16, 32)) + list(range(15, 0, -1))
-
+from onevra import measure, ngspice
 
 def hints(setup, name, code):
     """.nodeset lines for every node of the macro where it settled at this code.
@@ -19,6 +18,26 @@ def hints(setup, name, code):
         if match:
             lines.append(f".nodeset v({match.group(1)})={values[-1]:.6g}")
     return "\n".join(lines) + "\n"
+
+
+FOLLOWERS = {
+    "q_ef_1": "xdut.xcore.xp.xf1.xq",
+    "q_ef_2": "xdut.xcore.xp.xf2.xq",
+    "q_ef2_3": "xdut.xcore.xp.xf3.xq",
+    "q_ef1": "xdut.xoutp.xqef1",
+}
+
+
+def unit_sum(group, name):
+    """Control lines that add the collector currents of the 16 units of an npn16 group into a vector."""
+    lines = [f"let {name} = 0"]
+    lines += [f"let {name} = {name} + @q.{group}.xq{k}.qnpn13g2[ic]" for k in range(1, 17)]
+    return "\n".join(lines)
+
+
+def unit_saves(group):
+    """Control lines that keep the collector current of each unit of an npn16 group through a transient."""
+    return "\n".join(f"save @q.{group}.xq{k}.qnpn13g2[ic]" for k in range(1, 17))
 
 
 def untrimmed(code):
@@ -37,6 +56,8 @@ op
 let bias_p = -i(voutp)
 let bias_n = -i(voutn)
 echo "bias $&bias_p $&bias_n"
+""" + unit_sum("xdut.xinp.xqi", "q_i") + """
+echo "q_i $&q_i"
 noise v(sense) iinp dec 20 1k 3meg
 setplot noise2
 echo "noise $&onoise_total"
@@ -45,43 +66,80 @@ echo "noise $&onoise_total"
     log = ngspice.run(setup.folder, "noise", ngspice.deck("noise: differential output noise at code 1", setup.header, setup.netlist, body))
     (bias,) = ngspice.tagged(log, "bias")
     (total,) = ngspice.tagged(log, "noise")
+    (q_i,) = ngspice.tagged(log, "q_i")
+    print(f"q_i_ua = {q_i[0] * 1e6:.6g}")
     print(f"bias_p_ua = {bias[0] * 1e6:.6g}")
     print(f"bias_n_ua = {bias[1] * 1e6:.6g}")
     print(f"out_noise_na = {total[0] * 1e9:.6g}")
 
 
+START = 20e-6
+PLATEAU = 4e-6
+WINDOW = 0.5e-6
+DRIVE = 1e-6
+
+
+def code_pins(codes):
+    """PWL code pins through 100 ohm with 1 ns edges, one plateau per code after the start-up."""
+    lines = []
+    for k in range(5):
+        points = ["0 0", "2u {%s}" % f"vddd*{(codes[0] >> k) & 1}"]
+        for step, code in enumerate(codes[1:], 1):
+            edge = START + (step - 1) * PLATEAU
+            before, after = (codes[step - 1] >> k) & 1, (code >> k) & 1
+            points.append(f"{edge:.9g} {{vddd*{before}}} {edge + 1e-9:.9g} {{vddd*{after}}}")
+        lines.append(f"vcode{k} drive{k} 0 pwl({' '.join(points)})")
+        lines.append(f"rcode{k} drive{k} code{k} 100")
+    return "\n".join(lines) + "\n"
+
+
 def dcgain(setup):
-    """Gain at 1 khz of every code, walked from 16 in steps of one so that each .op starts next to its solution."""
-    start = hints(setup, "dcgain_settle", 16)
-    steps = []
-    for code in CODES:
-        steps.append(f"let code = {code}")
-        steps.append(ngspice.set_code("code", "code"))
-        steps.append("op")
-        steps.append("let common = (-i(voutp) - i(voutn))/(2*4e-6*code)")
-        steps.append('echo "common $&code $&common"')
-        steps.append("ac lin 1 1k 1k")
-        steps.append("let gain = abs(i(voutn) - i(voutp))/2")
-        steps.append('echo "gain $&code $&gain"')
-    body = ngspice.fixture(untrimmed(16)) + start + """
-iinp 0 inp dc 0 ac 1
-iinn inn 0 dc 0 ac 1
+    """DC differential gain at every code, from a transient that walks the codes under a dc input.
+
+    The .op of the macro fails at some code changes, so every code is reached by a transient instead.
+    """
+    codes = [1] + list(range(1, 32))
+    ends = [START + step * PLATEAU for step in range(len(codes) - 1)]
+    stop = ends[-1]
+    follower_sums = "\n".join(unit_sum(group, name) for name, group in FOLLOWERS.items())
+    follower_saves = "\n".join(unit_saves(group) for group in FOLLOWERS.values())
+    body = f"""
+.include {ngspice.ROOT / 'benches' / 'macro.inc'}
+{code_pins(codes)}
+* {DRIVE * 1e6:g} ua dc into inp and out of inn
+iinp 0 inp dc {DRIVE:g}
+iinn inn 0 dc {DRIVE:g}
+.option method=gear reltol=1e-4
 
 .control
-""" + "\n".join(line for line in steps if line) + "\n.endc\n"
-    log = ngspice.run(setup.folder, "dcgain", ngspice.deck("dcgain: differential gain at 1 khz over the codes", setup.header, setup.netlist, body))
-    rows = ngspice.tagged(log, "gain")
-    if sorted(int(row[0]) for row in rows) != sorted(CODES):
-        raise SystemExit("dcgain: not every code gave a gain")
-    gains = {int(code): 20 * math.log10(value) for code, value in rows}
+save i(voutp) i(voutn)
+{unit_saves("xdut.xinp.xqi")}
+{follower_saves}
+tran 20n {stop:.9g} 0 50n uic
+{unit_sum("xdut.xinp.xqi", "q_i")}
+{follower_sums}
+wrdata dcgain.dat i(voutp) i(voutn) q_i {" ".join(FOLLOWERS)}
+.endc
+"""
+    ngspice.run(setup.folder, "dcgain", ngspice.deck("dcgain: dc gain over the codes", setup.header, setup.netlist, body))
+    t, (load_p, load_n, q_i, *followers) = measure.read_wrdata(setup.folder / "dcgain.dat", 3 + len(FOLLOWERS))
+    gains, bias = {}, {}
+    for code, end in zip(codes[1:], ends):
+        window = (t > end - WINDOW) & (t <= end)
+        if window.sum() < 3:
+            raise SystemExit(f"dcgain: too few points at the end of code {code}")
+        out = np.mean(load_n[window] - load_p[window])
+        gains[code] = 20 * math.log10(abs(out) / (2 * DRIVE))
+        bias[code] = np.mean(-(load_p[window] + load_n[window]) / 2) / np.mean(q_i[window] - DRIVE)
+        if code == 16:
+            currents = [np.mean(values[window]) for values in followers]
     for code in sorted(gains):
-        print(f"code {code}: {gains[code]:+.3f} dB")
-    common = {int(code): value for code, value in ngspice.tagged(log, "common")}
-    if sorted(common) != sorted(CODES):
-        raise SystemExit("dcgain: not every code gave its output bias")
-    worst = max(common, key=lambda code: abs(common[code] - 1))
-    print(f"output_bias_error_pct = {100 * (common[worst] - 1):.6g}")
-    print(f"output bias over 4 ua times the code is worst at code {worst}")
+        print(f"code {code}: {gains[code]:+.3f} dB, output bias over q_i bias {bias[code]:.4f}")
+    worst = max(bias, key=lambda code: abs(bias[code] - 1))
+    print(f"output_bias_error_pct = {100 * (bias[worst] - 1):.6g}")
+    print(f"output bias over the q_i bias is worst at code {worst}")
+    print(f"follower_ic_min_ua = {min(currents) * 1e6:.6g}")
+    print(f"follower_ic_max_ua = {max(currents) * 1e6:.6g}")
     print(f"gain_min_db = {min(gains.values()):.6g}")
     print(f"gain_max_db = {max(gains.values()):.6g}")
     print(f"change_db = {max(gains.values()) - min(gains.values()):.6g}")

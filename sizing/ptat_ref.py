@@ -45,8 +45,8 @@ SHUNT_CURRENT = 8e-6
 LOAD_CAP = 2e-12
 ZOUT_TARGET = 70.0
 UNIT_STACKS = 30
-FOLLOWER_BIAS = 4e-6
-FOLLOWER_WIDTH = 20e-6
+UNIT = (30e-6, 6e-6)
+UNIT_CASCODE = (30e-6, 1e-6)
 VDS_SLOW_CODE0 = 0.22
 VDS_FAST_CODE8 = 0.30
 MIM_DENSITY = 1.5e-3
@@ -131,8 +131,8 @@ def unit_gate_cap():
         "vdd vdd 0 2.5",
         "vg g 0 dc 0.65 ac 1",
         "vc c 0 1.25",
-        mos("u", "pmos", "a", "g", "vdd", "vdd", 10e-6, 20e-6),
-        mos("c", "pmos", "d", "c", "a", "vdd", 10e-6, 2e-6),
+        mos("u", "pmos", "a", "g", "vdd", "vdd", *UNIT),
+        mos("c", "pmos", "d", "c", "a", "vdd", *UNIT_CASCODE),
         "vd d 0 1.2",
         ".control",
         "ac lin 1 1meg 1meg",
@@ -143,13 +143,13 @@ def unit_gate_cap():
     return ngspice(body)["cg"]
 
 
-def unit_triode(corner, current, vds):
-    # gate drive and transconductance of the unit device held at a low vds
+def unit_drive(corner, current, vds):
+    # gate drive and transconductance of the unit device at its working vds
     body = "\n".join([
         "vdd vdd 0 {vdd}",
         f"vd vdd d {vds:g}",
         "vg vdd g 1.5",
-        mos("u", "pmos", "d", "g", "vdd", "vdd", 10e-6, 20e-6),
+        mos("u", "pmos", "d", "g", "vdd", "vdd", *UNIT),
         ".control",
         "dc vg 0.8 2.7 0.005",
         "let id = -i(vd)",
@@ -170,8 +170,8 @@ def calibrate():
         "xref vdda vddd 0 0 0 0 vddd vbb vcol vtp vtpc vbn idac ptat_ref",
         "vdd vdda 0 pwl(0 0 10u {vdd})",
         "vdl vddd 0 {vddd}",
-        mos("u", "pmos", "a", "vtp", "vdda", "vdda", 10e-6, 20e-6),
-        mos("uc", "pmos", "d", "vtpc", "a", "vdda", 10e-6, 2e-6),
+        mos("u", "pmos", "a", "vtp", "vdda", "vdda", *UNIT),
+        mos("uc", "pmos", "d", "vtpc", "a", "vdda", *UNIT_CASCODE),
         "vu d 0 pwl(0 0 10u 1.2)",
         "vi vdda idac 1.0",
         ".control",
@@ -250,15 +250,13 @@ def main():
     # tune reference and cascode bias
     gate = unit_gate_cap()
     load = UNIT_STACKS * gate
-    slow_vsg, _ = unit_triode("slow_cold", 0.69 * 0.83 * I8, VDS_SLOW_CODE0)
-    fast_vsg, fast_gm = unit_triode("fast_hot", 1.32 * I8, VDS_FAST_CODE8)
-    follower = float(tables.gm_id_at("nmos", 1e-6, FOLLOWER_BIAS / FOLLOWER_WIDTH)) * FOLLOWER_BIAS
-    pole = 1.73 * fast_gm * load / follower
+    slow_vsg, slow_gm = unit_drive("slow_cold", 0.69 * 0.83 * I8, VDS_SLOW_CODE0)
+    fast_vsg, fast_gm = unit_drive("fast_hot", 1.32 * I8, VDS_FAST_CODE8)
     print(f"\nunit gate {gate * 1e12:.2f} pF, {UNIT_STACKS} stacks {load * 1e12:.0f} pF on vtp")
     print(f"  unit vsg {slow_vsg:.2f} V at slow_cold code 0 with vds {VDS_SLOW_CODE0} V, "
           f"{fast_vsg:.2f} V at fast_hot code 8 with vds {VDS_FAST_CODE8} V, gm {fast_gm * 1e6:.1f} uS")
-    print(f"  follower gm {follower * 1e6:.0f} uS at {FOLLOWER_BIAS * 1e6:g} uA, reference pole at least "
-          f"{pole * 1e12:.1f} pF for 60 deg, cmim side {math.sqrt(pole / MIM_DENSITY) * 1e6:.0f}u")
+    print(f"  the reference stack is a plain diode through its cascode: the trim sinks charge the "
+          f"{load * 1e12:.0f} pF of vtp at the unit's gm, a pole near {slow_gm / load / 2 / math.pi / 1e3:.0f} kHz at slow_cold")
     ratio = 1.32 / (0.69 * 0.83)
     trimmed = (VDS_FAST_CODE8 - VDS_SLOW_CODE0) / (ratio - 1) / 0.69 / 0.83
     fixed = VDS_SLOW_CODE0 - trimmed * 0.69 * 0.83

@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan, and later by a
+second reading of the plan against the specification. Each finding below names its failing case, how severe it
+is, the fix or the reason for none, the run that covers it and that run's result on the current circuit. Runs
+named by bench are the project's own benches in ``benches/`` and ``onevra/``. Every result is from the schematic
+netlists with estimated wire loads. Entries marked *not run yet* belong to parts that are not built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R1
+     - Q_o with its emitter at vss makes the product of input and output currents constant, so the output is
+       1.4 uA instead of 64 uA at code 16 and the gain moves by 60 dB over the codes.
+     - high
+     - Q_o has its base on V_BB and its emitter on the emitter node of Q_ef1, whose feedback sink carries I_g
+       plus the output current.
+     - dcgain bench: output bias over 4 uA times the code at every code; function and dcgain rows.
+     - @R1@
+   * - R2
+     - The doubly terminated ladder has a DC gain of 1/2, so equal Q_i and Q_o read -6 dB.
+     - high
+     - Q_o has twice the units of Q_ef1 (32 against 16).
+     - function bench at tt; dcgain bench at code 16.
+     - @R2@
+   * - R3
+     - A follower biased by a plain I_g sink is turned off by the emitter-driven terms that draw from its
+       emitter.
+     - high
+     - Every follower has its collector current forced to I_g by a feedback sink on its emitter node.
+     - dcgain bench prints the collector current of every follower of half p at code 16.
+     - @R3@
+   * - R4
+     - The model uses kT/q where the npn follows n kT/q, which puts the model 2 to 3% high in f3db.
+     - medium
+     - n V_t from the slope of ln Ic against Vbe of a unit npn at the corner.
+     - model bench at fast_hot.
+     - not run yet, the model is not built
+   * - R5
+     - A 1 MOhm resistor to ground at the pin leaks 1.5 uA of the 4 uA bias at code 1.
+     - medium
+     - The source resistor is in series with 1 uF, and the bench fixture charges that capacitor to the pin level
+       during start-up of a transient.
+     - noise bench: Q_i collector current at its operating point, code 1.
+     - @R5@
+   * - R6
+     - nmos cascodes with their gates referenced to vss saturate the core terms.
+     - high
+     - The cascode gate line vcol is a replica cascode on the 2 Vbe string less a PTAT drop, so the mirrored
+       term collectors sit about 0.17 V below V_BB.
+     - vce bench: least Vce and largest Vbc of every npn13G2 group at codes 1 and 31.
+     - @R6@
+   * - R7
+     - Follower collectors on vdda give a Vce of about 2 V.
+     - high
+     - Each follower collector is fed by its own I_g source and sits at a gate-source voltage plus a Vbe above
+       vss, near 1.5 V.
+     - vce bench, vce_max row at 2.7 V.
+     - @R7@
+   * - R8
+     - With single-unit followers the half-to-half gain error is beyond the reach of a 5-bit bal trim.
+     - high
+     - 16 separate units in every loop term, follower and Q_i, 32 in Q_o; 6-bit bal and shape trims.
+     - cmrr bench prints each sample's codes; an end code is a miss.
+     - @R8@
+   * - R9
+     - A mismatch in one section 2 term leaves a band-edge error that no DC trim removes.
+     - high
+     - 6-bit shape trim on I_g of the section 2 follower of half p, searched with a common-mode tone at
+       0.9 MHz.
+     - a fixed case with 2.5 mV in series with one term's base, trims searched; then cmrr at 20 samples.
+     - @R9@
+   * - R10
+     - A PTAT DAC unit leaves the step tone above the bias at slow_cold.
+     - high
+     - The DAC unit is temperature-flat (Vbe/R plus delta-Vbe/R).
+     - step bench prints the least i_i+ at every corner.
+     - @R10@
+   * - R11
+     - The test-mode walk counted as rising steps reads 30, not 31.
+     - high
+     - Count plateaus that each rise by 0.5 to 1.5 of the first step.
+     - measurement tests on synthetic walks (done); testmode bench.
+     - tests pass (full walk 31, stop at 30 reads 30, entry by a fall from 28 reads 31); testmode bench not run
+       yet, the sequencer is not built
+   * - R12
+     - Body effect on M_f puts X 0.3 V above the plan at slow_cold, code 31 peak.
+     - medium
+     - M_f in weak inversion, V_BB on 2 Vbe, DAC compliance 0.45 V.
+     - vce bench at code 31 with peak I_bias prints the least headroom vdda - X of the DAC.
+     - @R12@
+   * - R13
+     - A tester-like trim search could exceed the CI time.
+     - medium
+     - bal by .op at codes 6 and 28 with a binary search, shape by AC, in one ngspice run per sample.
+     - time of one cmrr sample at tt.
+     - @R13@
+   * - R14
+     - The planted fault "followers merged" moves no row.
+     - medium
+     - Plant section 2 made lossy by an I_tune leg instead.
+     - the patch applied, function at every corner.
+     - not run yet, the planted faults come later
+   * - R15
+     - Trimming the cell's resistor gives a top step of 7.9%.
+     - medium
+     - Linear current-mode trim after the cell, 18 fixed units plus 8, 4, 2 and 1, step 3.85% of code 8.
+     - trim bench at every corner.
+     - @R15@
+   * - R16
+     - Base currents into V_BB move the gain over the codes.
+     - medium
+     - V_BB buffered below 100 Ohm at 1 MHz.
+     - dcgain bench at slow_cold.
+     - @R16@
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - C1
+     - The 600 kHz step tone drives the state of section 1 close to zero at code 6, because the internal states
+       peak above the input at that frequency.
+     - high
+     - Still open. Bias-only terms, equal in both halves, that lift every state above its signal peak.
+     - step bench prints the least state of each section relative to its quiescent value
+       (least_state_ratio, a project row with a floor of 0.1).
+     - @C1@
+   * - C2
+     - A downward code step with a signal present can cut off both halves, and no bench steps down.
+     - high
+     - Still open. The DAC's falling edge is slowed by an RC on each switch gate, which is not enough; the edge
+       must be shaped so that no state reaches zero.
+     - step bench steps 28 back to 6 under the tone (disturbance_down_pct, a project row at 5%).
+     - @C2@
+   * - C3
+     - With every follower collector on the shared vcol rail, no node shows a follower's current, so the
+       feedback sink has nothing to sense.
+     - high
+     - Each follower collector has its own I_g source and drives its own sink; vcol is only a cascode gate line.
+     - dcgain bench prints every follower's collector current (R3); loops bench shows each follower loop's
+       phase margin.
+     - @C3@
