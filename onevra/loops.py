@@ -108,7 +108,8 @@ def run(setup):
 
         # the probe nodes need hints of their own, else the .op at fast_hot fails
         start += "".join(f".nodeset v({node}_loop)={value}\n" for node, value in
-                         re.findall(r"^\.nodeset v\((\S+\.nf)\)=(\S+)$", start, re.MULTILINE))
+                         re.findall(r"^\.nodeset v\((xdut\.(?:xin[pn]|xout[pn]|xcore\.x[pn]\.xf[123])\.nf)\)=(\S+)$",
+                                    start, re.MULTILINE))
         text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, start))
         ngspice.run(setup.folder, f"loops_{code}", text)
         for name in LOOPS:

@@ -62,3 +62,31 @@ loop pulls Q_o's emitter to ground, the base current of Q_o overloads the V_BB b
 vcol, which was derived from V_BB, falls with it, so the start-up clamps could not lift the cap nodes. vcol now
 hangs on the unbuffered 2 Vbe string of the reference, which fed 1 uA more for it, and the macro starts in about
 12 us.
+
+## Trim steps uneven at the untrimmed code
+
+The bal and shape sinks have one device a bit, from 0.3u to 9.6u wide at 32u long. The narrow least bit carries
+less than its share, so the step from code 31 to 32 is about three ordinary steps, right at the untrimmed code,
+and the shape search of one mismatch sample runs out of range at code 0 (cmrr bench, tt, sample 12, 23.1 dB).
+Rebuilding every bit of one long unit (1u/80u, m = 1 to 32) with a 1% least bit made the rejection much worse
+(8 of 20 samples under 30 dB, worst 7.9 dB, the shape search stuck near code 32), so that change was taken back.
+The cause of that loss was not found. The uneven step and the short shape range are open.
+
+## Step disturbance
+
+The step from code 6 to 28 under the 600 kHz tone disturbs the differential output by 20 to 23% of its peak
+(step bench, all corners, schematic), against 5%. The deviation lasts about 0.5 us and sits on the fast rise of
+the bias (the DAC moves about 100 uA in 0.3 us and overshoots briefly while its bits change). Halving the tone
+leaves the relative figure unchanged, so the error is multiplicative rather than clipping. The likely cause is the
+output follower's loop: its sink must pick up the rising output current, and with a unity-gain frequency near
+6 MHz Q_ef1 carries several microamperes of that ramp for a while, which scales the output of each half. This is
+open. The cures under study are a faster output loop (more I_g in Q_ef1, with Q_ef1 and Q_o resized to keep the
+gain) and a slower, monotonic bias edge inside the 1 us settling budget.
+
+## A second operating point
+
+At slow_cold and code 1, a .op started from hints taken at code 16 fails, and ngspice's fallback lands on a state
+with 16 mA in each output, while a transient from zero settles normally to 3.8 uA. It resembles the stuck start-up
+described above, but it was not analysed further. Every bench now reaches its operating point from a transient at
+its own code, and start-up is checked by transients only, so this state is not reached there. Whether a transient
+can reach it at some crossing of the ranges is not known yet.
