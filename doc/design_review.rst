@@ -27,20 +27,20 @@ First review
      - Q_o has its base on V_BB and its emitter on the emitter node of Q_ef1, whose feedback sink carries I_g
        plus the output current.
      - dcgain bench: output bias over 4 uA times the code at every code; function and dcgain rows.
-     - @R1@
+     - Output bias over the Q_i bias within 0.57% (tt) and 0.25% (fast_hot), 1.44% at slow_cold, where base currents weigh most. function and dc_gain_change met.
    * - R2
      - The doubly terminated ladder has a DC gain of 1/2, so equal Q_i and Q_o read -6 dB.
      - high
      - Q_o has twice the units of Q_ef1 (32 against 16).
      - function bench at tt; dcgain bench at code 16.
-     - @R2@
+     - 0.06 dB at tt (function); 0.02 to 0.15 dB over the corners.
    * - R3
      - A follower biased by a plain I_g sink is turned off by the emitter-driven terms that draw from its
        emitter.
      - high
      - Every follower has its collector current forced to I_g by a feedback sink on its emitter node.
      - dcgain bench prints the collector current of every follower of half p at code 16.
-     - @R3@
+     - 4.996 to 5.010 uA against I_g of 5.01 uA (tt); within 0.3% of I_g at slow_cold and fast_hot. Not yet recorded through the step.
    * - R4
      - The model uses kT/q where the npn follows n kT/q, which puts the model 2 to 3% high in f3db.
      - medium
@@ -53,40 +53,40 @@ First review
      - The source resistor is in series with 1 uF, and the bench fixture charges that capacitor to the pin level
        during start-up of a transient.
      - noise bench: Q_i collector current at its operating point, code 1.
-     - @R5@
+     - 4.05 uA at tt, equal to the DAC unit; 3.68 and 4.50 uA at slow_cold and fast_hot, each equal to that corner's unit.
    * - R6
      - nmos cascodes with their gates referenced to vss saturate the core terms.
      - high
      - The cascode gate line vcol is a replica cascode on the 2 Vbe string less a PTAT drop, so the mirrored
        term collectors sit about 0.17 V below V_BB.
      - vce bench: least Vce and largest Vbc of every npn13G2 group at codes 1 and 31.
-     - @R6@
+     - At 2.7 V: least Vce 0.30 V and largest Vbc 0.36 V (tt), 0.24 V and 0.31 V (fast_hot). At slow_cold the mirrored terms saturate at code 1 with a full-scale input (Vce 7 mV, Vbc 0.89 V). Open.
    * - R7
      - Follower collectors on vdda give a Vce of about 2 V.
      - high
      - Each follower collector is fed by its own I_g source and sits at a gate-source voltage plus a Vbe above
        vss, near 1.5 V.
      - vce bench, vce_max row at 2.7 V.
-     - @R7@
+     - 1.02 V (tt), 1.36 V (slow_cold), 0.95 V (fast_hot), met.
    * - R8
      - With single-unit followers the half-to-half gain error is beyond the reach of a 5-bit bal trim.
      - high
      - 16 separate units in every loop term, follower and Q_i, 32 in Q_o; 6-bit bal and shape trims.
      - cmrr bench prints each sample's codes; an end code is a miss.
-     - @R8@
+     - 20 samples at tt: bal codes 15 to 56, shape codes 0 to 44; one end code (sample 12, shape 0).
    * - R9
      - A mismatch in one section 2 term leaves a band-edge error that no DC trim removes.
      - high
      - 6-bit shape trim on I_g of the section 2 follower of half p, searched with a common-mode tone at
        0.9 MHz.
      - a fixed case with 2.5 mV in series with one term's base, trims searched; then cmrr at 20 samples.
-     - @R9@
+     - The fixed 2.5 mV case is not run yet. cmrr at 20 samples: worst 23.1 dB (sample 12), the other 19 from 32.0 to 46.0 dB. Unmet, listed.
    * - R10
      - A PTAT DAC unit leaves the step tone above the bias at slow_cold.
      - high
      - The DAC unit is temperature-flat (Vbe/R plus delta-Vbe/R).
      - step bench prints the least i_i+ at every corner.
-     - @R10@
+     - Least i_i+ 2.96 uA (tt), 1.55 uA (slow_cold), 5.24 uA (fast_hot). The DAC gives 22.2 uA at code 6 at slow_cold.
    * - R11
      - The test-mode walk counted as rising steps reads 30, not 31.
      - high
@@ -99,13 +99,13 @@ First review
      - medium
      - M_f in weak inversion, V_BB on 2 Vbe, DAC compliance 0.45 V.
      - vce bench at code 31 with peak I_bias prints the least headroom vdda - X of the DAC.
-     - @R12@
+     - Least vdda - X 1.12 V (tt), 0.91 V (slow_cold) and 1.29 V (fast_hot) at 2.7 V. @R12B@
    * - R13
      - A tester-like trim search could exceed the CI time.
      - medium
      - bal by .op at codes 6 and 28 with a binary search, shape by AC, in one ngspice run per sample.
      - time of one cmrr sample at tt.
-     - @R13@
+     - One cmrr sample takes 111 to 153 s on a loaded machine, about half of it the settling transient. The testmode deck is not built yet.
    * - R14
      - The planted fault "followers merged" moves no row.
      - medium
@@ -117,13 +117,13 @@ First review
      - medium
      - Linear current-mode trim after the cell, 18 fixed units plus 8, 4, 2 and 1, step 3.85% of code 8.
      - trim bench at every corner.
-     - @R15@
+     - -30.7%, +26.9% and a largest step of 3.84% at all three corners, met.
    * - R16
      - Base currents into V_BB move the gain over the codes.
      - medium
      - V_BB buffered below 100 Ohm at 1 MHz.
      - dcgain bench at slow_cold.
-     - @R16@
+     - 0.11 dB over codes 1 to 31 at slow_cold, met.
 
 Second review
 -------------
@@ -145,14 +145,14 @@ Second review
      - Still open. Bias-only terms, equal in both halves, that lift every state above its signal peak.
      - step bench prints the least state of each section relative to its quiescent value
        (least_state_ratio, a project row with a floor of 0.1).
-     - @C1@
+     - Least state 0.019 of quiescent (tt), 0.006 (slow_cold), 0.026 (fast_hot). Open, listed.
    * - C2
      - A downward code step with a signal present can cut off both halves, and no bench steps down.
      - high
      - Still open. The DAC's falling edge is slowed by an RC on each switch gate, which is not enough; the edge
        must be shaped so that no state reaches zero.
      - step bench steps 28 back to 6 under the tone (disturbance_down_pct, a project row at 5%).
-     - @C2@
+     - Disturbance 29.9% (tt), 24.6% (slow_cold), 22.8% (fast_hot). Open, listed. The step from 31 to 1 is not run yet.
    * - C3
      - With every follower collector on the shared vcol rail, no node shows a follower's current, so the
        feedback sink has nothing to sense.
@@ -160,4 +160,4 @@ Second review
      - Each follower collector has its own I_g source and drives its own sink; vcol is only a cascode gate line.
      - dcgain bench prints every follower's collector current (R3); loops bench shows each follower loop's
        phase margin.
-     - @C3@
+     - Follower currents within 0.3% of I_g at every corner; follower loop margins 77 to 85 degrees. Fixed.

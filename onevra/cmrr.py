@@ -1,4 +1,3 @@
-import math
 import sys
 import time
 
@@ -12,6 +11,7 @@ from onevra.ngspice import (
     deck,
     fixture,
     header_text,
+    report,
     run,
     set_code,
     set_fixed,
@@ -251,12 +251,6 @@ def rejection(folder, code):
     ratio = 20 * np.log10(differential / np.maximum(common, 1e-30 * differential))
     worst = int(np.argmin(ratio))
     return float(ratio[worst]), float(freq[inside][worst])
-
-
-def report(name, value):
-    if not math.isfinite(value):
-        raise SimulationError(f"{name} is not a number")
-    print(f"{name} = {value:.6g}")
 
 
 def main():

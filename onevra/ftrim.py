@@ -1,4 +1,3 @@
-import math
 import sys
 
 import numpy as np
@@ -11,6 +10,7 @@ from onevra.ngspice import (
     deck,
     fixture,
     header_text,
+    report,
     run,
     set_fixed,
     settle,
@@ -59,12 +59,6 @@ def sweep_deck(setup, header, nodesets, trim, code, runs, title):
         ]
     )
     return deck(title, header, setup.netlist, body)
-
-
-def report(name, value):
-    if not math.isfinite(value):
-        raise SimulationError(f"{name} is not a number")
-    print(f"{name} = {value:.6g}")
 
 
 def main():

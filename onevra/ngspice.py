@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -98,6 +99,13 @@ def spiceinit(folder):
     lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def report(name, value):
+    """Print a figure for the sign-off runner; a figure that is not a number fails."""
+    if not math.isfinite(value):
+        raise SimulationError(f"{name} is not a number")
+    print(f"{name} = {value:.6g}")
 
 
 def check_log(text, source="ngspice"):

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from onevra import measure
+from onevra.ngspice import SimulationError, report
 
 
 def folder():
@@ -19,12 +20,6 @@ def differential(path):
     """The differential output current, into the macro's pins, from an i(voutp) i(voutn) record."""
     t, (load_p, load_n) = measure.read_wrdata(path, 2)
     return t, load_n - load_p
-
-
-def report(name, value):
-    if not math.isfinite(value):
-        raise SystemExit(f"{name} is not a number")
-    print(f"{name} = {value:.6g}")
 
 
 def function(where):
@@ -123,7 +118,10 @@ def main():
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", type=Path)
     args = parser.parse_args()
-    BENCHES[args.bench](args.folder or folder())
+    try:
+        BENCHES[args.bench](args.folder or folder())
+    except (SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"{args.bench}: {error}")
 
 
 if __name__ == "__main__":

@@ -23,10 +23,30 @@ and II.B.
 
 ## Results
 
-Figures from the schematic netlists with estimated wire loads, simulated by the project's benches through
-`signoff`. Each names its bench and corners; "all" means tt, slow_cold and fast_hot.
+Figures from the project's benches run through `signoff run`. Each names its bench and corners.
 
-@RESULTS@
+| Figure | Limit | Result | Bench, corners |
+|---|---|---|---|
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | 0.06 dB at tt, 0.02 to 0.15 dB over all | function, all |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 39.1 dB at tt, 32.1 dB worst (fast_hot) | function, all |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.998 to 1.037 MHz, trim codes 9, 14, 4 | ftrim, all |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 6.2 nA at tt, 6.4 nA worst | noise, all |
+| DC gain change over codes 1 to 31 | at most 1 dB | 0.09 dB at tt, 0.11 dB worst | dcgain, all |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.03% at tt, 0.045% worst | thd, all |
+| Quiescent power, code 1 | at most 600 uW | 427 uW | power, tt |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.02 V at tt, 1.36 V worst (slow_cold) | vce, all |
+| Bias settling, code 6 to 28 | at most 1 us | 0.42 us at tt, 0.44 us worst | step, all |
+| Step disturbance, code 6 to 28 | at most 5% | 23.5% at tt, 19.6 to 23.5% (unmet) | step, all |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 23.1 dB worst (unmet), 19 samples 32.0 to 46.0 dB | cmrr, tt |
+| Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim, all |
+| Largest trim step | at most 4% | 3.84% | trim, all |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 74 deg at tt, 69 deg worst | loops, all |
+| Reference start-up | at most 20 us | 14.5 us at tt, 15.6 us worst | startup, all |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 37.1 dB at tt, 35.5 to 42.4 dB | im3, all |
+
+"All" is tt, slow_cold and fast_hot; every figure is from the schematic netlists with estimated wire loads.
+The model, the test-mode sequencer, its logic flow and the drawn core are not built yet, so their rows are not
+measured.
 
 Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons.
 

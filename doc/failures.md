@@ -77,11 +77,15 @@ The cause of that loss was not found. The uneven step and the short shape range 
 The step from code 6 to 28 under the 600 kHz tone disturbs the differential output by 20 to 23% of its peak
 (step bench, all corners, schematic), against 5%. The deviation lasts about 0.5 us and sits on the fast rise of
 the bias (the DAC moves about 100 uA in 0.3 us and overshoots briefly while its bits change). Halving the tone
-leaves the relative figure unchanged, so the error is multiplicative rather than clipping. The likely cause is the
-output follower's loop: its sink must pick up the rising output current, and with a unity-gain frequency near
-6 MHz Q_ef1 carries several microamperes of that ramp for a while, which scales the output of each half. This is
-open. The cures under study are a faster output loop (more I_g in Q_ef1, with Q_ef1 and Q_o resized to keep the
-gain) and a slower, monotonic bias edge inside the 1 us settling budget.
+leaves the relative figure unchanged. The first suspect was the output follower's loop, whose sink must pick up
+the rising output current while Q_ef1 stays at I_g. This is open.
+Three runs narrowed it down (step bench, tt, schematic): an output follower loop about four times faster gave
+26%, faster core follower loops 21.6%, and an ideal V_BB 22.9%, so none of these is the cause. Clipping is not
+the cause either: with a 10 uA tone the state of section 1 stays above 0.45 of its quiescent value before the step
+(from the small-signal state gain at 600 kHz, 1.33 times its DC value at code 6, where the ladder gives 1.20), and
+the relative disturbance is still 23%. With the full 20 uA tone the state of section 1 does reach zero at code 6,
+as the second review foresaw, which is a separate miss (state_headroom). What makes the fast bias rise show in the
+differential output is not known yet.
 
 ## A second operating point
 
