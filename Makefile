@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 
-.PHONY: all sizing sim test unit signoff pending clean
+.PHONY: all sizing sim test unit signoff pending review clean
 
 all: test
 
@@ -20,6 +20,9 @@ unit:
 
 signoff:
 	signoff run $(CONFIG)
+
+review:
+	$(PYTHON) -m onevra.review term_offset
 
 pending:
 	@echo "open items (signoff/pending):"

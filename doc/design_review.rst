@@ -67,20 +67,21 @@ First review
      - Each follower collector is fed by its own I_g source and sits at a gate-source voltage plus a Vbe above
        vss, near 1.5 V.
      - vce bench, vce_max row at 2.7 V.
-     - 1.02 V (tt), 1.36 V (slow_cold), 0.95 V (fast_hot), met.
+     - 1.11 V (tt, the V_BB shunt of the reference), 1.36 V (slow_cold), 0.95 V (fast_hot), met.
    * - R8
      - With single-unit followers the half-to-half gain error is beyond the reach of a 5-bit bal trim.
      - high
      - 16 separate units in every loop term, follower and Q_i, 32 in Q_o; 6-bit bal and shape trims.
      - cmrr bench prints each sample's codes; an end code is a miss.
-     - 20 samples at tt: bal codes 15 to 56, shape codes 0 to 44; one end code (sample 12, shape 0).
+     - 20 samples at tt: bal codes 19 to 50, shape codes 2 to 41, no end code.
    * - R9
      - A mismatch in one section 2 term leaves a band-edge error that no DC trim removes.
      - high
      - 6-bit shape trim on I_g of the section 2 follower of half p, searched with a common-mode tone at
        0.9 MHz.
-     - a fixed case with 2.5 mV in series with one term's base, trims searched; then cmrr at 20 samples.
-     - The fixed 2.5 mV case is not run yet. cmrr at 20 samples: worst 23.1 dB (sample 12), the other 19 from 32.0 to 46.0 dB. Unmet, listed.
+     - a fixed case with 2.5 mV in series with the base of the section 2 term from section 3 in half p, trims
+       searched; then cmrr at 20 samples.
+     - Fixed case (``make review``): bal 27, shape 38, 44.5 dB. cmrr at 20 samples: 32.3 to 48.3 dB, met.
    * - R10
      - A PTAT DAC unit leaves the step tone above the bias at slow_cold.
      - high
@@ -99,13 +100,13 @@ First review
      - medium
      - M_f in weak inversion, V_BB on 2 Vbe, DAC compliance 0.45 V.
      - vce bench at code 31 with peak I_bias prints the least headroom vdda - X of the DAC.
-     - Least vdda - X 1.12 V (tt), 0.91 V (slow_cold) and 1.29 V (fast_hot) at 2.7 V. @R12B@
+     - Least vdda - X 1.12 V (tt), 0.91 V (slow_cold) and 1.29 V (fast_hot) at 2.7 V; 0.51 V at slow_cold and 2.3 V, where Vce(Q_f) reaches 1.32 V. Met.
    * - R13
      - A tester-like trim search could exceed the CI time.
      - medium
      - bal by .op at codes 6 and 28 with a binary search, shape by AC, in one ngspice run per sample.
      - time of one cmrr sample at tt.
-     - One cmrr sample takes 111 to 153 s on a loaded machine, about half of it the settling transient. The testmode deck is not built yet.
+     - One cmrr sample takes 104 to 129 s with eight samples running at once, about 50 s of it the settling transient. The testmode deck is not built yet.
    * - R14
      - The planted fault "followers merged" moves no row.
      - medium

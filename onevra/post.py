@@ -76,10 +76,22 @@ NPN_HALF = {
 }
 
 
+# collector, base and emitter of the reference's npn13G2 devices
+NPN_REFERENCE = {
+    "q_1": ("xref.b", "xref.b", "0"),
+    "q_8": ("xref.c8", "xref.b", "xref.e8"),
+    "q_a": ("xref.qa", "xref.qa", "0"),
+    "q_b": ("xref.tt", "xref.tt", "xref.qa"),
+    "q_2": ("xref.c2", "xref.x", "0"),
+    "q_v": ("xref.qv", "xref.bv", "0"),
+}
+
+
 def npn_nodes():
     for half in "pn":
         for name, nodes in NPN_HALF.items():
             yield f"{name}_{half}", [node.format(h=half) for node in nodes]
+    yield from NPN_REFERENCE.items()
 
 
 def voltage(record, node):

@@ -75,8 +75,8 @@ cw_c c vss 30f
 
 .subckt follower_trim vdda vss b e vtp vtpc vbn s0 s1 s2 s3 s4 s5
 xq c b e vss npn16
-xmg g vtp vdda vdda sg13_hv_pmos w=37.2u l=6u as=12.6p ad=12.6p ps=75.08u pd=75.08u ; 1.24 units, shape takes 0 to 0.47 units off
-xmgc c vtpc g vdda sg13_hv_pmos w=37.2u l=1u as=12.6p ad=12.6p ps=75.08u pd=75.08u ; cascode
+xmg g vtp vdda vdda sg13_hv_pmos w=39.6u l=6u as=13.5p ad=13.5p ps=79.88u pd=79.88u ; 1.32 units, shape takes 0 to 0.63 units off
+xmgc c vtpc g vdda sg13_hv_pmos w=39.6u l=1u as=13.5p ad=13.5p ps=79.88u pd=79.88u ; cascode
 xtrim c vbn vss s0 s1 s2 s3 s4 s5 trim_sink
 xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, c sits near 1.5 v
 xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 ua

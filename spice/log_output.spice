@@ -6,8 +6,8 @@
 xqef1 cf v3 eo vss npn16 ; same units as the core followers
 
 * i_g of q_ef1, trimmed down by bal
-xmg cg vtp vdda vdda sg13_hv_pmos w=37.2u l=6u as=12.6p ad=12.6p ps=75.08u pd=75.08u ; 1.24 units, bal takes 0 to 0.47 units off
-xmgc cf vtpc cg vdda sg13_hv_pmos w=37.2u l=1u as=12.6p ad=12.6p ps=75.08u pd=75.08u ; cascode, same density as the unit
+xmg cg vtp vdda vdda sg13_hv_pmos w=39.6u l=6u as=13.5p ad=13.5p ps=79.88u pd=79.88u ; 1.32 units, bal takes 0 to 0.63 units off
+xmgc cf vtpc cg vdda sg13_hv_pmos w=39.6u l=1u as=13.5p ad=13.5p ps=79.88u pd=79.88u ; cascode, same density as the unit
 xtrim cf vbn vss bal0 bal1 bal2 bal3 bal4 bal5 trim_sink
 
 * feedback sink on eo, carries i_g and the output current

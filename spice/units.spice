@@ -4,14 +4,14 @@ xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
 xmc out vtpc g vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
 .ends
 
-* 6-bit sink trim, lsb 0.75% of i_g, code 32 untrimmed
+* 6-bit sink trim, lsb 1% of i_g, code 32 untrimmed
 .subckt trim_sink node vbn vss b0 b1 b2 b3 b4 b5
-xs0 node vbn d0 vss sg13_hv_nmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xs1 node vbn d1 vss sg13_hv_nmos w=0.6u l=32u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xs2 node vbn d2 vss sg13_hv_nmos w=1.2u l=32u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-xs3 node vbn d3 vss sg13_hv_nmos w=2.4u l=32u as=0.82p ad=0.82p ps=5.48u pd=5.48u
-xs4 node vbn d4 vss sg13_hv_nmos w=4.8u l=32u as=1.63p ad=1.63p ps=10.28u pd=10.28u
-xs5 node vbn d5 vss sg13_hv_nmos w=9.6u l=32u as=3.26p ad=3.26p ps=19.88u pd=19.88u
+xs0 node vbn d0 vss sg13_hv_nmos w=0.4u l=32u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xs1 node vbn d1 vss sg13_hv_nmos w=0.8u l=32u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xs2 node vbn d2 vss sg13_hv_nmos w=1.6u l=32u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xs3 node vbn d3 vss sg13_hv_nmos w=3.2u l=32u as=1.09p ad=1.09p ps=7.08u pd=7.08u
+xs4 node vbn d4 vss sg13_hv_nmos w=6.4u l=32u as=2.18p ad=2.18p ps=13.48u pd=13.48u
+xs5 node vbn d5 vss sg13_hv_nmos w=12.8u l=32u as=4.35p ad=4.35p ps=26.28u pd=26.28u
 xw0 d0 b0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw1 d1 b1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw2 d2 b2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

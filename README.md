@@ -34,10 +34,10 @@ Figures from the project's benches run through `signoff run`. Each names its ben
 | DC gain change over codes 1 to 31 | at most 1 dB | 0.09 dB at tt, 0.11 dB worst | dcgain, all |
 | THD at 100 kHz, codes 5 and 31 | at most 1% | 0.03% at tt, 0.045% worst | thd, all |
 | Quiescent power, code 1 | at most 600 uW | 427 uW | power, tt |
-| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.02 V at tt, 1.36 V worst (slow_cold) | vce, all |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.11 V at tt, 1.36 V worst (slow_cold) | vce, all |
 | Bias settling, code 6 to 28 | at most 1 us | 0.42 us at tt, 0.44 us worst | step, all |
 | Step disturbance, code 6 to 28 | at most 5% | 23.5% at tt, 19.6 to 23.5% (unmet) | step, all |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 23.1 dB worst (unmet), 19 samples 32.0 to 46.0 dB | cmrr, tt |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 32.3 dB worst, 32.3 to 48.3 dB | cmrr, tt |
 | Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim, all |
 | Largest trim step | at most 4% | 3.84% | trim, all |
 | Phase margin of every loop, codes 1 and 31 | at least 45 deg | 74 deg at tt, 69 deg worst | loops, all |
@@ -64,7 +64,8 @@ Build everything from source, run the unit tests and the whole sign-off, as CI d
 
     make test
 
-`make sizing` regenerates the device tables and prints every size with its reason. The sizes are carried by the
+`make sizing` regenerates the device tables and prints every size with its reason. `make review` runs the design
+review's cases that no sign-off row holds (a 2.5 mV term offset in half p, trims searched). The sizes are carried by the
 subcircuits in `spice/`, one block a file.
 
 ## Repository
@@ -74,7 +75,7 @@ subcircuits in `spice/`, one block a file.
 | spice/ | one subcircuit a file, shared unit cells in units.spice, the top level onevra.spice |
 | sizing/ | the device tables (Ic-Vbe of npn13G2, gm/ID of sg13_hv MOS) and the sizing scripts |
 | benches/ | ngspice decks and the fixture they share |
-| onevra/ | measurement code and the command benches (noise, dcgain, loops, cmrr, ftrim) |
+| onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim) and the review runs |
 | signoff/ | the configuration, the copied limits and the pending list |
 | tests/ | unit tests of the measurement code |
 | doc/ | datasheet, design review, design failures |

@@ -29,8 +29,8 @@ lowers the trimmed current. The zero input disconnects both pins and ties them t
 | outp, outn | out | 1.0 to 1.6 V | output currents, I_bias plus signal |
 | code[4:0] | in | vddd | bias code 1 to 31, I_bias = 4 uA x code per half |
 | trim[3:0] | in | vddd | corner trim, I_tune = I_8 (18 + code) / 26 |
-| bal[5:0] | in | vddd | DC gain trim of half p, about 1% of its gain a code |
-| shape[5:0] | in | vddd | I_g trim of the section 2 follower of half p, about 1% a code |
+| bal[5:0] | in | vddd | DC gain trim of half p, 1% of its gain a code |
+| shape[5:0] | in | vddd | I_g trim of the section 2 follower of half p, 1% of I_g a code |
 | zero | in | vddd | high: pins off and tied to vss |
 
 The test-mode sequencer ports (test_mode, tclk, rst_n) are not part of this release.
@@ -46,10 +46,10 @@ The test-mode sequencer ports (test_mode, tclk, rst_n) are not part of this rele
 | DC gain change over codes 1 to 31 | at most 1 dB | 0.09 dB at tt, 0.11 dB worst | dcgain, all |
 | THD at 100 kHz, codes 5 and 31 | at most 1% | 0.03% at tt, 0.045% worst | thd, all |
 | Quiescent power, code 1 | at most 600 uW | 427 uW | power, tt |
-| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.02 V at tt, 1.36 V worst (slow_cold) | vce, all |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.11 V at tt, 1.36 V worst (slow_cold) | vce, all |
 | Bias settling, code 6 to 28 | at most 1 us | 0.42 us at tt, 0.44 us worst | step, all |
 | Step disturbance, code 6 to 28 | at most 5% | 23.5% at tt, 19.6 to 23.5% (unmet) | step, all |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 23.1 dB worst (unmet), 19 samples 32.0 to 46.0 dB | cmrr, tt |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 32.3 dB worst, 32.3 to 48.3 dB | cmrr, tt |
 | Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim, all |
 | Largest trim step | at most 4% | 3.84% | trim, all |
 | Phase margin of every loop, codes 1 and 31 | at least 45 deg | 74 deg at tt, 69 deg worst | loops, all |

@@ -63,14 +63,16 @@ vcol, which was derived from V_BB, falls with it, so the start-up clamps could n
 hangs on the unbuffered 2 Vbe string of the reference, which fed 1 uA more for it, and the macro starts in about
 12 us.
 
-## Trim steps uneven at the untrimmed code
+## Shape trim out of range
 
-The bal and shape sinks have one device a bit, from 0.3u to 9.6u wide at 32u long. The narrow least bit carries
-less than its share, so the step from code 31 to 32 is about three ordinary steps, right at the untrimmed code,
-and the shape search of one mismatch sample runs out of range at code 0 (cmrr bench, tt, sample 12, 23.1 dB).
-Rebuilding every bit of one long unit (1u/80u, m = 1 to 32) with a 1% least bit made the rejection much worse
-(8 of 20 samples under 30 dB, worst 7.9 dB, the shape search stuck near code 32), so that change was taken back.
-The cause of that loss was not found. The uneven step and the short shape range are open.
+With bal and shape sinks whose least bit was 0.75% of I_g (0.3u/32u up to 9.6u/32u), the shape search of one
+mismatch sample ended at code 0 and that sample gave 23.1 dB (cmrr bench, tt, sample 12, schematic). The narrow
+least bit also carries less than its share, so the step from code 31 to 32 was about three ordinary steps. The
+sink widths are now 4/3 larger (0.4u to 12.8u, a least bit of 1% and a range of about +-32%), and the trimmed
+followers' I_g sources are 1.32 units. All 20 samples then meet the row, 32.3 to 48.3 dB, with shape codes 2 to 41.
+A version with every bit built of one long unit (1u/80u, m = 1 to 32) was tried first and was much worse (8 of 20
+samples under 30 dB, the shape search stuck near code 32); why was not found, and it was not kept. The uneven step
+at code 32 is still there.
 
 ## Step disturbance
 
