@@ -1,19 +1,12 @@
 import math
-import os
-import re
-import subprocess
-import tempfile
+import sys
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+# run as a script, the package root is not on the path yet
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", 27, 2.5),
-    "slow_cold": ("mos_ss", "res_wcs", 0, 2.3),
-    "fast_hot": ("mos_ff", "res_bcs", 85, 2.7),
-}
+from sizing import kit
 
 UNIT = 4e-6
 PMOS_VTH_SIGMA = 4.5e-3
@@ -35,36 +28,11 @@ BIAS_RPPD_WIDTH = 1e-6
 
 
 def pmos(name, drain, gate, source, width, length):
-    junction = width * 0.31e-6
-    perimeter = 2 * (width + 0.31e-6)
-    return (f"x{name} {drain} {gate} {source} vdda sg13_hv_pmos w={width:g} l={length:g} "
-            f"as={junction:g} ad={junction:g} ps={perimeter:g} pd={perimeter:g}")
+    return kit.mos(name, "pmos", drain, gate, source, "vdda", width, length)
 
 
 def ngspice(body, corner="tt"):
-    mos, res, temp, vdd = CORNERS[corner]
-    deck = "\n".join([
-        "bias_dac sizing",
-        f".lib {MODELS}/cornerMOShv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib {res}",
-        f".lib {MODELS}/cornerCAP.lib cap_typ",
-        f".temp {temp}",
-        f"vdda vdda 0 {vdd}",
-        body,
-        ".end",
-        "",
-    ])
-    with tempfile.TemporaryDirectory(prefix="bias_dac_") as folder:
-        (Path(folder) / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\n"
-            + "".join(f"osdi {OSDI}/{name}.osdi\n" for name in ("psp103", "r3_cmc")))
-        (Path(folder) / "deck.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=300)
-    values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)", result.stdout, re.M))
-    if result.returncode != 0 or not values:
-        raise RuntimeError("ngspice failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
-    return {name: float(value) for name, value in values.items()}
+    return kit.run("bias_dac sizing", f"vdda vdda 0 {kit.CORNERS[corner][5]}\n{body}", corner)
 
 
 def diode(width, length, corner="tt", current=UNIT, lift=0.0):
@@ -91,7 +59,7 @@ def diode(width, length, corner="tt", current=UNIT, lift=0.0):
 def switch_drop(width, corner):
     # switch with its gate at vss, source a diode drop below vdda
     body = "\n".join([
-        f"vs s 0 {CORNERS[corner][3] - 0.2:g}",
+        f"vs s 0 {kit.CORNERS[corner][5] - 0.2:g}",
         pmos("s", "d", "0", "s", width, SWITCH_LENGTH),
         f"id d 0 {UNIT:g}",
         ".control",
@@ -120,19 +88,9 @@ def switch_gate_cap(width):
 
 
 def rppd_length(resistance, width):
-    # kit rppd with its heads, scaled from one trial length
     trial = 100e-6
-    body = "\n".join([
-        f"xr vdda 0 0 rppd w={width:g} l={trial:g} b=0",
-        ".control",
-        "op",
-        "let r = v(vdda) / abs(i(vdda))",
-        "echo \"r = $&r\"",
-        ".endc",
-    ])
-    measured = ngspice(body)["r"]
-    sheet = measured / (trial / width)
-    return trial * resistance / measured, sheet
+    measured = kit.rppd_resistance(width, trial)
+    return trial * resistance / measured, measured / (trial / width)
 
 
 def main():

@@ -1,9 +1,5 @@
 import math
-import os
-import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 
@@ -13,18 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 if __package__ in (None, ""):
     sys.path.insert(0, str(ROOT))
 
-from sizing import tables
+from sizing import kit, tables
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 CELL = ROOT / "spice" / "ptat_ref.spice"
-
-CORNERS = {
-    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27, 2.5, 1.2),
-    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 0, 2.3, 1.08),
-    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 85, 2.7, 1.32),
-}
 
 I8 = 5.0e-6
 TRIM_UNITS = 26
@@ -53,53 +40,12 @@ MIM_DENSITY = 1.5e-3
 
 
 def ngspice(body, corner="tt", cell=False):
-    mos, res, cap, hbt, temp, vdd, vddd = CORNERS[corner]
-    deck = [
-        "ptat_ref sizing",
-        f".lib {MODELS}/cornerMOShv.lib {mos}",
-        f".lib {MODELS}/cornerRES.lib {res}",
-        f".lib {MODELS}/cornerCAP.lib {cap}",
-        f".lib {MODELS}/cornerHBT.lib {hbt}",
-        f".temp {temp}",
-        f".param vdd={vdd} vddd={vddd}",
-        ".option method=gear reltol=1e-4",
-    ]
-    if cell:
-        deck.append(f".include {CELL}")
-    deck += [body, ".end", ""]
-    with tempfile.TemporaryDirectory(prefix="ptat_ref_") as folder:
-        (Path(folder) / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\n"
-            + "".join(f"osdi {OSDI}/{name}.osdi\n" for name in ("psp103", "r3_cmc")))
-        (Path(folder) / "deck.sp").write_text("\n".join(deck))
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=300)
-    values = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)", result.stdout, re.M))
-    if result.returncode != 0 or not values:
-        raise RuntimeError("ngspice failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
-    return {name: float(value) for name, value in values.items()}
+    extra = [".option method=gear reltol=1e-4"] + ([f".include {CELL}"] if cell else [])
+    return kit.run("ptat_ref sizing", body, corner, extra)
 
 
-def mos(name, kind, drain, gate, source, bulk, width, length):
-    junction = width * 0.31e-6
-    perimeter = 2 * (width + 0.31e-6)
-    return (f"x{name} {drain} {gate} {source} {bulk} sg13_hv_{kind} w={width:g} l={length:g} "
-            f"as={junction:g} ad={junction:g} ps={perimeter:g} pd={perimeter:g}")
-
-
-def rppd_length(resistance, width):
-    # kit rppd with its heads, scaled from one trial length
-    trial = 100e-6
-    body = "\n".join([
-        "vr a 0 1",
-        f"xr a 0 0 rppd w={width:g} l={trial:g} b=0",
-        ".control",
-        "op",
-        "let r = 1 / abs(i(vr))",
-        "echo \"r = $&r\"",
-        ".endc",
-    ])
-    return trial * resistance / ngspice(body)["r"]
+mos = kit.mos
+rppd_length = kit.rppd_length
 
 
 def solve(function, target, low, high):
