@@ -27,20 +27,20 @@ First review
      - Q_o has its base on V_BB and its emitter on the emitter node of Q_ef1, whose feedback sink carries I_g
        plus the output current.
      - dcgain bench: output bias over 4 uA times the code at every code; function and dcgain rows.
-     - Output bias over the Q_i bias within 0.57% (tt) and 0.25% (fast_hot), 1.44% at slow_cold, where base currents weigh most. function and dc_gain_change met.
+     - Output bias over the Q_i bias within 0.71% (tt) and 0.42% (fast_hot), 1.78% at slow_cold, where base currents weigh most. function and dc_gain_change met.
    * - R2
      - The doubly terminated ladder has a DC gain of 1/2, so equal Q_i and Q_o read -6 dB.
      - high
      - Q_o has twice the units of Q_ef1 (32 against 16).
      - function bench at tt; dcgain bench at code 16.
-     - 0.06 dB at tt (function); 0.02 to 0.15 dB over the corners.
+     - 0.08 dB at tt (function); 0.04 to 0.18 dB over the corners.
    * - R3
      - A follower biased by a plain I_g sink is turned off by the emitter-driven terms that draw from its
        emitter.
      - high
      - Every follower has its collector current forced to I_g by a feedback sink on its emitter node.
      - dcgain bench prints the collector current of every follower of half p at code 16.
-     - 4.996 to 5.010 uA against I_g of 5.01 uA (tt); within 0.3% of I_g at slow_cold and fast_hot. Not yet recorded through the step.
+     - 5.003 to 5.010 uA against I_g of 5.01 uA (tt); within 0.4% of I_g at slow_cold and fast_hot. Not yet recorded through the step.
    * - R4
      - The model uses kT/q where the npn follows n kT/q, which puts the model 2 to 3% high in f3db.
      - medium
@@ -87,7 +87,7 @@ First review
      - high
      - The DAC unit is temperature-flat (Vbe/R plus delta-Vbe/R).
      - step bench prints the least i_i+ at every corner.
-     - Least i_i+ 2.96 uA (tt), 1.55 uA (slow_cold), 5.24 uA (fast_hot). The DAC gives 22.2 uA at code 6 at slow_cold.
+     - Least i_i+ 2.96 uA (tt), 1.54 uA (slow_cold), 5.25 uA (fast_hot). The DAC gives 22.2 uA at code 6 at slow_cold.
    * - R11
      - The test-mode walk counted as rising steps reads 30, not 31.
      - high
@@ -146,14 +146,14 @@ Second review
      - Still open. Bias-only terms, equal in both halves, that lift every state above its signal peak.
      - step bench prints the least state of each section relative to its quiescent value
        (least_state_ratio, a project row with a floor of 0.1).
-     - Least state 0.019 of quiescent (tt), 0.006 (slow_cold), 0.026 (fast_hot). Open, listed.
+     - Least state 0.020 of quiescent (tt), 0.006 (slow_cold), 0.026 (fast_hot). Open, listed.
    * - C2
      - A downward code step with a signal present can cut off both halves, and no bench steps down.
      - high
      - Still open. The DAC's falling edge is slowed by an RC on each switch gate, which is not enough; the edge
        must be shaped so that no state reaches zero.
      - step bench steps 28 back to 6 under the tone (disturbance_down_pct, a project row at 5%).
-     - Disturbance 29.9% (tt), 24.6% (slow_cold), 22.8% (fast_hot). Open, listed. The step from 31 to 1 is not run yet.
+     - Disturbance 29.9% (tt), 24.5% (slow_cold), 22.8% (fast_hot). Open, listed. The step from 31 to 1 is not run yet.
    * - C3
      - With every follower collector on the shared vcol rail, no node shows a follower's current, so the
        feedback sink has nothing to sense.
@@ -161,4 +161,4 @@ Second review
      - Each follower collector has its own I_g source and drives its own sink; vcol is only a cascode gate line.
      - dcgain bench prints every follower's collector current (R3); loops bench shows each follower loop's
        phase margin.
-     - Follower currents within 0.3% of I_g at every corner; follower loop margins 77 to 85 degrees. Fixed.
+     - Follower currents within 0.4% of I_g at every corner; follower loop margins 77 to 86 degrees. Fixed.

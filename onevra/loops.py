@@ -118,7 +118,7 @@ def run(setup):
                 freq, values = measure.read_wrdata(setup.folder / f"{name}_{kind}_{code}.dat", 3, complex_values=True)
                 records.append(values)
             margin, unity = phase_margin(freq, loop_gain(*records))
-            print(f"phase_margin_deg = {margin:.6g}")
+            ngspice.report("phase_margin_deg", margin)
             print(f"{name} at code {code}: unity gain at {unity / 1e6:.3g} mhz, dc loop gain {20 * math.log10(abs(loop_gain(*records)[0])):.1f} db")
             if worst is None or margin < worst[0]:
                 worst = (margin, name, code)

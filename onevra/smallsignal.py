@@ -6,6 +6,7 @@ import numpy as np
 
 from onevra import measure, ngspice
 
+
 def hints(setup, name, code):
     """.nodeset lines for every node of the macro where it settled at this code.
 
@@ -67,10 +68,10 @@ echo "noise $&onoise_total"
     (bias,) = ngspice.tagged(log, "bias")
     (total,) = ngspice.tagged(log, "noise")
     (q_i,) = ngspice.tagged(log, "q_i")
-    print(f"q_i_ua = {q_i[0] * 1e6:.6g}")
-    print(f"bias_p_ua = {bias[0] * 1e6:.6g}")
-    print(f"bias_n_ua = {bias[1] * 1e6:.6g}")
-    print(f"out_noise_na = {total[0] * 1e9:.6g}")
+    ngspice.report("q_i_ua", q_i[0] * 1e6)
+    ngspice.report("bias_p_ua", bias[0] * 1e6)
+    ngspice.report("bias_n_ua", bias[1] * 1e6)
+    ngspice.report("out_noise_na", total[0] * 1e9)
 
 
 START = 20e-6
@@ -136,13 +137,13 @@ wrdata dcgain.dat i(voutp) i(voutn) q_i {" ".join(FOLLOWERS)}
     for code in sorted(gains):
         print(f"code {code}: {gains[code]:+.3f} dB, output bias over q_i bias {bias[code]:.4f}")
     worst = max(bias, key=lambda code: abs(bias[code] - 1))
-    print(f"output_bias_error_pct = {100 * (bias[worst] - 1):.6g}")
+    ngspice.report("output_bias_error_pct", 100 * (bias[worst] - 1))
     print(f"output bias over the q_i bias is worst at code {worst}")
-    print(f"follower_ic_min_ua = {min(currents) * 1e6:.6g}")
-    print(f"follower_ic_max_ua = {max(currents) * 1e6:.6g}")
-    print(f"gain_min_db = {min(gains.values()):.6g}")
-    print(f"gain_max_db = {max(gains.values()):.6g}")
-    print(f"change_db = {max(gains.values()) - min(gains.values()):.6g}")
+    ngspice.report("follower_ic_min_ua", min(currents) * 1e6)
+    ngspice.report("follower_ic_max_ua", max(currents) * 1e6)
+    ngspice.report("gain_min_db", min(gains.values()))
+    ngspice.report("gain_max_db", max(gains.values()))
+    ngspice.report("change_db", max(gains.values()) - min(gains.values()))
 
 
 BENCHES = {"noise": noise, "dcgain": dcgain}
@@ -154,7 +155,7 @@ def main():
     args = parser.parse_args()
     try:
         BENCHES[args.bench](ngspice.Setup.from_environment())
-    except ngspice.SimulationError as error:
+    except (ngspice.SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"{args.bench}: {error}")
 
 

@@ -39,16 +39,16 @@ The test-mode sequencer ports (test_mode, tclk, rst_n) are not part of this rele
 
 | Figure | Limit | Result | Bench, corners |
 |---|---|---|---|
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | 0.06 dB at tt, 0.02 to 0.15 dB over all | function, all |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | 0.08 dB at tt, 0.04 to 0.18 dB over all | function, all |
 | Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 39.1 dB at tt, 32.1 dB worst (fast_hot) | function, all |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.998 to 1.037 MHz, trim codes 9, 14, 4 | ftrim, all |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 6.2 nA at tt, 6.4 nA worst | noise, all |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 1.001 to 1.038 MHz, trim codes 9, 14, 4 | ftrim, all |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 6.2 nA at tt, 6.5 nA worst | noise, all |
 | DC gain change over codes 1 to 31 | at most 1 dB | 0.09 dB at tt, 0.11 dB worst | dcgain, all |
 | THD at 100 kHz, codes 5 and 31 | at most 1% | 0.03% at tt, 0.045% worst | thd, all |
-| Quiescent power, code 1 | at most 600 uW | 427 uW | power, tt |
+| Quiescent power, code 1 | at most 600 uW | 431 uW | power, tt |
 | Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.11 V at tt, 1.36 V worst (slow_cold) | vce, all |
 | Bias settling, code 6 to 28 | at most 1 us | 0.42 us at tt, 0.44 us worst | step, all |
-| Step disturbance, code 6 to 28 | at most 5% | 23.5% at tt, 19.6 to 23.5% (unmet) | step, all |
+| Step disturbance, code 6 to 28 | at most 5% | 23.4% at tt, 19.5 to 23.4% (unmet) | step, all |
 | CM to DM rejection, 20 mismatch samples | at least 30 dB | 32.3 dB worst, 32.3 to 48.3 dB | cmrr, tt |
 | Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim, all |
 | Largest trim step | at most 4% | 3.84% | trim, all |
