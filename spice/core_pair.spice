@@ -39,7 +39,7 @@ xm2o n2 m2 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.6
 xf2 vdda vss n2 e2 vtp vtpc vbn s0 s1 s2 s3 s4 s5 follower_trim
 
 * section 3: lossy, drives q_ef2 for the feedback to section 2
-xc3a n3 vss cap_cmim w=70.8u l=70.8u
+xc3a n3 vss cap_cmim w=70.8u l=70.8u ; c3 = c1
 xc3b n3 vss cap_cmim w=70.8u l=70.8u
 xc3c n3 vss cap_cmim w=70.8u l=70.8u
 xc3d n3 vss cap_cmim w=70.8u l=70.8u
@@ -49,7 +49,7 @@ xf3 vdda vss n3 e3 vtp vtpc vbn follower
 
 * start-up clamps: a state left at 0 V never recovers, so each cap node is held
 * up near v_bb at power-up; in operation they sit 0.1 v or more below conduction
-xsu1 vdda vcol n1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu1 vdda vcol n1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, about 2.5 na of leakage in operation
 xsu2 vdda vcol n2 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xsu3 vdda vcol n3 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

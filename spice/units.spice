@@ -1,18 +1,18 @@
 * i_tune or i_g, one unit of the reference's mirror
 .subckt unit_source vdda out vtp vtpc
-xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
-xmc out vtpc g vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; vsg 0.9 v at 5 ua, 180 um2 for 0.25% sigma
+xmc out vtpc g vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; cascode, keeps xm near 0.27 v vds
 .ends
 
 * 6-bit sink trim, lsb 1% of i_g, code 32 untrimmed
 .subckt trim_sink node vbn vss b0 b1 b2 b3 b4 b5
-xs0 node vbn d0 vss sg13_hv_nmos w=0.4u l=32u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+xs0 node vbn d0 vss sg13_hv_nmos w=0.4u l=32u as=0.14p ad=0.14p ps=1.48u pd=1.48u ; 50 na from the 2 ua vbn unit
 xs1 node vbn d1 vss sg13_hv_nmos w=0.8u l=32u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xs2 node vbn d2 vss sg13_hv_nmos w=1.6u l=32u as=0.54p ad=0.54p ps=3.88u pd=3.88u
 xs3 node vbn d3 vss sg13_hv_nmos w=3.2u l=32u as=1.09p ad=1.09p ps=7.08u pd=7.08u
 xs4 node vbn d4 vss sg13_hv_nmos w=6.4u l=32u as=2.18p ad=2.18p ps=13.48u pd=13.48u
-xs5 node vbn d5 vss sg13_hv_nmos w=12.8u l=32u as=4.35p ad=4.35p ps=26.28u pd=26.28u
-xw0 d0 b0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5 node vbn d5 vss sg13_hv_nmos w=12.8u l=32u as=4.35p ad=4.35p ps=26.28u pd=26.28u ; 32 lsb, the untrimmed code
+xw0 d0 b0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; switch near vss, driven from vddd
 xw1 d1 b1 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw2 d2 b2 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw3 d3 b3 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
