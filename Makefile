@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 
-.PHONY: all sizing sim test unit signoff pending review clean
+.PHONY: all sizing sim test unit signoff pending review datasheet clean
 
 all: test
 
@@ -23,6 +23,9 @@ signoff:
 
 review:
 	$(PYTHON) -m onevra.review term_offset
+
+datasheet:
+	$(PYTHON) doc/plots.py
 
 pending:
 	@echo "open items (signoff/pending):"

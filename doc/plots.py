@@ -1,0 +1,63 @@
+"""Makes the datasheet's plots from the records of a signoff run: python3 doc/plots.py [build folder]."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from onevra import measure  # noqa: E402
+
+SAMPLE = "tt_sample_9"
+
+
+def response(spec, out):
+    folder = spec / "cmrr" / SAMPLE
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for code in (1, 16, 31):
+        freq, (dm,) = measure.read_wrdata(folder / f"cmrr_dm_{code}.dat", 1, complex_values=True)
+        freq_cm, (cm,) = measure.read_wrdata(folder / f"cmrr_cm_{code}.dat", 1, complex_values=True)
+        axis.semilogx(freq, 20 * np.log10(np.abs(dm) / 2), label=f"differential, code {code}")
+        axis.semilogx(freq_cm, 20 * np.log10(np.abs(cm)), "--", label=f"common mode to differential, code {code}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("current gain (dB)")
+    axis.set_ylim(-80, 5)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=6)
+    axis.set_title("cmrr bench, tt, mismatch sample 9, trims searched, schematic", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "response.png")
+
+
+def step(spec, out):
+    t, (load_p, load_n, *_rest) = measure.read_wrdata(spec / "step" / "tt" / "step.dat", 6)
+    window = (t > 17e-6) & (t < 25e-6)
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    axis.plot(t[window] * 1e6, (load_n - load_p)[window] * 1e6, label="differential output")
+    axis.plot(t[window] * 1e6, -(load_p + load_n)[window] / 2 * 1e6, label="output bias of one half")
+    axis.axvline(20, color="grey", linewidth=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("current (uA)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("step bench, tt, code 6 to 28 at 20 us, 600 kHz tone, schematic", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "step.png")
+
+
+def main():
+    build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
+    spec = build / "signoff" / "onevra" / "spec"
+    out = ROOT / "doc"
+    response(spec, out)
+    step(spec, out)
+
+
+if __name__ == "__main__":
+    main()

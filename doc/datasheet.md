@@ -70,3 +70,17 @@ measured.
 | log_input | Q_i (16 units), feedback source M_f and Q_f, zero switches | |
 | core_pair | both halves' three sections, 16-unit terms and followers, 30, 60 and 30 pF | |
 | log_output | Q_ef1 (16 units) with its feedback sink and bal trim, Q_o (32 units) | |
+
+## Plots
+
+Both plots are drawn by doc/plots.py from the records of a signoff run.
+
+![Differential and common-mode-to-differential response](response.png)
+
+The differential response and the common-mode leak of one mismatch sample after its trims were searched (cmrr
+bench, tt, sample 9, schematic). Its bal code of 48 takes 16% off half p's gain, so the differential gain of this
+sample sits 1.5 dB low.
+
+![Step test](step.png)
+
+The step test at tt (step bench, schematic): the bias steps from code 6 to 28 at 20 us under the 600 kHz tone.
