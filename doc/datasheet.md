@@ -78,8 +78,8 @@ Both plots are drawn by doc/plots.py from the records of a signoff run.
 ![Differential and common-mode-to-differential response](response.png)
 
 The differential response and the common-mode leak of one mismatch sample after its trims were searched (cmrr
-bench, tt, sample 9, schematic). Its bal code of 48 takes 16% off half p's gain, so the differential gain of this
-sample sits 1.5 dB low.
+bench, tt, sample 9, schematic). After its bal trim (code 48, 16% off half p's gain) the differential gain of
+this sample is 1.5 dB below nominal.
 
 ![Step test](step.png)
 
