@@ -73,18 +73,12 @@ def switch_drop(width, corner):
 
 def switch_gate_cap(width):
     # small-signal gate capacitance of the switch in its on state
-    body = "\n".join([
+    return kit.gate_cap([
         "vs s 0 2.3",
         "vg g 0 dc 0 ac 1",
         pmos("s", "d", "g", "s", width, SWITCH_LENGTH),
         f"id d 0 {UNIT:g}",
-        ".control",
-        "ac lin 1 1meg 1meg",
-        "let cg = abs(imag(i(vg))) / (2 * 3.14159265 * 1e6)",
-        "echo \"cg = $&cg\"",
-        ".endc",
-    ])
-    return ngspice(body)["cg"]
+    ], ngspice)
 
 
 def rppd_length(resistance, width):

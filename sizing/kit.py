@@ -54,6 +54,19 @@ def mos(name, kind, drain, gate, source, bulk, width, length):
             f"as={junction:g} ad={junction:g} ps={perimeter:g} pd={perimeter:g}")
 
 
+def gate_cap(circuit, run_deck):
+    """Small-signal capacitance seen by source vg at 1 MHz; run_deck runs a deck body and returns its figures."""
+    body = "\n".join([
+        *circuit,
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let cg = abs(imag(i(vg))) / (2 * 3.14159265 * 1e6)",
+        "echo \"cg = $&cg\"",
+        ".endc",
+    ])
+    return run_deck(body)["cg"]
+
+
 def rppd_resistance(width, length):
     """Resistance of a kit rppd, heads included, at 27 C."""
     body = "\n".join([

@@ -73,20 +73,14 @@ def cascode_vgs(source, replica_source):
 
 
 def unit_gate_cap():
-    body = "\n".join([
+    return kit.gate_cap([
         "vdd vdd 0 2.5",
         "vg g 0 dc 0.65 ac 1",
         "vc c 0 1.25",
         mos("u", "pmos", "a", "g", "vdd", "vdd", *UNIT),
         mos("c", "pmos", "d", "c", "a", "vdd", *UNIT_CASCODE),
         "vd d 0 1.2",
-        ".control",
-        "ac lin 1 1meg 1meg",
-        "let cg = abs(imag(i(vg))) / (2 * 3.14159265 * 1e6)",
-        "echo \"cg = $&cg\"",
-        ".endc",
-    ])
-    return ngspice(body)["cg"]
+    ], ngspice)
 
 
 def unit_drive(corner, current, vds):

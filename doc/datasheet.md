@@ -64,7 +64,7 @@ measured.
 
 | Block | Contents | Supply current at code 1, tt |
 |---|---|---|
-| ptat_ref | delta-Vbe cell on rppd with start-up, 4-bit current-mode trim, V_BB buffer, vcol, vbn, 4 uA DAC unit | 33 uA (ptat_levels bench, tt, run by hand) |
+| ptat_ref | delta-Vbe cell on rppd with start-up, 4-bit current-mode trim, V_BB buffer, vcol, vbn, 4 uA DAC unit | 33 uA (ptat_levels bench, tt, schematic, run by hand) |
 | bias_dac | two outputs of 1, 2, 4, 8, 16 units in cascoded pmos mirrors with series switches | 4 uA plus the outputs |
 | level_shifter | vddd to vdda latch for the DAC and zero switches | leakage only |
 | log_input | Q_i (16 units), feedback source M_f and Q_f, zero switches | |
