@@ -6,6 +6,12 @@ from typing import NamedTuple
 import numpy as np
 
 
+# emission coefficient of npn13G2, so a cap-node voltage maps to its state
+IDEALITY = 1.02
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
 class MeasureError(ValueError):
     """A record that cannot give the figure that was asked for."""
 
@@ -370,6 +376,29 @@ def plateau_count(t, i, tolerance=None, min_duration=None):
             last += 1
         longest = max(longest, last - first + 1)
     return longest
+
+
+def window_mean(t, y, start, stop):
+    """Time average of y over [start, stop], trapezoids on the simulator's own points."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"too few samples between {start:g} and {stop:g} s")
+    t, y = t[inside], y[inside]
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def state_ratios(t, cap, celsius, start, stop):
+    """A section's state over its mean in [start, stop], from its cap-node voltage.
+
+    The state is I_g exp((V_BB - V_n)/Vt), so its ratio to the quiescent state
+    needs neither I_g nor V_BB. The quiescent state is the time average of the
+    state over whole periods of the tone, because the tone adds to the state,
+    not to the voltage.
+    """
+    thermal = IDEALITY * BOLTZMANN * (celsius + 273.15) / CHARGE
+    reference = np.median(cap)
+    state = np.exp((reference - cap) / thermal)
+    return state / window_mean(t, state, start, stop)
 
 
 def read_wrdata(path, columns, complex_values=False):

@@ -103,9 +103,33 @@ def voltage(record, node):
     return record[key]
 
 
+# the mirrored terms, whose collectors sit a cascode below vcol
+MIRRORED = ("t1b", "t2b")
+
+# the 1 mhz tone of the vce deck runs from 30 us on; its first 4 us settle
+FULL_SCALE_WINDOW = (34e-6, 42e-6)
+CAP_NODES = ("xcore.x{h}.n1", "xcore.x{h}.n2", "v3{h}")
+
+
+def fullscale_states(record):
+    """Least state of any section of either half under the 1 mhz tone, over its mean there."""
+    t = record["time"]
+    inside = (t >= FULL_SCALE_WINDOW[0]) & (t <= FULL_SCALE_WINDOW[1])
+    if np.count_nonzero(inside) < 50:
+        raise SystemExit("the vce record does not cover the 1 mhz window")
+    celsius = float(np.median(record["v(temperature)"]))
+    least = []
+    for half in "pn":
+        for node in CAP_NODES:
+            cap = voltage(record, node.format(h=half))
+            least.append(float(np.min(measure.state_ratios(t[inside], cap[inside], celsius, *FULL_SCALE_WINDOW))))
+    return min(least)
+
+
 def vce(where):
     worst_vce, least_vce, worst_vbc, headroom = [], [], [], []
-    for name in ("vce31.raw", "vce1.raw"):
+    mirrored_vce, mirrored_vbc = [], []
+    for code, name in ((31, "vce31.raw"), (1, "vce1.raw")):
         record = read_raw(where / name)
         for half in "pn":
             headroom.append(np.min(record["v(vdda)"] - voltage(record, f"x{half}")))
@@ -114,10 +138,16 @@ def vce(where):
             worst_vce.append((np.max(c - e), device))
             least_vce.append((np.min(c - e), device))
             worst_vbc.append((np.max(b - c), device))
+            if device.rsplit("_", 1)[0] in MIRRORED:
+                mirrored_vce.append(np.min(c - e))
+                mirrored_vbc.append(np.max(b - c))
+        report(f"least_state_ratio_code{code}", fullscale_states(record))
     top, least, bc = max(worst_vce), min(least_vce), max(worst_vbc)
     report("vce_max_v", top[0])
     report("vce_min_v", least[0])
     report("vbc_max_v", bc[0])
+    report("mirrored_vce_min_v", min(mirrored_vce))
+    report("mirrored_vbc_max_v", max(mirrored_vbc))
     report("dac_headroom_min_v", min(headroom))
     print(f"largest vce at {top[1]}, least at {least[1]}, largest vbc at {bc[1]}")
 

@@ -12,12 +12,9 @@ STEP_TONE = 600e3
 RISE = 20e-6
 FALL = 30e-6
 WINDOW = 5e-6
+FALL_EDGE = 20e-6
+FOLLOWERS = ("1", "2", "3", "out")
 BIAS_BAND = 0.02
-
-# emission coefficient of npn13G2, so a cap-node voltage maps to its state
-IDEALITY = 1.02
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 
 THD_TONE = 100e3
 THD_PERIODS = 4
@@ -25,15 +22,6 @@ THD_PERIODS = 4
 IM3_LOW = 0.98e6
 IM3_HIGH = 1.02e6
 IM3_START = 20e-6
-
-
-def window_mean(t, y, start, stop):
-    """Time average of y over [start, stop], trapezoids on the simulator's own points."""
-    inside = (t >= start) & (t <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise measure.MeasureError(f"too few samples between {start:g} and {stop:g} s")
-    t, y = t[inside], y[inside]
-    return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
 
 
 def wrapped_degrees(angle):
@@ -51,18 +39,33 @@ def without_ripple(t, y, freq, start, stop, harmonics=16):
     return y - np.sum(ripple, axis=0)
 
 
-def state_ratios(t, cap, celsius, start, stop):
-    """A section's state over its mean in [start, stop], from its cap-node voltage.
+def least_states(t, caps, celsius, reference, run):
+    """Least state of each section over its quiescent value in the reference window, both halves."""
+    figures = {}
+    for section in range(3):
+        ratios = [measure.state_ratios(t, caps[half * 3 + section], celsius, *reference) for half in range(2)]
+        figures[f"least_state_ratio_{section + 1}"] = min(float(np.min(ratio[run])) for ratio in ratios)
+    figures["least_state_ratio"] = min(figures.values())
+    return figures
 
-    The state is I_g exp((V_BB - V_n)/Vt), so its ratio to the quiescent state
-    needs neither I_g nor V_BB. The quiescent state is the time average of the
-    state over whole periods of the tone, because the tone adds to the state,
-    not to the voltage.
-    """
-    thermal = IDEALITY * BOLTZMANN * (celsius + 273.15) / CHARGE
-    reference = np.median(cap)
-    state = np.exp((reference - cap) / thermal)
-    return state / window_mean(t, state, start, stop)
+
+def follower_range(where, name, t, run):
+    """Least and largest collector current of the followers of half p, 16 units each."""
+    s, currents = measure.read_wrdata(where / name, len(FOLLOWERS))
+    if not np.array_equal(s, t):
+        raise measure.MeasureError(f"{name} has other time points than the main record")
+    figures = {}
+    for label, current in zip(FOLLOWERS, currents):
+        figures[f"follower_{label}_min_ua"] = 1e6 * float(np.min(current[run]))
+        figures[f"follower_{label}_max_ua"] = 1e6 * float(np.max(current[run]))
+    return figures
+
+
+def read_states(where, name, t):
+    s, caps = measure.read_wrdata(where / name, 6)
+    if not np.array_equal(s, t):
+        raise measure.MeasureError(f"{name} has other time points than the main record")
+    return caps
 
 
 def step(where):
@@ -88,9 +91,9 @@ def step(where):
 
     # the halves carry opposite tones, so their mean is the dac current
     dac = (qi_p + qi_n) / 2
-    high = window_mean(t, dac, FALL - 2 * period, FALL)
-    low = window_mean(t, dac, t[-1] - 2 * period, t[-1])
-    figures["dac_low_ua"] = 1e6 * window_mean(t, dac, RISE - 2 * period, RISE)
+    high = measure.window_mean(t, dac, FALL - 2 * period, FALL)
+    low = measure.window_mean(t, dac, t[-1] - 2 * period, t[-1])
+    figures["dac_low_ua"] = 1e6 * measure.window_mean(t, dac, RISE - 2 * period, RISE)
     figures["dac_high_ua"] = 1e6 * high
 
     # even harmonics of the tone survive the mean, and at code 6 they come close
@@ -105,18 +108,34 @@ def step(where):
     figures["least_iin_ua"] = 1e6 * float(min(np.min(qi_p[run]), np.min(qi_n[run])))
 
     # states against their quiescent values at code 6 before the edge
-    s, caps = measure.read_wrdata(where / "step_state.dat", 6)
-    if not np.array_equal(s, t):
-        raise measure.MeasureError("step.dat and step_state.dat have different time points")
+    caps = read_states(where, "step_state.dat", t)
     celsius = float(np.median(temperature))
-    least, steady = [], []
-    for section in range(3):
-        ratios = [state_ratios(t, caps[half * 3 + section], celsius, RISE - 2 * period, RISE) for half in range(2)]
-        least.append(min(float(np.min(ratio[run])) for ratio in ratios))
-        steady.append(min(float(np.min(ratio[before])) for ratio in ratios))
-        figures[f"least_state_ratio_{section + 1}"] = least[-1]
-    figures["least_state_ratio"] = min(least)
-    figures["settled_state_ratio"] = min(steady)
+    figures.update(least_states(t, caps, celsius, (RISE - 2 * period, RISE), run))
+    figures["settled_state_ratio"] = least_states(t, caps, celsius, (RISE - 2 * period, RISE), before)["least_state_ratio"]
+    figures.update(follower_range(where, "step_follower.dat", t, run))
+    return figures
+
+
+def fall(where):
+    t, (load_p, load_n, _, qi_p, qi_n, temperature) = measure.read_wrdata(where / "fall.dat", 6)
+    out = load_n - load_p
+    period = 1 / STEP_TONE
+    figures = {"disturbance_pct": measure.disturbance(t, out, STEP_TONE, FALL_EDGE, WINDOW)}
+    settled = t >= FALL_EDGE + WINDOW
+    figures["output_peak_ua"] = 1e6 * measure.sine_fit(t[settled], out[settled], STEP_TONE).amplitude
+
+    dac = (qi_p + qi_n) / 2
+    low = measure.window_mean(t, dac, t[-1] - 2 * period, t[-1])
+    figures["dac_high_ua"] = 1e6 * measure.window_mean(t, dac, FALL_EDGE - 2 * period, FALL_EDGE)
+    figures["dac_low_ua"] = 1e6 * low
+    falling = without_ripple(t, dac, STEP_TONE, FALL_EDGE + WINDOW, t[-1])
+    figures["bias_settle_us"] = 1e6 * measure.settle_time(t, falling, FALL_EDGE, BIAS_BAND, low)
+
+    # states against their quiescent values at code 1, after the edge
+    run = t >= FALL_EDGE - period
+    caps = read_states(where, "fall_state.dat", t)
+    figures.update(least_states(t, caps, float(np.median(temperature)), (t[-1] - 2 * period, t[-1]), run))
+    figures.update(follower_range(where, "fall_follower.dat", t, run))
     return figures
 
 
@@ -146,7 +165,7 @@ def im3(where):
     }
 
 
-BENCHES = {"step": step, "thd": thd, "im3": im3}
+BENCHES = {"step": step, "fall": fall, "thd": thd, "im3": im3}
 
 
 def main():

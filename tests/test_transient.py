@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from onevra import transient
+from onevra import measure, transient
 
 
 def write_wrdata(path, t, *vectors):
@@ -24,13 +24,13 @@ def uneven_grid(start, stop, step, seed=3):
 def test_window_mean_whole_periods():
     t = uneven_grid(0, 10e-6, 5e-9)
     y = 3 + np.sin(2 * np.pi * 1e6 * t)
-    assert transient.window_mean(t, y, 2e-6, 7e-6) == pytest.approx(3, abs=1e-4)
+    assert measure.window_mean(t, y, 2e-6, 7e-6) == pytest.approx(3, abs=1e-4)
 
 
 def test_window_mean_needs_samples():
     t = np.linspace(0, 1e-6, 11)
-    with pytest.raises(transient.measure.MeasureError):
-        transient.window_mean(t, t, 0.51e-6, 0.52e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, t, 0.51e-6, 0.52e-6)
 
 
 @pytest.mark.parametrize("angle, degrees", [(0, 0), (2 * np.pi * 12 + 1e-3, 0.0573), (-0.5 * np.pi, -90), (np.pi, 180)])
@@ -48,14 +48,14 @@ def test_without_ripple_keeps_the_settling():
 
 
 def thermal(celsius):
-    return transient.IDEALITY * transient.BOLTZMANN * (celsius + 273.15) / transient.CHARGE
+    return measure.IDEALITY * measure.BOLTZMANN * (celsius + 273.15) / measure.CHARGE
 
 
 def test_state_ratios_follow_the_state_not_the_voltage():
     t = uneven_grid(0, 5e-6, 5e-9)
     depth = 0.8
     cap = 1.25 - thermal(27) * np.log(1 + depth * np.sin(2 * np.pi * 1e6 * t))
-    ratio = transient.state_ratios(t, cap, 27, 1e-6, 4e-6)
+    ratio = measure.state_ratios(t, cap, 27, 1e-6, 4e-6)
     assert np.min(ratio) == pytest.approx(1 - depth, abs=2e-3)
     assert np.max(ratio) == pytest.approx(1 + depth, abs=2e-3)
 
@@ -97,7 +97,16 @@ def step_record(tmp_path, bump=1e-6, tau=150e-9, dip=0.3):
 
     write_wrdata(tmp_path / "step.dat", t, load_p, load_n, tone, dac + tone, dac - tone, np.full_like(t, 27.0))
     write_wrdata(tmp_path / "step_state.dat", t, *caps)
+    write_wrdata(tmp_path / "step_follower.dat", t, *follower_currents(t, transient.RISE))
     return low, high, tau, least
+
+
+def follower_currents(t, edge):
+    """Followers at 3.75 ua; the second dips to 2 ua and the output one rises to 5 ua after the edge."""
+    currents = [np.full_like(t, 3.75e-6) for _ in transient.FOLLOWERS]
+    currents[1] -= 1.75e-6 * np.exp(-(((t - edge - 0.5e-6) / 0.2e-6) ** 2))
+    currents[3] += 1.25e-6 * np.exp(-(((t - edge - 0.7e-6) / 0.2e-6) ** 2))
+    return currents
 
 
 def test_step_figures(tmp_path):
@@ -119,13 +128,67 @@ def test_step_figures(tmp_path):
     assert figures["least_state_ratio_2"] < 0.45
     assert figures["least_state_ratio"] == figures["least_state_ratio_2"]
     assert figures["settled_state_ratio"] == pytest.approx(0.5, abs=2e-3)
+    assert figures["follower_2_min_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["follower_out_max_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["follower_1_min_ua"] == pytest.approx(3.75, rel=1e-6)
+
+
+def fall_record(tmp_path, rate=1.2e6, bump=0.05e-6, dip=0.3):
+    """31 to 1 as a log-linear fall at rate e-folds per second under a 1 ua tone."""
+    f = transient.STEP_TONE
+    edge = transient.FALL_EDGE
+    t = uneven_grid(15e-6, 32e-6, 5e-9)
+    t = np.unique(np.concatenate((t, [edge])))
+    tone = 1e-6 * np.sin(2 * np.pi * f * t)
+    high, low = 217e-6, 7e-6
+    dac = np.clip(high * np.exp(-rate * np.clip(t - edge, 0, None)), low, None)
+    out = 0.9e-6 * np.sin(2 * np.pi * f * t - 0.6) + bump * np.exp(-(((t - edge - 2e-6) / 0.3e-6) ** 2))
+    load_p, load_n = 1e-3 - out / 2, 1e-3 + out / 2
+
+    # section 1 of half p dips below its code 1 level as the fall ends
+    vt = thermal(27)
+    caps, least = [], []
+    run = t >= edge - 1 / f
+    for half in (1, -1):
+        for section in range(3):
+            state = dac / low * (1 + half * 0.1 * np.sin(2 * np.pi * f * t - section))
+            if half > 0 and section == 0:
+                state = state * (1 - (1 - dip) * np.exp(-(((t - edge - 3e-6) / 0.3e-6) ** 2)))
+            caps.append(1.25 - vt * np.log(state))
+            least.append(np.min(state[run]))
+    write_wrdata(tmp_path / "fall.dat", t, load_p, load_n, tone, dac + tone, dac - tone, np.full_like(t, 27.0))
+    write_wrdata(tmp_path / "fall_state.dat", t, *caps)
+    write_wrdata(tmp_path / "fall_follower.dat", t, *follower_currents(t, edge))
+    return high, low, rate, least
+
+
+def test_fall_figures(tmp_path):
+    high, low, rate, least = fall_record(tmp_path)
+    figures = transient.fall(tmp_path)
+    assert figures["disturbance_pct"] == pytest.approx(100 * 0.05 / 0.9, rel=2e-3)
+    assert figures["output_peak_ua"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["dac_high_ua"] == pytest.approx(217, rel=1e-4)
+    assert figures["dac_low_ua"] == pytest.approx(7, rel=1e-4)
+    assert figures["bias_settle_us"] == pytest.approx(1e6 * math.log(high / (1.02 * low)) / rate, rel=1e-2)
+    assert figures["least_state_ratio_1"] == pytest.approx(least[0], rel=2e-3)
+    assert figures["least_state_ratio_1"] < 0.31
+    assert figures["least_state_ratio"] == figures["least_state_ratio_1"]
+    assert figures["least_state_ratio_2"] == pytest.approx(min(least[1], least[4]), rel=2e-3)
+    assert figures["follower_out_max_ua"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_fall_needs_its_follower_record(tmp_path):
+    fall_record(tmp_path)
+    (tmp_path / "fall_follower.dat").unlink()
+    with pytest.raises((OSError, measure.MeasureError)):
+        transient.fall(tmp_path)
 
 
 def test_step_rejects_mismatched_state_record(tmp_path):
     step_record(tmp_path)
     t = np.linspace(15e-6, 40e-6, 3000)
     write_wrdata(tmp_path / "step_state.dat", t, *[np.full_like(t, 1.25)] * 6)
-    with pytest.raises(transient.measure.MeasureError):
+    with pytest.raises(measure.MeasureError):
         transient.step(tmp_path)
 
 
