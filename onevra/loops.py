@@ -14,6 +14,7 @@ BREAKS = {
     "follower": r"^(xqfb\s+\S+\s+)(nf)(\s)",
     "follower_trim": r"^(xqfb\s+\S+\s+)(nf)(\s)",
     "log_output": r"^(xqfb\s+\S+\s+)(nf)(\s)",
+    "bias_dac": r"^(xqf\s+\S+\s+)(nf)(\s)",
 }
 
 # instances of half p; half n is the same circuit
@@ -23,6 +24,7 @@ LOOPS = {
     "follower_2": "xdut.xcore.xp.xf2",
     "follower_3": "xdut.xcore.xp.xf3",
     "output": "xdut.xoutp",
+    "dac": "xdut.xdac",
 }
 
 
@@ -108,7 +110,7 @@ def run(setup):
 
         # the probe nodes need hints of their own, else the .op at fast_hot fails
         start += "".join(f".nodeset v({node}_loop)={value}\n" for node, value in
-                         re.findall(r"^\.nodeset v\((xdut\.(?:xin[pn]|xout[pn]|xcore\.x[pn]\.xf[123])\.nf)\)=(\S+)$",
+                         re.findall(r"^\.nodeset v\((xdut\.(?:xin[pn]|xout[pn]|xcore\.x[pn]\.xf[123]|xdac)\.nf)\)=(\S+)$",
                                     start, re.MULTILINE))
         text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, start))
         ngspice.run(setup.folder, f"loops_{code}", text)

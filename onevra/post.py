@@ -87,11 +87,20 @@ NPN_REFERENCE = {
 }
 
 
+# collector, base and emitter of the bias dac's npn13G2 devices, shared by both halves
+NPN_DAC = {
+    "q_t": ("xdac.vt", "xdac.vt", "0"),
+    "q_s": ("xdac.qc", "xdac.vb", "0"),
+    "q_fd": ("xdac.fc", "xdac.nf", "xdac.vb"),
+}
+
+
 def npn_nodes():
     for half in "pn":
         for name, nodes in NPN_HALF.items():
             yield f"{name}_{half}", [node.format(h=half) for node in nodes]
     yield from NPN_REFERENCE.items()
+    yield from NPN_DAC.items()
 
 
 def voltage(record, node):

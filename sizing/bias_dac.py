@@ -1,4 +1,6 @@
+import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -6,25 +8,29 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sizing import kit
+from sizing import kit, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "dac_settle.sp"
 
 UNIT = 4e-6
-PMOS_VTH_SIGMA = 4.5e-3
-PMOS_BETA_SIGMA = 0.004
-MATCH_CODE = 6
-MATCH_TARGET = 0.006
+TARGET_UNIT = 1e-6
+I_TUNE = 3.75e-6
+LOOP_BIAS = 0.4 * I_TUNE
+SLEW_UP = 1.9e6
+SLEW_DOWN = 1.2e6
+RISE_MARGIN = 1.08
+UP_SHARE = 0.25
 MIRROR_LENGTH = 1.5e-6
-MIRROR_GM_ID = 9.0
-CASCODE_LENGTH = 0.5e-6
-CASCODE_VSG_GAP = 0.04
 SWITCH_LENGTH = 0.45e-6
 SWITCH_DROP = 0.04
-MIRROR_VSD = 0.17
-GATE_TAU = 300e-9
-GATE_CAP = 0.6e-12
-MIM_DENSITY = 1.5e-3
-RPPD_WIDTH = 0.5e-6
-BIAS_RPPD_WIDTH = 1e-6
+OUTPUT_LENGTH = 2e-6
+OUTPUT_GM_ID = 7.0
+TOP_CODE = 31
+STAGE_DROP = 0.33
+STAGE_TAIL = I_TUNE
+SLEW_CAPS = 4
+BENCH_CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 def pmos(name, drain, gate, source, width, length):
@@ -35,33 +41,12 @@ def ngspice(body, corner="tt"):
     return kit.run("bias_dac sizing", f"vdda vdda 0 {kit.CORNERS[corner][5]}\n{body}", corner)
 
 
-def diode(width, length, corner="tt", current=UNIT, lift=0.0):
-    # pmos diode at the unit current and 1% above it, vsg and gm/id, source lift below the bulk
-    body = "\n".join([
-        f"vlift vdda s {lift:g}",
-        pmos("m", "g", "g", "s", width, length),
-        f"ib g 0 {current:g}",
-        ".control",
-        "op",
-        "let vsg1 = v(s) - v(g)",
-        "echo \"vsg = $&vsg1\"",
-        "set first = \"$&vsg1\"",
-        f"alter ib dc = {current * 1.01:g}",
-        "op",
-        "let gmid = 0.01 / (v(s) - v(g) - $first)",
-        "echo \"gmid = $&gmid\"",
-        ".endc",
-    ])
-    result = ngspice(body, corner)
-    return result["vsg"], result["gmid"]
-
-
 def switch_drop(width, corner):
     # switch with its gate at vss, source a diode drop below vdda
     body = "\n".join([
         f"vs s 0 {kit.CORNERS[corner][5] - 0.2:g}",
         pmos("s", "d", "0", "s", width, SWITCH_LENGTH),
-        f"id d 0 {UNIT:g}",
+        f"id d 0 {TARGET_UNIT:g}",
         ".control",
         "op",
         "let drop = v(s) - v(d)",
@@ -71,91 +56,94 @@ def switch_drop(width, corner):
     return ngspice(body, corner)["drop"]
 
 
-def switch_gate_cap(width):
-    # small-signal gate capacitance of the switch in its on state
-    return kit.gate_cap([
-        "vs s 0 2.3",
-        "vg g 0 dc 0 ac 1",
-        pmos("s", "d", "g", "s", width, SWITCH_LENGTH),
-        f"id d 0 {UNIT:g}",
+def mos_cap_density(vgs):
+    # nmos in inversion, gate against source, drain and bulk tied to vss
+    side = 20e-6
+    cap = kit.gate_cap([
+        f"vg g 0 dc {vgs:g} ac 1",
+        kit.mos("c", "nmos", "0", "g", "0", "0", side, side),
     ], ngspice)
-
-
-def rppd_length(resistance, width):
-    trial = 100e-6
-    measured = kit.rppd_resistance(width, trial)
-    return trial * resistance / measured, measured / (trial / width)
+    return cap / (side * side)
 
 
 def main():
-    print("bias_dac sizing, sg13_hv pmos, unit current 4 uA")
+    print("bias_dac sizing, one shared target and slew loop, per-half pmos outputs")
 
-    # mirror unit
-    for width_um in (6, 8, 10, 12, 16, 20, 24):
-        width = width_um * 1e-6
-        vsg, gmid = diode(width, MIRROR_LENGTH)
-        if gmid >= MIRROR_GM_ID:
-            break
-    sigma_unit = math.hypot(gmid * PMOS_VTH_SIGMA, PMOS_BETA_SIGMA) / math.sqrt(width * MIRROR_LENGTH * 1e12)
-    sigma_difference = sigma_unit * math.sqrt(2 / MATCH_CODE)
-    mirror_width = width
-    print(f"mirror unit   w={width * 1e6:g}u l={MIRROR_LENGTH * 1e6:g}u  first width with gm/id >= {MIRROR_GM_ID}: "
-          f"gm/id {gmid:.1f}, vsg {vsg:.3f} V, vdsat about {2 / gmid:.2f} V")
-    print(f"              unit sigma {sigma_unit * 100:.2f} %, outp - outn sigma at code {MATCH_CODE} "
-          f"{sigma_difference * 100:.2f} % (target {MATCH_TARGET * 100:g} %)")
-    if sigma_difference > MATCH_TARGET:
-        raise SystemExit("mirror unit too small for matching")
-    for corner in ("slow_cold", "fast_hot"):
-        vsg_corner, gmid_corner = diode(mirror_width, MIRROR_LENGTH, corner)
-        print(f"              {corner}: vsg {vsg_corner:.3f} V, gm/id {gmid_corner:.1f}")
+    # target array
+    width = 12e-6 * TARGET_UNIT / UNIT
+    print(f"target unit   w={width * 1e6:g}u l={MIRROR_LENGTH * 1e6:g}u at {TARGET_UNIT * 1e6:g} uA, a quarter of the "
+          f"4 uA stack, which is built of four of them")
+    drop = switch_drop(1e-6, "slow_cold")
+    print(f"switch unit   w=1u l={SWITCH_LENGTH * 1e6:g}u  on drop {drop * 1e3:.1f} mV at slow_cold "
+          f"(at most {SWITCH_DROP * 1e3:g} mV)")
+    vbe_low = tables.vbe_at(TARGET_UNIT / 2)
+    vbe_high = tables.vbe_at(TOP_CODE * TARGET_UNIT / 2)
+    print(f"qt and qs     0.5 uA per code and unit, vbe {vbe_low:.3f} to {vbe_high:.3f} V over the codes at 27 C")
 
-    # cascode unit, its source sits at the mirror drain
-    for width_um in (4, 8, 12, 16, 24, 32):
-        width = width_um * 1e-6
-        vsg_cascode, gmid_cascode = diode(width, CASCODE_LENGTH, lift=MIRROR_VSD + SWITCH_DROP)
-        if vsg - vsg_cascode >= CASCODE_VSG_GAP:
-            break
-    cascode_width = width
-    print(f"cascode unit  w={width * 1e6:g}u l={CASCODE_LENGTH * 1e6:g}u  vsg {vsg_cascode:.3f} V with body effect, "
-          f"{vsg - vsg_cascode:.3f} V below the mirror, gm/id {gmid_cascode:.1f}, vdsat about "
-          f"{2 / gmid_cascode:.2f} V")
+    # slew capacitor and limits
+    thermal = tables.nvt_at(10e-6)
+    up = UP_SHARE * I_TUNE
+    rate = SLEW_UP * RISE_MARGIN
+    capacitance = up / (rate * thermal)
+    density = mos_cap_density(1.4)
+    side = math.sqrt(capacitance / SLEW_CAPS / density)
+    down = up * SLEW_DOWN / SLEW_UP
+    print(f"slew node     i_up {up * 1e9:.0f} nA ({UP_SHARE:g} of i_tune {I_TUNE * 1e6:g} uA), rise "
+          f"{rate / 1e6:.2f} e-folds per us for {SLEW_UP / 1e6:g} with {RISE_MARGIN - 1:.0%} margin for slow_cold")
+    print(f"              n vt {thermal * 1e3:.2f} mV, c {capacitance * 1e12:.1f} pF, nmos cap "
+          f"{density * 1e3:.2f} fF/um2 at 1.4 V, {SLEW_CAPS} of {side * 1e6:.1f}u square")
+    print(f"              i_dn {down * 1e9:.0f} nA, tail i_up + i_dn = {(up + down) / I_TUNE:.3f} of a unit before the "
+          f"mirror's gain, which the bench trims")
+    print(f"              small-signal time constant of one bipolar pair: 2 vt over the slew rate, "
+          f"{2 / rate * 1e9:.0f} ns, so two gain stages go ahead of the steering pair")
 
-    # series switch
-    for width_um in (0.5, 1, 2, 4):
-        width = width_um * 1e-6
-        drop = switch_drop(width, "slow_cold")
-        if drop <= SWITCH_DROP:
-            break
-    switch_width = width
-    print(f"switch unit   w={width * 1e6:g}u l={SWITCH_LENGTH * 1e6:g}u  on drop {drop * 1e3:.0f} mV at slow_cold, "
-          "narrow so its turn-off spreads over a wider gate swing")
+    # gain stages
+    resistance = STAGE_DROP / (STAGE_TAIL / 2)
+    length = kit.rppd_length(resistance, 0.5e-6)
+    gm_id = tables.gm_id_at("pmos", 2e-6, STAGE_TAIL / 2 / 20e-6)
+    print(f"gain stages   tail one unit, loads {resistance / 1e3:.0f} kOhm (rppd w=0.5u l={length * 1e6:.0f}u), drop "
+          f"{STAGE_DROP} V, pair 20u/2u at gm/id {gm_id:.1f}, gain {gm_id * STAGE_TAIL / 2 * resistance:.1f} a stage")
+    steering = tables.gm_id_at("pmos", 0.45e-6, up / 19e-6)
+    gain = (gm_id * STAGE_TAIL / 2 * resistance) ** 2
+    print(f"              steering pair at gm/id {steering:.1f} swings over about {4 / steering * 1e3:.0f} mV, "
+          f"{4 / steering / gain * 1e3:.1f} mV at the input against n vt {thermal * 1e3:.1f} mV")
 
-    # cascode bias resistor
-    drop_tt = switch_drop(switch_width, "tt")
-    resistance = (MIRROR_VSD - (vsg - vsg_cascode) + drop_tt) / UNIT
-    length, sheet = rppd_length(resistance, BIAS_RPPD_WIDTH)
-    print(f"bias resistor {resistance / 1e3:.1f} kOhm for mirror vsd {MIRROR_VSD} V at tt "
-          f"(vsd = vsg_m - vsg_c - drop + i r), rppd w={BIAS_RPPD_WIDTH * 1e6:g}u l={length * 1e6:.1f}u "
-          f"({sheet:.0f} Ohm/sq)")
-    print(f"idac pin      vdda - {vsg + resistance * UNIT:.2f} V at tt")
+    # output mirror
+    density = tables.load_mos("pmos", OUTPUT_LENGTH)
+    index = min(range(len(density["gm_id"])), key=lambda k: abs(density["gm_id"][k] - OUTPUT_GM_ID))
+    per_width = density["id_w"][index]
+    unit_width = TOP_CODE * TARGET_UNIT / per_width
+    print(f"output unit   {TARGET_UNIT * 1e6:g} uA per code at gm/id {OUTPUT_GM_ID:g} at code {TOP_CODE}, "
+          f"l={OUTPUT_LENGTH * 1e6:g}u: w={unit_width * 1e6:.0f}u, vdsat about {2 / OUTPUT_GM_ID:.2f} V for the 0.45 V "
+          f"compliance")
+    print(f"              diode 4 units, bias 4 and lift 3 units per half: w={4 * unit_width * 1e6:.0f}u and "
+          f"{3 * unit_width * 1e6:.0f}u")
 
-    # switch gate rc
-    gate_cap = switch_gate_cap(switch_width)
-    resistance = GATE_TAU / GATE_CAP
-    length, _ = rppd_length(resistance, RPPD_WIDTH)
-    print(f"gate rc       tau {GATE_TAU * 1e9:g} ns, {resistance / 1e3:.0f} kOhm rppd w={RPPD_WIDTH * 1e6:g}u "
-          f"l={length * 1e6:.0f}u, {GATE_CAP * 1e12:g} pF per bit, switch gate {gate_cap * 1e15:.2f} fF each")
-    for bit in range(5):
-        switches = 2 * 2 ** bit
-        mim = GATE_CAP - switches * gate_cap
-        side = math.sqrt(mim / MIM_DENSITY * 1e12)
-        print(f"  bit {bit}: {switches:2d} switch gates {switches * gate_cap * 1e15:5.1f} fF, "
-              f"cap_cmim {side:.2f}u square ({mim * 1e15:.0f} fF)")
 
-    print(f"summary: mirror {mirror_width * 1e6:g}u/{MIRROR_LENGTH * 1e6:g}u, cascode "
-          f"{cascode_width * 1e6:g}u/{CASCODE_LENGTH * 1e6:g}u, switch {switch_width * 1e6:g}u/"
-          f"{SWITCH_LENGTH * 1e6:g}u")
+def settle(corner, trim):
+    """Run the block bench at one corner and return its figures."""
+    body = []
+    for line in BENCH.read_text().splitlines()[1:]:
+        if line.strip().lower() == ".end":
+            continue
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match:
+            line = f".include {ROOT / match.group(1)}"
+        body.append(line)
+    text = "\n".join(body).replace(".param trim=8", f".param trim={trim}")
+    return kit.run("dac_settle", text, corner)
 
 
 if __name__ == "__main__":
-    main()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--bench", action="store_true", help="run benches/dac_settle.sp instead of the sizing")
+    parser.add_argument("--corner", choices=BENCH_CORNERS, action="append")
+    parser.add_argument("--trim", type=int, default=8)
+    args = parser.parse_args()
+    if args.bench:
+        for corner in args.corner or BENCH_CORNERS:
+            figures = settle(corner, args.trim)
+            print(f"dac_settle {corner} trim {args.trim}: "
+                  + ", ".join(f"{name}={value:.4g}" for name, value in figures.items()))
+    else:
+        main()

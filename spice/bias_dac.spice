@@ -1,57 +1,86 @@
-.subckt bias_dac vdda vss idac en0b en1b en2b en3b en4b outp outn
+.subckt bias_dac vdda vss idac vtp vtpc vbn vcol en0b en1b en2b en3b en4b xp xn
 
 * reference stack
 * idac is also the cascode gate line, the resistor above it sets the mirror vsd
-xmr xr vg vdda vdda sg13_hv_pmos w=12u l=1.5u as=3.72p ad=3.72p ps=24.62u pd=24.62u ; gm/id 9.4 at 4 ua, 1.0 % unit sigma
-xsr yr vss xr vdda sg13_hv_pmos w=1u l=0.45u as=0.31p ad=0.31p ps=2.62u pd=2.62u ; always on, copies the branch switch drop
-xcr vg idac yr vdda sg13_hv_pmos w=12u l=0.5u as=3.72p ad=3.72p ps=24.62u pd=24.62u ; same density as the branch cascodes
+xmr xr vg vdda vdda sg13_hv_pmos w=3u l=1.5u m=4 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; four branch units, gm/id 9.4 at 4 ua
+xsr yr vss xr vdda sg13_hv_pmos w=1u l=0.45u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; always on, copies the branch switch drop
+xcr vg idac yr vdda sg13_hv_pmos w=3u l=0.5u m=4 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; four branch cascodes
 xrb vg idac vss rppd w=1u l=149u b=0 ; 38 kohm, mirror vsd 0.17 v at tt
 
-* half p branches
-xmp0 xp0 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=1 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 1, own instance per half
-xsp0 yp0 g0 xp0 vdda sg13_hv_pmos w=1u l=0.45u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 1, narrow for a wide turn-off swing
-xcp0 outp idac yp0 vdda sg13_hv_pmos w=12u l=0.5u m=1 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 1, vsg 44 mv under the mirror
-xmp1 xp1 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=2 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 2, own instance per half
-xsp1 yp1 g1 xp1 vdda sg13_hv_pmos w=1u l=0.45u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 2, narrow for a wide turn-off swing
-xcp1 outp idac yp1 vdda sg13_hv_pmos w=12u l=0.5u m=2 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 2, vsg 44 mv under the mirror
-xmp2 xp2 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=4 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 4, own instance per half
-xsp2 yp2 g2 xp2 vdda sg13_hv_pmos w=1u l=0.45u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 4, narrow for a wide turn-off swing
-xcp2 outp idac yp2 vdda sg13_hv_pmos w=12u l=0.5u m=4 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 4, vsg 44 mv under the mirror
-xmp3 xp3 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=8 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 8, own instance per half
-xsp3 yp3 g3 xp3 vdda sg13_hv_pmos w=1u l=0.45u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 8, narrow for a wide turn-off swing
-xcp3 outp idac yp3 vdda sg13_hv_pmos w=12u l=0.5u m=8 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 8, vsg 44 mv under the mirror
-xmp4 xp4 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=16 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 16, own instance per half
-xsp4 yp4 g4 xp4 vdda sg13_hv_pmos w=1u l=0.45u m=16 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 16, narrow for a wide turn-off swing
-xcp4 outp idac yp4 vdda sg13_hv_pmos w=12u l=0.5u m=16 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 16, vsg 44 mv under the mirror
+* target branches into qt, a quarter unit per code
+xm0 a0 vg vdda vdda sg13_hv_pmos w=3u l=1.5u m=1 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; 1 ua, density of the stack
+xs0 b0 en0b a0 vdda sg13_hv_pmos w=1u l=0.45u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; on drop under 10 mv
+xc0 vt idac b0 vdda sg13_hv_pmos w=3u l=0.5u m=1 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; density of the stack cascode
+xm1 a1 vg vdda vdda sg13_hv_pmos w=3u l=1.5u m=2 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xm0
+xs1 b1 en1b a1 vdda sg13_hv_pmos w=1u l=0.45u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; as xs0
+xc1 vt idac b1 vdda sg13_hv_pmos w=3u l=0.5u m=2 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xc0
+xm2 a2 vg vdda vdda sg13_hv_pmos w=3u l=1.5u m=4 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xm0
+xs2 b2 en2b a2 vdda sg13_hv_pmos w=1u l=0.45u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; as xs0
+xc2 vt idac b2 vdda sg13_hv_pmos w=3u l=0.5u m=4 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xc0
+xm3 a3 vg vdda vdda sg13_hv_pmos w=3u l=1.5u m=8 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xm0
+xs3 b3 en3b a3 vdda sg13_hv_pmos w=1u l=0.45u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; as xs0
+xc3 vt idac b3 vdda sg13_hv_pmos w=3u l=0.5u m=8 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xc0
+xm4 a4 vg vdda vdda sg13_hv_pmos w=3u l=1.5u m=16 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xm0
+xs4 b4 en4b a4 vdda sg13_hv_pmos w=1u l=0.45u m=16 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; as xs0
+xc4 vt idac b4 vdda sg13_hv_pmos w=3u l=0.5u m=16 as=0.93p ad=0.93p ps=6.62u pd=6.62u ; as xc0
 
-* half n branches
-xmn0 xn0 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=1 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 1, own instance per half
-xsn0 yn0 g0 xn0 vdda sg13_hv_pmos w=1u l=0.45u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 1, narrow for a wide turn-off swing
-xcn0 outn idac yn0 vdda sg13_hv_pmos w=12u l=0.5u m=1 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 1, vsg 44 mv under the mirror
-xmn1 xn1 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=2 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 2, own instance per half
-xsn1 yn1 g1 xn1 vdda sg13_hv_pmos w=1u l=0.45u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 2, narrow for a wide turn-off swing
-xcn1 outn idac yn1 vdda sg13_hv_pmos w=12u l=0.5u m=2 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 2, vsg 44 mv under the mirror
-xmn2 xn2 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=4 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 4, own instance per half
-xsn2 yn2 g2 xn2 vdda sg13_hv_pmos w=1u l=0.45u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 4, narrow for a wide turn-off swing
-xcn2 outn idac yn2 vdda sg13_hv_pmos w=12u l=0.5u m=4 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 4, vsg 44 mv under the mirror
-xmn3 xn3 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=8 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 8, own instance per half
-xsn3 yn3 g3 xn3 vdda sg13_hv_pmos w=1u l=0.45u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 8, narrow for a wide turn-off swing
-xcn3 outn idac yn3 vdda sg13_hv_pmos w=12u l=0.5u m=8 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 8, vsg 44 mv under the mirror
-xmn4 xn4 vg vdda vdda sg13_hv_pmos w=12u l=1.5u m=16 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 16, own instance per half
-xsn4 yn4 g4 xn4 vdda sg13_hv_pmos w=1u l=0.45u m=16 as=0.31p ad=0.31p ps=2.62u pd=2.62u ; weight 16, narrow for a wide turn-off swing
-xcn4 outn idac yn4 vdda sg13_hv_pmos w=12u l=0.5u m=16 as=3.72p ad=3.72p ps=24.62u pd=24.62u ; weight 16, vsg 44 mv under the mirror
+* target diode
+xqt1 vt vt vss vss npn13G2 Nx=1 selft=0 ; two units at 0.5 ua per code each, the density of qs
+xqt2 vt vt vss vss npn13G2 Nx=1 selft=0 ; as xqt1
+xct vdda vt vdda vdda sg13_hv_pmos w=32u l=32u as=9.92p ad=9.92p ps=64.62u pd=64.62u ; about 5 pf, soaks up the switch kicks
 
-* switch gate rc
-* the 300 ns rc slows the fall of the bias so the filter states are not cut off,
-* and keeps the common gate lines from being kicked hard by the switched channels
-xrg0 en0b g0 vss rppd w=0.5u l=982u b=0 ; 500 kohm
-xcg0 g0 vdda cap_cmim w=19.92u l=19.92u ; 0.6 pf with its 2 switch gates
-xrg1 en1b g1 vss rppd w=0.5u l=982u b=0 ; 500 kohm
-xcg1 g1 vdda cap_cmim w=19.85u l=19.85u ; 0.6 pf with its 4 switch gates
-xrg2 en2b g2 vss rppd w=0.5u l=982u b=0 ; 500 kohm
-xcg2 g2 vdda cap_cmim w=19.69u l=19.69u ; 0.6 pf with its 8 switch gates
-xrg3 en3b g3 vss rppd w=0.5u l=982u b=0 ; 500 kohm
-xcg3 g3 vdda cap_cmim w=19.38u l=19.38u ; 0.6 pf with its 16 switch gates
-xrg4 en4b g4 vss rppd w=0.5u l=982u b=0 ; 500 kohm
-xcg4 g4 vdda cap_cmim w=18.75u l=18.75u ; 0.6 pf with its 32 switch gates
+* first gain stage, vt against the base line
+xta ta vtp vdda vdda sg13_hv_pmos w=30u l=6u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; one i_tune unit
+xtac sa vtpc ta vdda sg13_hv_pmos w=30u l=1u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; unit cascode
+xpa1 da1 vt sa vdda sg13_hv_pmos w=20u l=2u as=6.2p ad=6.2p ps=40.62u pd=40.62u ; weak inversion, bulk on vdda so vt does not kick vb through it
+xpa2 da2 vb sa vdda sg13_hv_pmos w=20u l=2u as=6.2p ad=6.2p ps=40.62u pd=40.62u ; matched to xpa1
+xra1 da1 vss vss rppd w=0.5u l=336u b=0 ; 175 kohm, 0.33 v drop for a gain near 8
+xra2 da2 vss vss rppd w=0.5u l=336u b=0 ; as xra1
+
+* second gain stage
+xtb tb vtp vdda vdda sg13_hv_pmos w=30u l=6u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; one i_tune unit
+xtbc sb vtpc tb vdda sg13_hv_pmos w=30u l=1u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; unit cascode
+xpb1 db1 da1 sb sb sg13_hv_pmos w=20u l=0.45u as=6.2p ad=6.2p ps=40.62u pd=40.62u ; short, light load on the first stage
+xpb2 db2 da2 sb sb sg13_hv_pmos w=20u l=0.45u as=6.2p ad=6.2p ps=40.62u pd=40.62u ; matched to xpb1
+xrb1 db1 vss vss rppd w=0.5u l=336u b=0 ; as the first stage
+xrb2 db2 vss vss rppd w=0.5u l=336u b=0 ; as xrb1
+
+* steering stage, its tail limits the slew current to i_up and i_dn
+xtc tc vtp vdda vdda sg13_hv_pmos w=11.62u l=6u as=3.6p ad=3.6p ps=23.86u pd=23.86u ; i_up plus i_dn, 0.387 of a unit, the nmos mirror gains 4% more
+xtcc sc vtpc tc vdda sg13_hv_pmos w=11.62u l=1u as=3.6p ad=3.6p ps=23.86u pd=23.86u ; cascode
+xpc4 dc4 db1 sc sc sg13_hv_pmos w=19u l=0.45u as=5.89p ad=5.89p ps=38.62u pd=38.62u ; carries i_up at balance
+xpc3 vss db2 sc sc sg13_hv_pmos w=11.6u l=0.45u as=3.6p ad=3.6p ps=23.82u pd=23.82u ; carries i_dn at balance, same density
+xnd dc4 dc4 vss vss sg13_hv_nmos w=8u l=2u as=2.48p ad=2.48p ps=16.62u pd=16.62u ; weak inversion, low vgs for the pair's drain
+xnm nf dc4 vss vss sg13_hv_nmos w=8u l=2u as=2.48p ad=2.48p ps=16.62u pd=16.62u ; matched to xnd, 1:1
+xup uu vtp vdda vdda sg13_hv_pmos w=7.5u l=6u as=2.33p ad=2.33p ps=15.62u pd=15.62u ; i_up, a quarter unit, ptat like i_tune
+xupc nf vtpc uu vdda sg13_hv_pmos w=7.5u l=1u as=2.33p ad=2.33p ps=15.62u pd=15.62u ; cascode at the same density
+
+* slew node
+xcs1 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; four of 4.2 pf, i_up over c for 2.05 e-folds per us
+xcs2 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; as xcs1
+xcs3 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; as xcs1
+xcs4 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; as xcs1
+
+* base line follower
+xqf fc nf vb vss npn13G2 Nx=1 selft=0 ; shared by both halves
+xfc vdda vcol fc vss sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u ; wide for a low vgs, vbc of qf under 0.35 v
+xfs vb vbn vss vss sg13_hv_nmos w=8u l=8u as=2.48p ad=2.48p ps=16.62u pd=16.62u ; two loop bias units, low follower impedance against the pair kick
+
+* shared output npn
+xqs1 qc vb vss vss npn13G2 Nx=1 selft=0 ; eight units at 0.5 ua per code each
+xqs2 qc vb vss vss npn13G2 Nx=1 selft=0 ; as xqs1
+xqs3 qc vb vss vss npn13G2 Nx=1 selft=0 ; as xqs1
+xqs4 qc vb vss vss npn13G2 Nx=1 selft=0 ; as xqs1
+xqs5 qc vb vss vss npn13G2 Nx=1 selft=0 ; as xqs1
+xqs6 qc vb vss vss npn13G2 Nx=1 selft=0 ; as xqs1
+xqs7 qc vb vss vss npn13G2 Nx=1 selft=0 ; as xqs1
+xqs8 qc vb vss vss npn13G2 Nx=1 selft=0 ; as xqs1
+xqc dg vcol qc vss sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u ; keeps vce of qs under 1.2 v
+
+* output mirror
+xmd dg dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; 4 ua per code, shared, so its noise cancels
+xbp xp dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; bias of half p, 4 ua per code, gm/id 7 at code 31 for 0.45 v compliance
+xlp xp dg vdda vdda sg13_hv_pmos w=156u l=2u as=48.4p ad=48.4p ps=312.6u pd=312.6u ; lift of half p, 3 ua per code
+xbn xn dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; bias of half n
+xln xn dg vdda vdda sg13_hv_pmos w=156u l=2u as=48.4p ad=48.4p ps=312.6u pd=312.6u ; lift of half n
 .ends

@@ -15,7 +15,7 @@ xls4 vdda vddd vss code4 code4_h en4b level_shifter
 xlsz vdda vddd vss zero zero_h zero_hb level_shifter
 
 * bias of both halves
-xdac vdda vss idac en0b en1b en2b en3b en4b xp xn bias_dac
+xdac vdda vss idac vtp vtpc vbn vcol en0b en1b en2b en3b en4b xp xn bias_dac
 
 * half p
 xinp vdda vss inp xp vep vbb vbn zero_h log_input

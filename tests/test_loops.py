@@ -93,10 +93,12 @@ def test_probe_breaks_every_loop(tmp_path):
         ".subckt follower a\nxqfb e nf vss vss npn13G2\n.ends\n"
         ".subckt follower_trim a\nxqfb e nf vss vss npn13G2\n.ends\n"
         ".subckt log_output a\nxqfb eo nf vss vss npn13G2\n.ends\n"
+        ".subckt bias_dac a\nxqf fc nf vb vss npn13G2\n.ends\n"
     )
     text = loops.probed(cells)
-    assert text.count("vloop nf_loop nf dc 0 ac 0") == 4
+    assert text.count("vloop nf_loop nf dc 0 ac 0") == 5
     assert "xqfb eo nf_loop vss" in text
+    assert "xqf fc nf_loop vb" in text
 
 
 def test_probe_fails_when_a_break_is_gone(tmp_path):

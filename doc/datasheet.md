@@ -65,7 +65,7 @@ measured.
 | Block | Contents | Supply current at code 1, tt |
 |---|---|---|
 | ptat_ref | delta-Vbe cell on rppd with start-up, 4-bit current-mode trim, V_BB buffer, vcol, vbn, 4 uA DAC unit | 33 uA (ptat_levels bench, tt, schematic, run by hand) |
-| bias_dac | two outputs of 1, 2, 4, 8, 16 units in cascoded pmos mirrors with series switches | 4 uA plus the outputs |
+| bias_dac | switched binary target into a diode npn, a slew-limited loop (two gain stages, a steering pair, 17 pF MOS capacitor) on one shared base line, one shared npn and pmos mirror with bias (4 uA) and lift (3 uA) outputs per code and half | about 26 uA plus the outputs with the 5 uA reference, about 22 uA with 3.75 uA |
 | level_shifter | vddd to vdda latch for the DAC and zero switches | leakage only |
 | log_input | Q_i (16 units), feedback source M_f and Q_f, zero switches | |
 | core_pair | both halves' three sections, 16-unit terms and followers, 30, 60 and 30 pF | |

@@ -96,3 +96,21 @@ with 16 mA in each output, while a transient from zero settles normally to 3.8 u
 described above, but it was not analysed further. Every bench now reaches its operating point from a transient at
 its own code, and start-up is checked by transients only, so this state is not reached there. Whether a transient
 can reach it at some crossing of the ranges is not known yet.
+
+## Bias DAC edge kicked by the comparator's well
+
+In the first cut of the slew-limited DAC, each code edge put a step of 10 to 12% on the output current before
+the slewing began (+10% on 6 to 28, -12% on 28 to 6, dac_settle bench, tt, schematic, trim code 2), although the
+slew node had not moved. The base line vb had jumped by up to 7 mV. The first gain stage's pmos pair had its
+bulk on its common source, so the step of the target Vbe went through the gate-bulk capacitance of one device
+(large in weak inversion) into the shared source and out through the other device onto vb. With the pair's bulk
+on vdda the step fell to 5%, a 5 pF pmos capacitor on the target node cut the switch charge that reached it, and
+a smaller pair (20u/2u) with twice the follower current brought it under 1.5%.
+
+## Target array a few percent high
+
+With 1 uA target branches of 3u/1.5u mirrored from the 4 uA stack of 12u/1.5u, the output stood 4.7% above
+7 uA per code (dac_settle bench, tt). The stack mirror runs at 0.17 V Vsd, close to triode, so the stack's
+single 1u switch replica at four times the branch current left the branch mirrors a few tens of mV more Vsd, and
+the narrow branch devices differ from the wide one by their edges. The stack is now four branch units in
+parallel (mirror, switch and cascode), and the level is 1.3% high, which is the reference's own unit (4.05 uA).
