@@ -21,7 +21,9 @@ SEARCH_VDD = 2.5
 TARGET = 1e6
 TRIM_CODES = range(16)
 CHECK_CODES = (1, 31)
-SWEEP = "ac dec 40 10k 10meg"
+SWEEP = "ac dec 40 1k 10meg"
+FLAT_BAND = (1e3, 700e3)
+FLAT_REFERENCE = 100e3
 
 
 def choose(f3db_by_trim, target=TARGET):
@@ -31,12 +33,20 @@ def choose(f3db_by_trim, target=TARGET):
     return min(f3db_by_trim, key=lambda code: (abs(f3db_by_trim[code] - target), abs(code - UNTRIMMED["trim"]), code))
 
 
-def f3db(path):
+def response_db(path):
     freq, (response,) = measure.read_wrdata(path, 1, complex_values=True)
     magnitude = np.abs(response)
     if np.any(magnitude <= 0):
         raise SimulationError(f"{path.name}: the response vanishes")
-    return measure.f3db(freq, 20 * np.log10(magnitude))
+    return freq, 20 * np.log10(magnitude)
+
+
+def f3db(path):
+    return measure.f3db(*response_db(path))
+
+
+def flatness(path):
+    return measure.flatness(*response_db(path), *FLAT_BAND, FLAT_REFERENCE)
 
 
 def sweep_deck(setup, header, nodesets, trim, code, runs, title):
@@ -87,6 +97,7 @@ def main():
         run(folder, f"ftrim_code{code}", sweep_deck(setup, corner_header, nodesets, trim, code, runs, title))
         print(f"code {code}:")
         report("f3db_mhz", f3db(folder / f"ftrim_code{code}.dat") / 1e6)
+        report("flatness_db", flatness(folder / f"ftrim_code{code}.dat"))
     report("trim_code", trim)
 
 

@@ -117,9 +117,16 @@ def run(setup):
             for kind in ("v", "i"):
                 freq, values = measure.read_wrdata(setup.folder / f"{name}_{kind}_{code}.dat", 3, complex_values=True)
                 records.append(values)
-            margin, unity = phase_margin(freq, loop_gain(*records))
+            gain = loop_gain(*records)
+            margin, unity = phase_margin(freq, gain)
+            print(f"{name} at code {code}: dc loop gain {20 * math.log10(abs(gain[0])):.1f} db")
             ngspice.report("phase_margin_deg", margin)
-            print(f"{name} at code {code}: unity gain at {unity / 1e6:.3g} mhz, dc loop gain {20 * math.log10(abs(loop_gain(*records)[0])):.1f} db")
+
+            # a loop whose gain never reaches 1 has no crossing to print
+            if math.isfinite(unity):
+                ngspice.report("crossing_mhz", unity / 1e6)
+            else:
+                print("crossing_mhz: none, loop gain below 1 at dc")
             if worst is None or margin < worst[0]:
                 worst = (margin, name, code)
     print(f"least phase margin: {worst[1]} at code {worst[2]}")

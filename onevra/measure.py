@@ -227,6 +227,34 @@ def f3db(freq, mag_db):
     return float(10 ** (low + fraction * (high - low)))
 
 
+def flatness(freq, mag_db, low, high, reference):
+    """Largest response between low and high over the response at reference, in dB, interpolated in log frequency."""
+    freq = _array("freq", freq)
+    mag_db = _array("mag_db", mag_db)
+    if freq.size != mag_db.size:
+        raise MeasureError(f"freq has {freq.size} points and mag_db has {mag_db.size}")
+    if freq.size < 2:
+        raise MeasureError("response needs at least two points")
+    if np.any(freq <= 0):
+        raise MeasureError("frequencies must be positive")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not sorted ascending")
+    low = _positive("low", low)
+    high = _positive("high", high)
+    reference = _positive("reference", reference)
+    if low >= high:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is empty")
+    for name, value in (("low", low), ("high", high), ("reference", reference)):
+        if not freq[0] <= value <= freq[-1]:
+            raise MeasureError(f"{name} {value:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+
+    log_freq = np.log10(freq)
+    edges = np.interp(np.log10([low, high]), log_freq, mag_db)
+    inside = mag_db[(freq > low) & (freq < high)]
+    level = np.interp(math.log10(reference), log_freq, mag_db)
+    return float(max(np.max(edges), np.max(inside, initial=-np.inf)) - level)
+
+
 def disturbance(t, y, freq, t_step, window):
     """Largest deviation in [t_step, t_step + window] from the sine fitted after it, in % of its amplitude."""
     t, y = _waveform(t, y)

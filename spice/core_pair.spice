@@ -9,15 +9,12 @@ xn vdda vss ven v3n vtp vtpc vbn vcol vss vss vss vss vss vddd ld_core
 .subckt ld_core vdda vss ve n3 vtp vtpc vbn vcol s0 s1 s2 s3 s4 s5
 
 * section 1: lossy, input term in, section 2 fed back
-xc1a n1 vss cap_cmim w=70.8u l=70.8u ; 7.5 pf units, c1 = 30 pf for 1 mhz at i_tune 5 ua
+xc1a n1 vss cap_cmim w=70.8u l=70.8u ; 7.5 pf units, c1 = 22.5 pf for 1 mhz at i_tune 3.75 ua
 xc1b n1 vss cap_cmim w=70.8u l=70.8u
 xc1c n1 vss cap_cmim w=70.8u l=70.8u
-xc1d n1 vss cap_cmim w=70.8u l=70.8u
 xt1a n1 n1 ve vss npn16 ; input term, draws 2 i_g from c1
 xt1b k1 n1 e2 vss npn16 ; feedback from section 2, pushed back in by the mirror
-xk1 m1 vcol k1 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; wide, so its source moves little with the term current
-xm1d m1 m1 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; unit geometry, vsg 0.92 v at 5 ua, pole near 70 mhz
-xm1o n1 m1 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; 180 um2 for matching
+xm1 vdda vss k1 n1 vcol vbn term_mirror ; pushes the term back into c1
 xtune1 vdda n1 vtp vtpc unit_source ; the loss of section 1
 xf1 vdda vss n1 e1 vtp vtpc vbn follower
 
@@ -28,13 +25,9 @@ xc2c n2 vss cap_cmim w=70.8u l=70.8u
 xc2d n2 vss cap_cmim w=70.8u l=70.8u
 xc2e n2 vss cap_cmim w=70.8u l=70.8u
 xc2f n2 vss cap_cmim w=70.8u l=70.8u
-xc2g n2 vss cap_cmim w=70.8u l=70.8u
-xc2h n2 vss cap_cmim w=70.8u l=70.8u
 xt2a n2 n2 e1 vss npn16 ; from section 1
 xt2b k2 n2 e3 vss npn16 ; from section 3 through q_ef2
-xk2 m2 vcol k2 vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; as xk1
-xm2d m2 m2 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; as xm1d
-xm2o n2 m2 vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; as xm1o
+xm2 vdda vss k2 n2 vcol vbn term_mirror
 * shape trim scales i_g of this follower
 xf2 vdda vss n2 e2 vtp vtpc vbn s0 s1 s2 s3 s4 s5 follower_trim
 
@@ -42,7 +35,6 @@ xf2 vdda vss n2 e2 vtp vtpc vbn s0 s1 s2 s3 s4 s5 follower_trim
 xc3a n3 vss cap_cmim w=70.8u l=70.8u ; c3 = c1
 xc3b n3 vss cap_cmim w=70.8u l=70.8u
 xc3c n3 vss cap_cmim w=70.8u l=70.8u
-xc3d n3 vss cap_cmim w=70.8u l=70.8u
 xt3a n3 n3 e2 vss npn16 ; from section 2
 xtune3 vdda n3 vtp vtpc unit_source ; the loss of section 3
 xf3 vdda vss n3 e3 vtp vtpc vbn follower
@@ -66,10 +58,10 @@ cw_e3 e3 vss 50f
 xq c b e vss npn16 ; same units as the terms it drives
 xsrc vdda c vtp vtpc unit_source ; i_g into the collector node
 xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, c sits near 1.5 v
-xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 ua
+xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 ua, 0.4 of i_tune
 xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
 xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
-xcd vss c vss vss sg13_hv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 1.9 pf, dominant pole of the loop near 20 mhz
+xcd vss c vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 0.3 pf, dominant pole of the loop
 cw_c c vss 30f
 .ends
 
@@ -79,9 +71,9 @@ xmg g vtp vdda vdda sg13_hv_pmos w=39.6u l=6u as=13.5p ad=13.5p ps=79.88u pd=79.
 xmgc c vtpc g vdda sg13_hv_pmos w=39.6u l=1u as=13.5p ad=13.5p ps=79.88u pd=79.88u ; cascode
 xtrim c vbn vss s0 s1 s2 s3 s4 s5 trim_sink
 xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, c sits near 1.5 v
-xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 2 ua
+xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 ua, 0.4 of i_tune
 xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
 xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
-xcd vss c vss vss sg13_hv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; about 1.9 pf, dominant pole of the loop near 20 mhz
+xcd vss c vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 0.3 pf, dominant pole of the loop
 cw_c c vss 30f
 .ends

@@ -1,12 +1,23 @@
+* pmos mirror of a feedback term inside a leapfrog loop
+* the mirror carries a standing current that a matched sink takes off the cap node again, so its poles stay
+* above 150 mhz when the term falls to 2 ua. a dc current into a cap node only shifts that section's loss.
+.subckt term_mirror vdda vss in out vcol vbn
+xk m vcol in vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; weak inversion, holds the term collector near 1.1 v
+xd m m vdda vdda sg13_hv_pmos w=10u l=0.65u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 6.5 um2, about 2.3% pair sigma at gm/id 9
+xo out m vdda vdda sg13_hv_pmos w=10u l=0.65u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xd
+xbi in vbn vss vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 6 ua standing current, 128 um2 for 0.75% pair sigma
+xbo out vbn vss vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; takes the standing current off the cap node
+.ends
+
 * i_tune or i_g, one unit of the reference's mirror
 .subckt unit_source vdda out vtp vtpc
-xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; vsg 0.9 v at 5 ua, 180 um2 for 0.25% sigma
+xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; vsg 0.86 v at 3.75 ua, 180 um2 for 0.28% sigma
 xmc out vtpc g vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; cascode, keeps xm near 0.27 v vds
 .ends
 
 * 6-bit sink trim, lsb 1% of i_g, code 32 untrimmed
 .subckt trim_sink node vbn vss b0 b1 b2 b3 b4 b5
-xs0 node vbn d0 vss sg13_hv_nmos w=0.4u l=32u as=0.14p ad=0.14p ps=1.48u pd=1.48u ; 50 na from the 2 ua vbn unit
+xs0 node vbn d0 vss sg13_hv_nmos w=0.4u l=32u as=0.14p ad=0.14p ps=1.48u pd=1.48u ; 37 na from the 1.5 ua vbn unit
 xs1 node vbn d1 vss sg13_hv_nmos w=0.8u l=32u as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xs2 node vbn d2 vss sg13_hv_nmos w=1.6u l=32u as=0.54p ad=0.54p ps=3.88u pd=3.88u
 xs3 node vbn d3 vss sg13_hv_nmos w=3.2u l=32u as=1.09p ad=1.09p ps=7.08u pd=7.08u

@@ -7,6 +7,7 @@ from onevra.measure import (
     MeasureError,
     disturbance,
     f3db,
+    flatness,
     plateau_count,
     read_wrdata,
     resample,
@@ -420,3 +421,61 @@ def test_read_wrdata_rejects(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_wrdata(tmp_path / "absent.txt", 1)
+
+
+# flatness
+
+def peaked_db(freq, q, fc=1e6):
+    s = 1j * freq / fc
+    return 20 * np.log10(np.abs(1 / (s * s + s / q + 1)))
+
+
+def test_flatness_of_a_flat_butterworth_is_zero():
+    freq = np.logspace(3, 7, 161)
+    assert flatness(freq, response_db(3, 1e6, freq), 1e3, 700e3, 100e3) == pytest.approx(0, abs=1e-4)
+
+
+def test_flatness_finds_the_peak_of_a_second_order_section():
+    freq = np.logspace(3, 7, 4001)
+    q = 2.0
+    peak_db = 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+    expected = peak_db - peaked_db(np.array([100e3]), q)[0]
+    assert flatness(freq, peaked_db(freq, q), 1e3, 2e6, 100e3) == pytest.approx(expected, abs=2e-3)
+
+
+def test_flatness_band_edge_counts_and_gain_cancels():
+    freq = np.logspace(3, 7, 161)
+    mag = peaked_db(freq, 2.0) - 6.0
+    below = flatness(freq, mag, 1e3, 500e3, 100e3)
+    at_edge = flatness(freq, mag, 1e3, 700e3, 100e3)
+    assert 0 < below < at_edge
+    assert at_edge == pytest.approx(flatness(freq, mag + 6.0, 1e3, 700e3, 100e3), abs=1e-9)
+
+
+def test_flatness_sign_follows_the_reference():
+    freq = np.logspace(3, 7, 161)
+    shelf = np.where(freq > 300e3, 1.0, 0.0)
+    assert flatness(freq, shelf, 1e3, 700e3, 100e3) == pytest.approx(1.0, abs=1e-9)
+    assert flatness(freq, -shelf, 1e3, 700e3, 100e3) == pytest.approx(0.0, abs=1e-9)
+    assert flatness(freq, -shelf, 1e3, 700e3, 500e3) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_flatness_rejects():
+    freq = np.logspace(3, 7, 41)
+    mag = response_db(3, 1e6, freq)
+    with pytest.raises(MeasureError):
+        flatness(freq, mag, 500, 700e3, 100e3)
+    with pytest.raises(MeasureError):
+        flatness(freq, mag, 1e3, 700e3, 20e6)
+    with pytest.raises(MeasureError):
+        flatness(freq, mag, 700e3, 1e3, 100e3)
+    with pytest.raises(MeasureError):
+        flatness(freq[::-1], mag[::-1], 1e3, 700e3, 100e3)
+    with pytest.raises(MeasureError):
+        flatness(freq[:-1], mag, 1e3, 700e3, 100e3)
+    garbled = mag.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasureError):
+        flatness(freq, garbled, 1e3, 700e3, 100e3)
+    with pytest.raises(MeasureError):
+        flatness([], [], 1e3, 700e3, 100e3)

@@ -53,6 +53,10 @@ sink nodes add their poles, and only 33 to 35 degrees of margin (22 degrees for 
 loops bench, tt, schematic, ideal reference). A MOS capacitor from each collector node to vss now sets a dominant
 pole: about 1.9 pF in the core followers and 3.7 pF in the output follower, whose emitter also carries Q_o. The
 loops now cross near 13 and 6 MHz with 78 to 85 degrees.
+Those loops then lagged the term currents through the code step, so their capacitors were cut to 0.3 pF in the
+core followers and 0.57 pF in the output follower, and the input loop's capacitor across m_f to 0.25 pF, which
+also added 5 degrees at code 1. The followers now cross near 36 MHz and the output near 23 MHz, with 52.7 degrees
+the least margin (loops bench, tt, slow_cold and fast_hot, schematic).
 
 ## Start-up stuck with the real reference
 
@@ -88,6 +92,7 @@ the cause either: with a 10 uA tone the state of section 1 stays above 0.45 of i
 the relative disturbance is still 23%. With the full 20 uA tone the state of section 1 does reach zero at code 6,
 as the second review foresaw, which is a separate miss (state_headroom). What makes the fast bias rise show in the
 differential output is not known yet.
+The cause was found later in the term mirrors, as the last entry here describes.
 
 ## A second operating point
 
@@ -96,3 +101,18 @@ with 16 mA in each output, while a transient from zero settles normally to 3.8 u
 described above, but it was not analysed further. Every bench now reaches its operating point from a transient at
 its own code, and start-up is checked by transients only, so this state is not reached there. Whether a transient
 can reach it at some crossing of the ranges is not known yet.
+
+## Slow term mirrors inside the leapfrog loops
+
+With I_tune at 3.75 uA the step disturbance read 29.5% (step bench, tt, schematic), 29.2% with the tone cut to
+11.4 uA to stand in for the headroom of a lift, and the output peaked at 44.6 uA at 600 kHz where the ladder gives
+39 uA. The pmos mirrors of 30u/6u that push the feedback terms into cap nodes 1 and 2 carry as little as 1.9 uA at
+code 6 under the tone. A block run of one mirror with its cascode and the 16-unit term collector at 1.5 uA gave a
+-3 dB frequency of 2.9 MHz and 12 degrees of lag at 600 kHz (tt), so the mirrors sat inside both leapfrog loops
+as a real pole. A plain mirror can't reach 150 MHz at 1.9 uA and also keep its pair sigma near 2%, because the
+gate area that matching needs loads its gm, and the cascode node carries the collector capacitance of 16 units.
+Each mirror now carries a standing current of 6 uA from a vbn sink on its input, and a matched sink on the cap
+node takes it off again. A DC current into a cap node only shifts that section's loss, so the two sinks'
+mismatch (0.75% pair sigma, 45 nA) is a static error like the mirror's own. The 10u/0.65u mirror and its 10u/1u
+cascode then reach 169 MHz at tt, 168 MHz at slow_cold and 160 MHz at fast_hot at the least current (sizing/core.py). The step read 6.9% (7.7% with the
+11.4 uA tone), and 2.5% (2.6%) once the follower loops were made faster.
