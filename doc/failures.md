@@ -116,3 +116,14 @@ node takes it off again. A DC current into a cap node only shifts that section's
 mismatch (0.75% pair sigma, 45 nA) is a static error like the mirror's own. The 10u/0.65u mirror and its 10u/1u
 cascode then reach 169 MHz at tt, 168 MHz at slow_cold and 160 MHz at fast_hot at the least current (sizing/core.py). The step read 6.9% (7.7% with the
 11.4 uA tone), and 2.5% (2.6%) once the follower loops were made faster.
+
+## dcgain start-up failing with the scaled reference
+
+With the reference scaled to 3.75 uA (cell resistor 229.1u, DAC unit sink m = 11) and the term mirrors above,
+the dcgain bench stopped at 11.7 us with a timestep too small in the reference's unit diode (dcgain bench, tt,
+schematic). Its transient starts from zero at code 1 with a 50 ns step limit. A copy of that start-up shows the
+macro passing through the stuck state described above (2.4 to 3.5 mA from vdda, V_BB near 0.85 V, the term
+collector k1 near 0 V) while the start-up clamp lifts cap node 2, and the failure falls where the macro leaves
+that state. The same start-up with the 30u/6u mirrors passes through the same state and leaves it near 12.5 us,
+and the new core with the unscaled reference runs the bench to the end (0.041 dB). The benches with a 10 ns step
+limit (loops, noise, step) start normally. This is open: the stuck state itself is the cause to remove.
