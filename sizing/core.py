@@ -23,17 +23,13 @@ CAP_DENSITY = 1.5e-15
 CAP_SIDE_UM = 70.8
 LADDER = {"c1": 1.0, "c2": 2.0, "c3": 1.0}
 PMOS_VTH_AREA = 4.5e-3
-NMOS_VTH_AREA = 7.0e-3
 
 # least term current at code 6 under the step tone with the headroom of a lift of 0.75 (step bench, tt,
 # tone at 11.4 ua per half): 1.9 ua with the first mirrors, 2.25 ua with these, so the lower one is kept
 TERM_LEAST = 1.9e-6
 VBN_CURRENT = 0.4 * I_TUNE
-VBN_DIODE_WIDTH = 4e-6
 MIRROR = (10e-6, 0.65e-6)
 MIRROR_CASCODE = (10e-6, 1e-6)
-STANDING_WIDTH = 16e-6
-STANDING_LENGTH = 8e-6
 POLE_TARGET = 150e6
 TONE = 600e3
 
@@ -89,14 +85,12 @@ def mirror_path(corner, current):
     body = "\n".join([
         "vdda vdda 0 {vdd}",
         "vcol vcol 0 2.07",
-        f"ibn vdda vbn {VBN_CURRENT:g}",
-        kit.mos("nb", "nmos", "vbn", "vbn", "0", "0", VBN_DIODE_WIDTH, STANDING_LENGTH),
         "vbase b 0 1.25",
         f"iemitter e 0 {current:g}",
         "cemitter e 0 1",
         "xterm in b e 0 npn16",
         "iac 0 in dc 0 ac 1",
-        "xmirror vdda 0 in out vcol vbn term_mirror",
+        "xmirror vdda 0 in out vcol term_mirror",
         "vout out 0 1.25",
         ".control",
         "op",
@@ -116,25 +110,16 @@ def mirror_path(corner, current):
 
 
 def term_mirror():
-    standing = VBN_CURRENT * STANDING_WIDTH / VBN_DIODE_WIDTH
-    least = TERM_LEAST + standing
     width, length = MIRROR
-    density = least / width
-    gm_id = short_gm_id("pmos", length, density)
+    gm_id = short_gm_id("pmos", length, TERM_LEAST / width)
     area = width * length * 1e12
-    pair = math.sqrt(2) * PMOS_VTH_AREA / math.sqrt(area) * short_gm_id("pmos", length, (I_G + standing) / width)
-    print(f"term mirror {width * 1e6:g}u/{length * 1e6:g}u, cascode {MIRROR_CASCODE[0] * 1e6:g}u/{MIRROR_CASCODE[1] * 1e6:g}u, "
-          f"standing current {standing * 1e6:.2f} ua from {STANDING_WIDTH * 1e6:g}u/{STANDING_LENGTH * 1e6:g}u sinks")
-    print(f"  least current {least * 1e6:.2f} ua (term {TERM_LEAST * 1e6:.2f} ua), gm/id {gm_id:.1f}, "
-          f"gm {gm_id * least * 1e6:.0f} us")
+    pair = math.sqrt(2) * PMOS_VTH_AREA / math.sqrt(area) * short_gm_id("pmos", length, I_G / width)
+    print(f"term mirror {width * 1e6:g}u/{length * 1e6:g}u, cascode {MIRROR_CASCODE[0] * 1e6:g}u/{MIRROR_CASCODE[1] * 1e6:g}u")
+    print(f"  least current {TERM_LEAST * 1e6:.2f} ua, gm/id {gm_id:.1f}, gm {gm_id * TERM_LEAST * 1e6:.0f} us")
     print(f"  pair sigma {pair * 100:.1f}% at i_g, area {area:.1f} um2")
-    sink = math.sqrt(2) * NMOS_VTH_AREA / math.sqrt(STANDING_WIDTH * STANDING_LENGTH * 1e12) * tables.gm_id_at(
-        "nmos", 5e-6, standing / STANDING_WIDTH)
-    print(f"  standing sink pair sigma {sink * 100:.2f}% (l = 5u table), {sink * standing * 1e9:.0f} na against "
-          f"i_tune {I_TUNE * 1e6:.2f} ua")
     for corner in kit.CORNERS:
         figures = mirror_path(corner, TERM_LEAST)
-        verdict = "above" if figures["f3"] > POLE_TARGET else "BELOW"
+        verdict = "above" if figures["f3"] > POLE_TARGET else "below"
         print(f"  {corner}: mirror path -3 db at {figures['f3'] / 1e6:.0f} mhz ({verdict} {POLE_TARGET / 1e6:.0f} mhz), "
               f"{-figures['phase_tone']:.2f} deg at {TONE / 1e3:.0f} khz, term out {figures['out_dc'] * 1e6:.2f} ua")
 

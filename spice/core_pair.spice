@@ -14,7 +14,7 @@ xc1b n1 vss cap_cmim w=70.8u l=70.8u
 xc1c n1 vss cap_cmim w=70.8u l=70.8u
 xt1a n1 n1 ve vss npn16 ; input term, draws 2 i_g from c1
 xt1b k1 n1 e2 vss npn16 ; feedback from section 2, pushed back in by the mirror
-xm1 vdda vss k1 n1 vcol vbn term_mirror ; pushes the term back into c1
+xm1 vdda vss k1 n1 vcol term_mirror ; pushes the term back into c1
 xtune1 vdda n1 vtp vtpc unit_source ; the loss of section 1
 xf1 vdda vss n1 e1 vtp vtpc vbn follower
 
@@ -27,7 +27,7 @@ xc2e n2 vss cap_cmim w=70.8u l=70.8u
 xc2f n2 vss cap_cmim w=70.8u l=70.8u
 xt2a n2 n2 e1 vss npn16 ; from section 1
 xt2b k2 n2 e3 vss npn16 ; from section 3 through q_ef2
-xm2 vdda vss k2 n2 vcol vbn term_mirror
+xm2 vdda vss k2 n2 vcol term_mirror
 * shape trim scales i_g of this follower
 xf2 vdda vss n2 e2 vtp vtpc vbn s0 s1 s2 s3 s4 s5 follower_trim
 

@@ -1,12 +1,8 @@
 * pmos mirror of a feedback term inside a leapfrog loop
-* the mirror carries a standing current that a matched sink takes off the cap node again, so its poles stay
-* above 150 mhz when the term falls to 2 ua. a dc current into a cap node only shifts that section's loss.
-.subckt term_mirror vdda vss in out vcol vbn
+.subckt term_mirror vdda vss in out vcol
 xk m vcol in vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; weak inversion, holds the term collector near 1.1 v
-xd m m vdda vdda sg13_hv_pmos w=10u l=0.65u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 6.5 um2, about 2.3% pair sigma at gm/id 9
+xd m m vdda vdda sg13_hv_pmos w=10u l=0.65u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; short, 73 mhz path at 1.9 ua, 6.5 um2 for 3.2% pair sigma
 xo out m vdda vdda sg13_hv_pmos w=10u l=0.65u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; as xd
-xbi in vbn vss vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; 6 ua standing current, 128 um2 for 0.75% pair sigma
-xbo out vbn vss vss sg13_hv_nmos w=16u l=8u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; takes the standing current off the cap node
 .ends
 
 * i_tune or i_g, one unit of the reference's mirror

@@ -109,21 +109,26 @@ With I_tune at 3.75 uA the step disturbance read 29.5% (step bench, tt, schemati
 39 uA. The pmos mirrors of 30u/6u that push the feedback terms into cap nodes 1 and 2 carry as little as 1.9 uA at
 code 6 under the tone. A block run of one mirror with its cascode and the 16-unit term collector at 1.5 uA gave a
 -3 dB frequency of 2.9 MHz and 12 degrees of lag at 600 kHz (tt), so the mirrors sat inside both leapfrog loops
-as a real pole. A plain mirror can't reach 150 MHz at 1.9 uA and also keep its pair sigma near 2%, because the
-gate area that matching needs loads its gm, and the cascode node carries the collector capacitance of 16 units.
-Each mirror now carries a standing current of 6 uA from a vbn sink on its input, and a matched sink on the cap
-node takes it off again. A DC current into a cap node only shifts that section's loss, so the two sinks'
-mismatch (0.75% pair sigma, 45 nA) is a static error like the mirror's own. The 10u/0.65u mirror and its 10u/1u
-cascode then reach 169 MHz at tt, 168 MHz at slow_cold and 160 MHz at fast_hot at the least current (sizing/core.py). The step read 6.9% (7.7% with the
-11.4 uA tone), and 2.5% (2.6%) once the follower loops were made faster.
+as a real pole. The mirrors are now 10u/0.65u with a 10u/1u cascode, whose path reaches 73 MHz at 1.9 uA
+(sizing/core.py, every corner), and the step reads 3.0% (step bench, tt, schematic, with the faster follower
+loops below).
+
+A plain mirror can't reach 150 MHz at 1.9 uA and also keep its pair sigma near 2%, because the gate area that
+matching needs loads its gm, and the cascode node carries the collector capacitance of 16 units. A standing
+current of 6 uA through each mirror, taken off the cap node again by a matched vbn sink, put the path at 169 MHz
+and the step at 2.5%, but the mirror's pair mismatch then acts on the standing current as well, and shifts the
+loss of sections 1 and 2 by about 4% sigma. The cmrr bench read 29.5, 26.5 and 23.2 dB on samples 4, 8 and 9
+(tt, schematic), and 40.2, 36.8 and 34.1 dB on the same samples with the standing current cut to about 0.1 uA.
+With 2 uA, sample 9 still read 28.7 dB. The standing current was dropped.
 
 ## dcgain start-up failing with the scaled reference
 
-With the reference scaled to 3.75 uA (cell resistor 229.1u, DAC unit sink m = 11) and the term mirrors above,
-the dcgain bench stopped at 11.7 us with a timestep too small in the reference's unit diode (dcgain bench, tt,
-schematic). Its transient starts from zero at code 1 with a 50 ns step limit. A copy of that start-up shows the
-macro passing through the stuck state described above (2.4 to 3.5 mA from vdda, V_BB near 0.85 V, the term
-collector k1 near 0 V) while the start-up clamp lifts cap node 2, and the failure falls where the macro leaves
-that state. The same start-up with the 30u/6u mirrors passes through the same state and leaves it near 12.5 us,
-and the new core with the unscaled reference runs the bench to the end (0.041 dB). The benches with a 10 ns step
-limit (loops, noise, step) start normally. This is open: the stuck state itself is the cause to remove.
+With the reference scaled to 3.75 uA (cell resistor 229.1u, DAC unit sink m = 11) and the core of this revision
+(short term mirrors, faster follower loops), the dcgain bench stopped near 12 us with a timestep too small in the
+reference's unit diode (dcgain bench, tt, schematic). Its transient starts from zero at code 1 with a 50 ns step
+limit. A copy of that start-up shows the macro passing through the stuck state described above (2.4 to 3.5 mA
+from vdda, V_BB near 0.85 V, the term collector k1 near 0 V) while the start-up clamp lifts cap node 2, and the
+failure falls where the macro leaves that state. The first core with the 30u/6u mirrors passes through the same
+state, leaves it near 12.5 us and runs the bench to the end (0.032 dB), and so does the new core with the unscaled
+reference (0.041 dB, with a standing current in the mirrors). The benches with a 10 ns step limit (loops, noise,
+step) start normally. This is open: the stuck state itself is the cause to remove.
