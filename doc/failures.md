@@ -53,6 +53,10 @@ sink nodes add their poles, and only 33 to 35 degrees of margin (22 degrees for 
 loops bench, tt, schematic, ideal reference). A MOS capacitor from each collector node to vss now sets a dominant
 pole: about 1.9 pF in the core followers and 3.7 pF in the output follower, whose emitter also carries Q_o. The
 loops now cross near 13 and 6 MHz with 78 to 85 degrees.
+Those loops then lagged the term currents through the code step, so their capacitors were cut to 0.3 pF in the
+core followers and 0.57 pF in the output follower, and the input loop's capacitor across m_f to 0.25 pF, which
+also added 5 degrees at code 1. The followers now cross near 36 MHz and the output near 23 MHz, with 52.7 degrees
+the least margin (loops bench, tt, slow_cold and fast_hot, schematic).
 
 ## Start-up stuck with the real reference
 
@@ -88,6 +92,7 @@ the cause either: with a 10 uA tone the state of section 1 stays above 0.45 of i
 the relative disturbance is still 23%. With the full 20 uA tone the state of section 1 does reach zero at code 6,
 as the second review foresaw, which is a separate miss (state_headroom). What makes the fast bias rise show in the
 differential output is not known yet.
+The cause was found later in the term mirrors, as the last entry here describes.
 
 ## A second operating point
 
@@ -114,3 +119,34 @@ With 1 uA target branches of 3u/1.5u mirrored from the 4 uA stack of 12u/1.5u, t
 single 1u switch replica at four times the branch current left the branch mirrors a few tens of mV more Vsd, and
 the narrow branch devices differ from the wide one by their edges. The stack is now four branch units in
 parallel (mirror, switch and cascode), and the level is 1.3% high, which is the reference's own unit (4.05 uA).
+
+## Slow term mirrors inside the leapfrog loops
+
+With I_tune at 3.75 uA the step disturbance read 29.5% (step bench, tt, schematic), 29.2% with the tone cut to
+11.4 uA to stand in for the headroom of a lift, and the output peaked at 44.6 uA at 600 kHz where the ladder gives
+39 uA. The pmos mirrors of 30u/6u that push the feedback terms into cap nodes 1 and 2 carry as little as 1.9 uA at
+code 6 under the tone. A block run of one mirror with its cascode and the 16-unit term collector at 1.5 uA gave a
+-3 dB frequency of 2.9 MHz and 12 degrees of lag at 600 kHz (tt), so the mirrors sat inside both leapfrog loops
+as a real pole. The mirrors are now 10u/0.65u with a 10u/1u cascode, whose path reaches 73 MHz at 1.9 uA
+(sizing/core.py, every corner), and the step reads 3.0% (step bench, tt, schematic, with the faster follower
+loops below).
+
+A plain mirror can't reach 150 MHz at 1.9 uA and also keep its pair sigma near 2%, because the gate area that
+matching needs loads its gm, and the cascode node carries the collector capacitance of 16 units. A standing
+current of 6 uA through each mirror, taken off the cap node again by a matched vbn sink, put the path at 169 MHz
+and the step at 2.5%, but the mirror's pair mismatch then acts on the standing current as well, and shifts the
+loss of sections 1 and 2 by about 4% sigma. The cmrr bench read 29.5, 26.5 and 23.2 dB on samples 4, 8 and 9
+(tt, schematic), and 40.2, 36.8 and 34.1 dB on the same samples with the standing current cut to about 0.1 uA.
+With 2 uA, sample 9 still read 28.7 dB. The standing current was dropped.
+
+## dcgain start-up failing with the scaled reference
+
+With the reference scaled to 3.75 uA (cell resistor 229.1u, DAC unit sink m = 11) and the core of this revision
+(short term mirrors, faster follower loops), the dcgain bench stopped near 12 us with a timestep too small in the
+reference's unit diode (dcgain bench, tt, schematic). Its transient starts from zero at code 1 with a 50 ns step
+limit. A copy of that start-up shows the macro passing through the stuck state described above (2.4 to 3.5 mA
+from vdda, V_BB near 0.85 V, the term collector k1 near 0 V) while the start-up clamp lifts cap node 2, and the
+failure falls where the macro leaves that state. The first core with the 30u/6u mirrors passes through the same
+state, leaves it near 12.5 us and runs the bench to the end (0.032 dB), and so does the new core with the unscaled
+reference (0.041 dB, with a standing current in the mirrors). The benches with a 10 ns step limit (loops, noise,
+step) start normally. This is open: the stuck state itself is the cause to remove.
