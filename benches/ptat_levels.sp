@@ -28,13 +28,13 @@ vw dw 0 pwl(0 0 10u 1.2 46u 1.2 46.1u 0.3 50u 0.3 50.1u {vdd-0.55})
 xnl dl vbn 0 0 sg13_hv_nmos w=4u l=8u as=1.24p ad=1.24p ps=8.62u pd=8.62u
 vl dl 0 1.0
 
-* collector cascodes at 5, 10 and 15 uA
+* collector cascodes at 3.75, 7.5 and 11.25 uA
 xk5 vddl vcol s5 0 sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u
-ik5 s5 0 pwl(0 0 20u 0 21u 5u)
+ik5 s5 0 pwl(0 0 20u 0 21u 3.75u)
 xk10 vddl vcol s10 0 sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u
-ik10 s10 0 pwl(0 0 20u 0 21u 10u)
+ik10 s10 0 pwl(0 0 20u 0 21u 7.5u)
 xk15 vddl vcol s15 0 sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u
-ik15 s15 0 pwl(0 0 20u 0 21u 15u)
+ik15 s15 0 pwl(0 0 20u 0 21u 11.25u)
 
 * dac diode and the remaining loads
 xpd idacd idacd vddl vddl sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.62u
@@ -86,9 +86,9 @@ echo "idac_pin_v = $&pinv"
 echo "ibn_ua = $&ibn_ua"
 echo "vbb_v = $&vbbv"
 echo "vcol_v = $&vcolv"
-echo "cascode5_v = $&cas5"
-echo "cascode10_v = $&cas10"
-echo "cascode15_v = $&cas15"
+echo "cascode_low_v = $&cas5"
+echo "cascode_mid_v = $&cas10"
+echo "cascode_high_v = $&cas15"
 echo "vtp_v = $&vtpv"
 echo "vtpc_v = $&vtpcv"
 echo "unit_vds_v = $&vdsuv"

@@ -13,7 +13,7 @@ from sizing import kit, tables
 
 CELL = ROOT / "spice" / "ptat_ref.spice"
 
-I8 = 5.0e-6
+I8 = 3.75e-6
 TRIM_UNITS = 26
 FIXED_UNITS = 18
 SINK_DIODE_UNITS = 13
@@ -21,17 +21,19 @@ CORE_TO_SINK = 2
 PMOS_UNIT = 2e-6
 VBB_TARGET = 1.30
 DAC_UNIT = 4.05e-6
-VBE_CURRENT = 1e-6
-CASCODE_CURRENTS = (5e-6, 10e-6, 15e-6)
+CASCODE_CURRENTS = (I8, 2 * I8, 3 * I8)
 CASCODE_WIDTH = 20e-6
 CASCODE_DROP = 0.2
-REPLICA_CURRENT = 2.5e-6
+REPLICA_CURRENT = I8 / 2
 RAIL_SHUNT = 1e-6
 BUFFER_BIAS = 4e-6
 SHUNT_CURRENT = 8e-6
+REPLICA_BIAS = BUFFER_BIAS / 4
+STRING_CURRENT = 0.5e-6
 LOAD_CAP = 2e-12
 ZOUT_TARGET = 70.0
 UNIT_STACKS = 30
+SNUBBER_CAP = 15e-12
 UNIT = (30e-6, 6e-6)
 UNIT_CASCODE = (30e-6, 1e-6)
 VDS_SLOW_CODE0 = 0.22
@@ -104,6 +106,13 @@ def unit_drive(corner, current, vds):
     return result["vsg"], result["gm"]
 
 
+def snubber_density():
+    # inversion capacitance of an sg13_hv nmos with its gate at v_bb
+    side = 10e-6
+    cap = kit.gate_cap([f"vg g 0 dc {VBB_TARGET} ac 1", mos("c", "nmos", "0", "g", "0", "0", side, side)], ngspice)
+    return cap / (side * side * 1e12)
+
+
 def calibrate():
     # the cell itself at code 8, to pin i8 on the core resistor
     body = "\n".join([
@@ -143,23 +152,30 @@ def main():
     print(f"\ncore branch {branch * 1e6:.3f} uA, so the sink diode of {SINK_DIODE_UNITS} units takes {CORE_TO_SINK} branches")
     print(f"  delta vbe of 1 and 8 units {delta * 1e3:.2f} mV, r1 {core / 1e3:.1f} kohm, "
           f"rppd w=1u l={rppd_length(core, 1e-6) * 1e6:.1f}u")
-    print(f"  pmos unit w={PMOS_UNIT * 1e6:g}u l=10u at {branch / 5 * 1e6:.2f} uA, m=5 per branch")
+    pmos = branch / 5
+    print(f"  pmos unit w={PMOS_UNIT * 1e6:g}u l=10u at {pmos * 1e6:.4f} uA, m=5 per branch")
 
     # two vbe string
     string = solve(lambda current: 2 * float(tables.vbe_at(current)), VBB_TARGET, 1e-8, 1e-4)
-    print(f"\nv_bb string: 2 vbe = {VBB_TARGET} V at {string * 1e6:.2f} uA per unit, "
-          f"{branch / 5 * 2 * 1e6:.2f} uA used (two pmos units)")
+    replica_units = round(REPLICA_BIAS / unit)
+    string_units = math.ceil((STRING_CURRENT + 2 * replica_units * unit) / pmos)
+    print(f"\nv_bb string: 2 vbe = {VBB_TARGET} V at {string * 1e6:.2f} uA per unit")
+    print(f"  xp4 m={string_units} gives {string_units * pmos * 1e6:.2f} uA: {replica_units} sink units "
+          f"({replica_units * unit * 1e6:.2f} uA) each for the m1 replica and the vcol drop, "
+          f"{(string_units * pmos - 2 * replica_units * unit) * 1e6:.2f} uA left for the string")
     cold, hot = (2 * float(tables.vbe_at(string, temp)) for temp in (0.0, 85.0))
     print(f"  v_bb {cold:.3f} V at 0 C and {hot:.3f} V at 85 C")
 
     # flat dac unit
-    vbe = {temp: float(tables.vbe_at(VBE_CURRENT * (273.15 + temp) / 300.15, temp)) for temp in (0.0, 27.0, 85.0)}
+    vbe_current = 5 * pmos
+    vbe = {temp: float(tables.vbe_at(vbe_current * (273.15 + temp) / 300.15, temp)) for temp in (0.0, 27.0, 85.0)}
     vbe_slope = (vbe[85.0] - vbe[0.0]) / 85 / vbe[27.0]
     ptat_slope = 1 / 300.15
     share = ptat_slope / (ptat_slope - vbe_slope)
     r_vbe = vbe[27.0] / (share * DAC_UNIT)
     ptat_units = (1 - share) * DAC_UNIT / unit
-    print(f"\nflat dac unit {DAC_UNIT * 1e6:.2f} uA: vbe slope {vbe_slope * 1e6:.0f} ppm/K at {VBE_CURRENT * 1e6:g} uA, "
+    print(f"\nflat dac unit {DAC_UNIT * 1e6:.2f} uA: vbe slope {vbe_slope * 1e6:.0f} ppm/K at {vbe_current * 1e6:.2f} uA "
+          f"(five pmos units), "
           f"vbe/r share {share:.2f}")
     print(f"  vbe/r {share * DAC_UNIT * 1e6:.2f} uA, r {r_vbe / 1e3:.0f} kohm, ptat share {ptat_units:.1f} sink units")
 
@@ -175,6 +191,12 @@ def main():
     snubber = 1 / (1.4 * resonance * LOAD_CAP)
     print(f"  resonance with {LOAD_CAP * 1e12:g} pF near {resonance / 2 / math.pi / 1e6:.0f} MHz, "
           f"snubber near {snubber:.0f} ohm with a capacitor several times the load")
+    top_units = round((BUFFER_BIAS + SHUNT_CURRENT) / pmos)
+    print(f"  top source {top_units} pmos units ({top_units * pmos * 1e6:.1f} uA), built as 16 of 4u/5u so the cell "
+          f"gate carries a quarter of their area; m1 sink {round(BUFFER_BIAS / unit)} sink units")
+    density = snubber_density()
+    print(f"  snubber {SNUBBER_CAP * 1e12:g} pF as an sg13_hv nmos in inversion at v_bb, {density * 1e15:.2f} fF/um2, "
+          f"{SNUBBER_CAP / density:.0f} um2 of gate, no mim")
 
     # collector cascode rail
     source = VBB_TARGET - CASCODE_DROP
@@ -182,10 +204,12 @@ def main():
     for _ in range(3):
         replica, *cascodes = cascode_vgs(source, VBB_TARGET - drop)
         drop = CASCODE_DROP - (cascodes[1] - replica)
-    print(f"\nvcol: cascode {CASCODE_WIDTH * 1e6:g}u/1u vgs at 5/10/15 uA "
+    print(f"\nvcol: cascode {CASCODE_WIDTH * 1e6:g}u/1u vgs at "
+          + "/".join(f"{current * 1e6:g}" for current in CASCODE_CURRENTS) + " uA "
           + "/".join(f"{value:.3f}" for value in cascodes) + f" V, replica 4u/1u at {REPLICA_CURRENT * 1e6:g} uA {replica:.3f} V")
     print(f"  replica source {drop:.3f} V below v_bb, rk {drop / RAIL_SHUNT / 1e3:.0f} kohm at {RAIL_SHUNT * 1e6:g} uA, "
           f"rppd w=0.5u l={rppd_length(drop / RAIL_SHUNT, 0.5e-6) * 1e6:.0f}u")
+    print(f"  replica {round(REPLICA_CURRENT / pmos)} pmos units, sink {round((REPLICA_CURRENT + RAIL_SHUNT) / unit)} units")
 
     # tune reference and cascode bias
     gate = unit_gate_cap()
@@ -208,7 +232,7 @@ def main():
     print(f"  trimmed part from quarter units ({quarter * 1e6:.2f} uA at code 8), rf {r_drop / 1e3:.1f} kohm, "
           f"rppd w=0.5u l={rppd_length(r_drop, 0.5e-6) * 1e6:.0f}u")
     print(f"  fixed part {flat * 1e6:.2f} uA: vbe/r share {mirror * 1e6:.2f} uA from a second follower "
-          f"w={4e-6 * mirror / (share * DAC_UNIT) * 1e6:.1f}u beside the 4u one, ptat share {(flat - mirror) / unit:.1f} units")
+          f"w={4e-6 * mirror / (share * DAC_UNIT) * 1e6:.2f}u beside the 4u one, ptat share {(flat - mirror) / unit:.1f} units")
     total = share * DAC_UNIT + mirror
     print(f"  vbe/r resistor then carries {total * 1e6:.2f} uA, {vbe[27.0] / total / 1e3:.0f} kohm, "
           f"rppd w=0.5u l={rppd_length(vbe[27.0] / total, 0.5e-6) * 1e6:.0f}u")
