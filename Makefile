@@ -10,6 +10,7 @@ sizing:
 	$(PYTHON) -m sizing.core
 	$(PYTHON) -m sizing.bias_dac
 	$(PYTHON) -m sizing.ptat_ref
+	$(PYTHON) -m sizing.mim
 
 sim:
 	signoff sim $(CONFIG) function --corner tt
