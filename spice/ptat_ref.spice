@@ -10,7 +10,7 @@ xq8e c8 b e8 vss npn13G2 Nx=1 selft=0
 xq8f c8 b e8 vss npn13G2 Nx=1 selft=0
 xq8g c8 b e8 vss npn13G2 Nx=1 selft=0
 xq8h c8 b e8 vss npn13G2 Nx=1 selft=0
-xr1 e8 vss vss rppd w=1u l=230.1u b=0 $ vt ln8 over 0.94 uA, tuned for 3.75 uA at code 8
+xr1 e8 vss vss rppd w=1u l=230.6u b=0 $ vt ln8 over 0.94 uA, tuned for 3.75 uA at code 8
 xnc8 g tt c8 vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ keeps vce of the eight near 0.4 v
 xp1 b g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 0.19 uA units, long for low lambda
 xp2 g g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u
@@ -24,7 +24,9 @@ xnst g s b vss sg13_hv_nmos w=1u l=1u as=0.31p ad=0.31p ps=2.62u pd=2.62u $ inje
 * unit sink diode
 xp3 vn g vdda vdda sg13_hv_pmos w=2u l=10u m=10 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 1.88 uA
 xnd vn vn sd vss sg13_hv_nmos w=1u l=10u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 13 units of i8/26
-xsd sd vddd vss vss sg13_hv_nmos w=1u l=0.5u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ replica of the trim switch drop
+* the replica switch is driven from vdda, because with its gate on vddd the diode
+* opened whenever vddd was down and vn ran up to vdda, drawing milliamperes
+xsd sd vdda vss vss sg13_hv_nmos w=1u l=1.6u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ replica of the trim switch drop, 3.2 times longer for its 2.5 v gate
 
 * trim array
 xnf vtp vn sf vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ fixed 18 units
