@@ -64,7 +64,7 @@ xcs4 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63
 * start-up clamp
 * nf would take over 20 us to climb from 0 v on i_up alone, so a weak follower from vcol
 * charges it to just under the code 1 level; in operation it carries under 2 na
-xfl vdda vcol nf vss sg13_hv_nmos w=10u l=1u as=3.1p ad=3.1p ps=20.62u pd=20.62u ; wider ones stall the reference's start-up at slow_cold
+xfl vdda vcol nf vss sg13_hv_nmos w=10u l=1u as=3.1p ad=3.1p ps=20.62u pd=20.62u ; with 20u and 40u the start-up transient at slow_cold stopped on a timestep too small
 
 * base line follower
 xqf fc nf vb vss npn13G2 Nx=1 selft=0 ; shared by both halves
