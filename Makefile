@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 
-.PHONY: all sizing sim test unit signoff pending review datasheet clean
+.PHONY: all sizing sim test unit signoff pending review step-trims datasheet clean
 
 all: test
 
@@ -24,6 +24,12 @@ signoff:
 
 review:
 	$(PYTHON) -m onevra.review term_offset
+	$(PYTHON) -m onevra.review lift_offset
+
+# the step and the fall at the trims that put f3db near 0.9 and 1.1 mhz at tt
+# (codes 5 and 11 in the ftrim search at tt)
+step-trims:
+	signoff sim $(CONFIG) step fall --corner tt --at trim=5,11
 
 datasheet:
 	$(PYTHON) doc/plots.py

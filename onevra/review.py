@@ -29,37 +29,49 @@ def typical_header(folder):
     return path
 
 
-def offset_netlist(folder):
-    """The cells with 2.5 mV in series with the base of the section 2 term fed from section 3, half p only."""
-    text = "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in CELLS)
-    start = text.index(".subckt ld_core ")
+def offset_netlist(folder, subckt, device, node, instance):
+    """The cells with OFFSET in series with one gate or base, in one instance of a subcircuit only.
+
+    device names the instance line inside subckt whose terminal node moves to node_offset,
+    and instance names the line that places the altered copy.
+    """
+    text = "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in CELLS + ["onevra"])
+    start = text.index(f".subckt {subckt} ")
     end = text.index(".ends", start) + len(".ends")
-    core = text[start:end]
-    shifted = core.replace(".subckt ld_core ", ".subckt ld_core_offset ", 1)
-    shifted, count = re.subn(r"^xt2b k2 n2 ", "xt2b k2 n2_offset ", shifted, flags=re.MULTILINE)
+    shifted = text[start:end].replace(f".subckt {subckt} ", f".subckt {subckt}_offset ", 1)
+    shifted, count = re.subn(rf"^({device}\s+(?:\S+\s+)*?){node}(\s)", rf"\g<1>{node}_offset\2", shifted,
+                             count=1, flags=re.MULTILINE)
     if count != 1:
-        raise SystemExit("review: the section 2 term xt2b was not found in ld_core")
-    shifted = shifted.replace(".ends", f"voffset n2_offset n2 dc {OFFSET:g}\n.ends")
+        raise SystemExit(f"review: {device} with node {node} was not found in {subckt}")
+    shifted = shifted.replace(".ends", f"voffset {node}_offset {node} dc {OFFSET:g}\n.ends")
     text = text[:end] + "\n\n" + shifted + text[end:]
-    text, count = re.subn(r"^(xp vdda vss vep v3p .*) ld_core$", r"\1 ld_core_offset", text, flags=re.MULTILINE)
+    text, count = re.subn(rf"^({instance} .*) {subckt}$", rf"\1 {subckt}_offset", text, flags=re.MULTILINE)
     if count != 1:
-        raise SystemExit("review: half p of core_pair was not found")
+        raise SystemExit(f"review: instance {instance} of {subckt} was not found")
     path = folder / "cells.spice"
     path.write_text(text)
     return path
 
 
-def term_offset():
+def fixed_case(description, netlist_args):
     folder = Path(tempfile.mkdtemp(prefix="onevra_review_"))
     os.environ["SIGNOFF_HEADER"] = str(typical_header(folder))
-    os.environ["SIGNOFF_NETLIST"] = str(offset_netlist(folder))
+    os.environ["SIGNOFF_NETLIST"] = str(offset_netlist(folder, *netlist_args))
     os.environ["SIGNOFF_DIR"] = str(folder)
     os.environ["SIGNOFF_CORNER"] = "tt"
-    print(f"fixed case: {OFFSET * 1e3:g} mV in series with the base of xt2b in half p, tt, runs in {folder}")
+    print(f"fixed case: {OFFSET * 1e3:g} mV in series with {description}, tt, runs in {folder}")
     cmrr.main()
 
 
-RUNS = {"term_offset": term_offset}
+def term_offset():
+    fixed_case("the base of xt2b in half p", ("ld_core", "xt2b", "n2", "xp vdda vss vep v3p"))
+
+
+def lift_offset():
+    fixed_case("the gate of the lift output of half p", ("bias_dac", "xlp", "dg", "xdac"))
+
+
+RUNS = {"term_offset": term_offset, "lift_offset": lift_offset}
 
 
 def main():

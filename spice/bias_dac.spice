@@ -46,10 +46,10 @@ xrb1 db1 vss vss rppd w=0.5u l=336u b=0 ; as the first stage
 xrb2 db2 vss vss rppd w=0.5u l=336u b=0 ; as xrb1
 
 * steering stage, its tail limits the slew current to i_up and i_dn
-xtc tc vtp vdda vdda sg13_hv_pmos w=11.62u l=6u as=3.6p ad=3.6p ps=23.86u pd=23.86u ; i_up plus i_dn, 0.387 of a unit, the nmos mirror gains 4% more
-xtcc sc vtpc tc vdda sg13_hv_pmos w=11.62u l=1u as=3.6p ad=3.6p ps=23.86u pd=23.86u ; cascode
+xtc tc vtp vdda vdda sg13_hv_pmos w=12.35u l=6u as=3.83p ad=3.83p ps=25.32u pd=25.32u ; i_up plus i_dn, 0.412 of a unit, the nmos mirror gains 4% more
+xtcc sc vtpc tc vdda sg13_hv_pmos w=12.35u l=1u as=3.83p ad=3.83p ps=25.32u pd=25.32u ; cascode
 xpc4 dc4 db1 sc sc sg13_hv_pmos w=19u l=0.45u as=5.89p ad=5.89p ps=38.62u pd=38.62u ; carries i_up at balance
-xpc3 vss db2 sc sc sg13_hv_pmos w=11.6u l=0.45u as=3.6p ad=3.6p ps=23.82u pd=23.82u ; carries i_dn at balance, same density
+xpc3 vss db2 sc sc sg13_hv_pmos w=13.5u l=0.45u as=4.19p ad=4.19p ps=27.62u pd=27.62u ; carries i_dn at balance, same density
 xnd dc4 dc4 vss vss sg13_hv_nmos w=8u l=2u as=2.48p ad=2.48p ps=16.62u pd=16.62u ; weak inversion, low vgs for the pair's drain
 xnm nf dc4 vss vss sg13_hv_nmos w=8u l=2u as=2.48p ad=2.48p ps=16.62u pd=16.62u ; matched to xnd, 1:1
 xup uu vtp vdda vdda sg13_hv_pmos w=7.5u l=6u as=2.33p ad=2.33p ps=15.62u pd=15.62u ; i_up, a quarter unit, ptat like i_tune
