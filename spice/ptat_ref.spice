@@ -10,7 +10,7 @@ xq8e c8 b e8 vss npn13G2 Nx=1 selft=0
 xq8f c8 b e8 vss npn13G2 Nx=1 selft=0
 xq8g c8 b e8 vss npn13G2 Nx=1 selft=0
 xq8h c8 b e8 vss npn13G2 Nx=1 selft=0
-xr1 e8 vss vss rppd w=1u l=230.6u b=0 $ vt ln8 over 0.94 uA, tuned for 3.75 uA at code 8
+xr1 e8 vss vss rppd w=1u l=230.2u b=0 $ vt ln8 over 0.94 uA, tuned for 3.75 uA at code 8
 xnc8 g tt c8 vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ keeps vce of the eight near 0.4 v
 xp1 b g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 0.19 uA units, long for low lambda
 xp2 g g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u
@@ -34,7 +34,7 @@ xn3 vtp vn s3 vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62
 xn2 vtp vn s2 vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xn1 vtp vn s1 vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xn0 vtp vn s0 vss sg13_hv_nmos w=1u l=10u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xsf sf vddd vss vss sg13_hv_nmos w=1u l=0.5u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ always on, same drop as the bits
+xsf sf vdda vss vss sg13_hv_nmos w=1u l=1.6u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ always on from vdda, so the fixed units run before vddd, long for the drop of a bit
 xs3 s3 trim3 vss vss sg13_hv_nmos w=1u l=0.5u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ one finger per unit
 xs2 s2 trim2 vss vss sg13_hv_nmos w=1u l=0.5u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xs1 s1 trim1 vss vss sg13_hv_nmos w=1u l=0.5u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u

@@ -64,10 +64,10 @@ Build everything from source, run the unit tests and the whole sign-off, as CI d
 
     make test
 
-`make sizing` regenerates the device tables and prints every size with its reason. `make review` runs the design
-review's cases that no sign-off row holds (a 2.5 mV term offset in half p, trims searched). `make datasheet`
-redraws the plots in doc/ from the records of the last `make signoff`. The sizes are carried by the
-subcircuits in `spice/`, one block a file.
+`make sizing` regenerates the device tables, prints every size with its reason and adds up the macro's MIM area by
+block. `make review` runs the design review's cases that no sign-off row holds (a 2.5 mV term offset in half p,
+trims searched). `make datasheet` redraws the plots in doc/ from the records of the last `make signoff`. The sizes
+are carried by the subcircuits in `spice/`, one block a file.
 
 ## Repository
 

@@ -89,10 +89,65 @@ the relative disturbance is still 23%. With the full 20 uA tone the state of sec
 as the second review foresaw, which is a separate miss (state_headroom). What makes the fast bias rise show in the
 differential output is not known yet.
 
+## Reference start-up slowed by the cell's gate load
+
+With the reference scaled to 3.75 uA the startup bench read 17.2 us at tt and 18.5 us at slow_cold, against 14.5
+and 15.6 us at 5 uA. After the supply ramp the whole cell settled with one time constant of about 1.6 us, seen
+alike on g, vn, vtpc and I_tune. The cell's pmos gate g carries 113 units of 2u/10u, about 2,300 um2 of gate, and
+is driven by a diode at 0.94 uA. The 12 uA top source of the V_BB buffer made 64 of those units, and it is now 16
+devices of 4u/5u with the same W/L and a quarter of the gate area. The bench then reads 13.9 us at tt, 15.0 us at
+slow_cold and 12.8 us at fast_hot (startup bench, schematic).
+
+## Reference running away while vddd is down
+
+The replica switch under the sink diode of the trim array was driven from vddd, like the trim switches. With vdda
+up and vddd still down the diode had no path, vn rose toward vdda and every mirror on vn ran at full current. The
+macro drew 1.1 mA at tt, 0.47 mA at slow_cold and 2.05 mA at fast_hot before vddd arrived, and at fast_hot the run
+stopped on a time step too small at 114 us with 8 mA in each output (macro_startup, code 1, 100 us ramp, vddd after
+vdda, schematic). The replica switch is now driven from vdda and is 1u/1.6u, so that its drop at a 2.5 V gate
+matches that of the 1u/0.5u trim switches at 1.2 V. I_tune at code 8 moved by +0.2% at tt, -0.1% at slow_cold and
++0.4% at fast_hot, and r1 was retuned for 3.75 uA at tt. The fast_hot case then settles in 5.7 us. While vddd is
+down the rest of the macro still draws about 0.46 mA at tt, with the level shifters unpowered on their input side
+(not analysed).
+
+## Time step too small while vddd rises
+
+With vddd rising after a 100 us vdda ramp, the tt runs of macro_startup at codes 1 and 31 stopped at 102.5 us on a
+time step too small, while all six level shifter latches flipped together with vddd near 0.6 V. A finer step limit
+(30 ns, or a 5 ns print step) stopped at the same time. Either `.option rshunt=1e12` or `gmin=1e-13` let the run
+through, and it settles in 7.8 us. The deck carries rshunt=1e12, a 1 Tohm path from every node, which leaks at most
+2.7 pA.
+
+## High-current phase at power-up
+
+From a 1 us vdda ramp the outputs pass through a phase of 2.8 mA (slow_cold) to 4.8 mA (tt) each, lasting about
+10 us, before the macro settles (macro_startup, code 1, schematic). While cap node 2 of each core is still low, the
+follower sinks pull the emitter nodes to ground, the output follower pulls Q_o's emitter to ground, and Q_o runs at
+beta times the base current that the V_BB buffer can source, with V_BB held near 0.87 V. Node 2 is lifted only by
+its start-up clamp, about 3 uA into 60 pF. Once its follower turns on, all cap nodes and V_BB rise together at about
+0.09 V/us, the rate at which I_tune and the clamps charge the core capacitors. V_BB cannot lead them, because any
+lead raises Q_o's base current. With I_tune at 3.75 uA and the core capacitors still sized for 5 uA (30, 60 and
+30 pF), the slow_cold cases from a 1 us ramp settle in RESULT_SC, so macro_startup misses there. On a copy with the
+core capacitors cut to 3, 6 and 3 units, as for the core at 3.75 uA, the same cases read RESULT_EMU.
+
+Two changes in the reference did not help. vcol forced to its final value from the start of the ramp (a behavioural
+source on a throwaway copy, tt, code 1) stretched the settling to 47 us, with V_BB stuck between 0.66 and 0.77 V.
+A 5 pF snubber, which lets V_BB slew faster, gave 11 to 14% overshoot on the load step of ptat_levels. The phase
+is set in the core, by the clamp of the lossless node and by the output follower's sink while v3 is low.
+
 ## A second operating point
 
 At slow_cold and code 1, a .op started from hints taken at code 16 fails, and ngspice's fallback lands on a state
-with 16 mA in each output, while a transient from zero settles normally to 3.8 uA. It resembles the stuck start-up
-described above, but it was not analysed further. Every bench now reaches its operating point from a transient at
-its own code, and start-up is checked by transients only, so this state is not reached there. Whether a transient
-can reach it at some crossing of the ranges is not known yet.
+with 16 mA in each output, while a transient from zero settles normally to 3.8 uA. Every bench reaches its
+operating point from a transient at its own code, so this state is not reached there.
+
+No transient found so far reaches it. With the macro settled, vdda was taken from its corner value to 1.0 V in
+1 us, held there for 5 us and brought back in 1 us (macro_startup with dip=1, 1 us ramp, vddd first):
+
+| Corner | Code | Back within 2% of the values before the dip | Peak output current | Output above 1 mA |
+|---|---|---|---|---|
+DIP_ROWS
+
+On the way back the outputs pass through the high-current phase described above and leave it within 7 us. The
+runs are made with `signoff sim signoff/onevra.toml macro_startup --corner slow_cold --at dip=1 --at code=1,31
+--at ramp=1u --at vddd_first=1`. SHALLOW
