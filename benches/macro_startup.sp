@@ -27,10 +27,7 @@ macro_startup: whole macro from a vdda ramp, vddd rising before or after it
 bholdp 0 nsp i=(v(inp)-v(nsp))
 bholdn 0 nsn i=(v(inn)-v(nsn))
 
-* a gmin ten times below the default lets the six level shifter latches flip together
-* while vddd rises; with the default the runs with vddd after vdda stop on a time step
-* too small
-.option method=gear reltol=1e-4 gmin=1e-13
+.option method=gear reltol=1e-4
 .save i(vdda) i(voutp) i(voutn)
 .control
 let logic_end = logic_start + edge

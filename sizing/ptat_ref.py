@@ -34,6 +34,7 @@ LOAD_CAP = 2e-12
 ZOUT_TARGET = 70.0
 UNIT_STACKS = 30
 SNUBBER_CAP = 15e-12
+SWITCH_LENGTH = 1.6e-6
 UNIT = (30e-6, 6e-6)
 UNIT_CASCODE = (30e-6, 1e-6)
 VDS_SLOW_CODE0 = 0.22
@@ -106,6 +107,21 @@ def unit_drive(corner, current, vds):
     return result["vsg"], result["gm"]
 
 
+def switch_resistance(corner, length, gate):
+    # on resistance of one 1u trim switch finger near vds = 0
+    body = "\n".join([
+        f"vg g 0 {gate}",
+        "vd d 0 10m",
+        mos("s", "nmos", "d", "g", "0", "0", 1e-6, length),
+        ".control",
+        "op",
+        "let r = 10m / abs(i(vd))",
+        "echo \"r = $&r\"",
+        ".endc",
+    ])
+    return ngspice(body, corner)["r"]
+
+
 def snubber_density():
     # inversion capacitance of an sg13_hv nmos with its gate at v_bb
     side = 10e-6
@@ -145,6 +161,18 @@ def main():
     branch = SINK_DIODE_UNITS * unit / CORE_TO_SINK
     print(f"\ntrim unit {unit * 1e9:.1f} nA: {FIXED_UNITS} fixed plus 8/4/2/1, step {100 / TRIM_UNITS:.2f}% of code 8")
     print(f"  code 0 {100 * (FIXED_UNITS / TRIM_UNITS - 1):+.1f}%, code 15 {100 * ((FIXED_UNITS + 15) / TRIM_UNITS - 1):+.1f}%")
+
+    # switches under the sink units
+    # the bits switch from vddd, the fixed units and the diode's replica from vdda, so the
+    # reference runs before vddd; the vdda switches are longer for the same drop
+    bit = switch_resistance("tt", 0.5e-6, kit.CORNERS["tt"][6])
+    length = 0.5e-6 * bit / switch_resistance("tt", 0.5e-6, kit.CORNERS["tt"][5])
+    print(f"  trim switch 1u/0.5u at vddd {bit / 1e3:.1f} kohm, matched at tt by 1u/{length * 1e6:.2f}u on vdda; "
+          f"1u/{SWITCH_LENGTH * 1e6:g}u is used, which favours slow_cold where vddd is lowest")
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        low = switch_resistance(corner, 0.5e-6, kit.CORNERS[corner][6])
+        high = switch_resistance(corner, SWITCH_LENGTH, kit.CORNERS[corner][5])
+        print(f"  {corner}: drop of a unit {unit * low * 1e3:.2f} mV on a bit, {unit * high * 1e3:.2f} mV on 1u/{SWITCH_LENGTH * 1e6:g}u")
 
     # delta-vbe cell
     delta = float(tables.vbe_at(branch) - tables.vbe_at(branch / 8))

@@ -26,7 +26,7 @@ xp3 vn g vdda vdda sg13_hv_pmos w=2u l=10u m=10 as=0.62p ad=0.62p ps=4.62u pd=4.
 xnd vn vn sd vss sg13_hv_nmos w=1u l=10u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ 13 units of i8/26
 * the replica switch is driven from vdda, because with its gate on vddd the diode
 * opened whenever vddd was down and vn ran up to vdda, drawing milliamperes
-xsd sd vdda vss vss sg13_hv_nmos w=1u l=1.6u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ replica of the trim switch drop, 3.2 times longer for its 2.5 v gate
+xsd sd vdda vss vss sg13_hv_nmos w=1u l=1.6u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ replica of the trim switch drop, long so its drop stays within 0.35 mv of a bit's
 
 * trim array
 xnf vtp vn sf vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ fixed 18 units

@@ -104,19 +104,23 @@ The replica switch under the sink diode of the trim array was driven from vddd, 
 up and vddd still down the diode had no path, vn rose toward vdda and every mirror on vn ran at full current. The
 macro drew 1.1 mA at tt, 0.47 mA at slow_cold and 2.05 mA at fast_hot before vddd arrived, and at fast_hot the run
 stopped on a time step too small at 114 us with 8 mA in each output (macro_startup, code 1, 100 us ramp, vddd after
-vdda, schematic). The replica switch is now driven from vdda and is 1u/1.6u, so that its drop at a 2.5 V gate
-matches that of the 1u/0.5u trim switches at 1.2 V. I_tune at code 8 moved by +0.2% at tt, -0.1% at slow_cold and
-+0.4% at fast_hot, and r1 was retuned for 3.75 uA at tt. The fast_hot case then settles in 5.7 us. While vddd is
-down the rest of the macro still draws about 0.46 mA at tt, with the level shifters unpowered on their input side
-(not analysed).
+vdda, schematic). The replica switch is now driven from vdda and is 1u/1.6u, so that its drop stays within
+0.35 mV of that of the 1u/0.5u trim switches on vddd at every corner. I_tune at code 8 moved by +0.2% at tt, -0.1%
+at slow_cold and +0.4% at fast_hot, and r1 was retuned for 3.75 uA at tt. The fast_hot case then settles in 5.7 us
+(3.5 us with the change below).
 
 ## Time step too small while vddd rises
 
-With vddd rising after a 100 us vdda ramp, the tt runs of macro_startup at codes 1 and 31 stopped at 102.5 us on a
-time step too small, while all six level shifter latches flipped together with vddd near 0.6 V. A finer step limit
-(30 ns, or a 5 ns print step) stopped at the same time. Either `.option rshunt=1e12` or `gmin=1e-13` let the run
-through, and it settles in 7.8 us. The deck carries rshunt=1e12, a 1 Tohm path from every node, which leaks at most
-2.7 pA.
+With the replica switch on vdda but the fixed trim units still switched from vddd, the runs of macro_startup with
+vddd rising after a 100 us vdda ramp stopped on a time step too small at 102.5 us (tt, codes 1 and 31), just as
+vddd passed about 0.6 V. Until then every trim switch was off, so vtp sat at vdda, all unit sources were off and
+their inner nodes floated; at that moment the trim switches closed and the six level shifter latches flipped
+together. A finer step limit (30 ns, or a 5 ns print step) stopped at the same time. `rshunt=1e12` and
+`gmin=1e-13` each passed the tt case, but rshunt then failed at slow_cold (code 1, vddd after), and gmin=1e-13
+failed two other slow_cold runs at the cell's xq1 (mid-ramp and after a dip), so neither was kept. The switch of
+the 18 fixed units is now driven from vdda too, 1u/1.6u like the replica, so the reference runs at 18/26 of I_tune
+before vddd and only the trim bits switch when it arrives. With the kit's default options every case of the
+three corners then runs to the end.
 
 ## High-current phase at power-up
 
@@ -127,8 +131,10 @@ beta times the base current that the V_BB buffer can source, with V_BB held near
 its start-up clamp, about 3 uA into 60 pF. Once its follower turns on, all cap nodes and V_BB rise together at about
 0.09 V/us, the rate at which I_tune and the clamps charge the core capacitors. V_BB cannot lead them, because any
 lead raises Q_o's base current. With I_tune at 3.75 uA and the core capacitors still sized for 5 uA (30, 60 and
-30 pF), the slow_cold cases from a 1 us ramp settle in RESULT_SC, so macro_startup misses there. On a copy with the
-core capacitors cut to 3, 6 and 3 units, as for the core at 3.75 uA, the same cases read RESULT_EMU.
+30 pF), the slow_cold cases from a 1 us ramp settle in 20.45 us at code 1 and 18.76 us at code 31, so
+macro_startup misses at slow_cold by 0.45 us. On a copy with the core capacitors cut to 3, 6 and 3 units, as for
+the core at 3.75 uA, the slow_cold cases read 16.5 us (code 1) and 15.5 us (code 31) and the tt case at code 1
+14.7 us (vddd first).
 
 Two changes in the reference did not help. vcol forced to its final value from the start of the ramp (a behavioural
 source on a throwaway copy, tt, code 1) stretched the settling to 47 us, with V_BB stuck between 0.66 and 0.77 V.
@@ -146,8 +152,15 @@ No transient found so far reaches it. With the macro settled, vdda was taken fro
 
 | Corner | Code | Back within 2% of the values before the dip | Peak output current | Output above 1 mA |
 |---|---|---|---|---|
-DIP_ROWS
+| slow_cold | 1 | 14.4 us | 7.8 mA | 6.4 us |
+| slow_cold | 31 | 12.9 us | 7.8 mA | 6.8 us |
+| tt | 1 | 11.1 us | 10.7 mA | 4.9 us |
+| tt | 31 | 10.4 us | 10.5 mA | 5.1 us |
 
-On the way back the outputs pass through the high-current phase described above and leave it within 7 us. The
-runs are made with `signoff sim signoff/onevra.toml macro_startup --corner slow_cold --at dip=1 --at code=1,31
---at ramp=1u --at vddd_first=1`. SHALLOW
+On the way back the outputs pass through the high-current phase described above and leave it within 7 us. A
+shallower dip to 1.6 V at slow_cold, where the reference keeps running, returns in 6.9 us (code 1) and 6.4 us
+(code 31) with outputs of at most 2.2 mA on the way. The runs are made with `signoff sim signoff/onevra.toml
+macro_startup --corner slow_cold --at dip=1 --at code=1,31 --at ramp=1u --at vddd_first=1`, adding
+`--at dip_level=1.6` for the shallow dip. The state found by the .op is therefore taken to be a solution that the
+circuit leaves on its own in every transient run so far (the high-current phase above, held still only by the
+solver), but no .op of it has been analysed, so this is not proven.
