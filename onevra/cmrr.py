@@ -225,7 +225,9 @@ def search_deck(setup, header, nodesets):
             "iinn inn 0 dc 0 ac 1",
             "",
             nodesets,
-            ".option method=gear reltol=1e-4",
+            "* the dac's slew node has no dc path outside its loop, and without a shunt the .op",
+            "* at a new code fails from hints taken at code 16; 100 gohm leaks about 14 pa a node",
+            ".option method=gear reltol=1e-4 rshunt=1e11",
             "",
             control(),
         ]

@@ -94,13 +94,81 @@ as the second review foresaw, which is a separate miss (state_headroom). What ma
 differential output is not known yet.
 The cause was found later in the term mirrors, as the last entry here describes.
 
+## Reference start-up slowed by the cell's gate load
+
+With the reference scaled to 3.75 uA the startup bench read 17.2 us at tt and 18.5 us at slow_cold, against 14.5
+and 15.6 us at 5 uA. After the supply ramp the whole cell settled with one time constant of about 1.6 us, seen
+alike on g, vn, vtpc and I_tune. The cell's pmos gate g carries 113 units of 2u/10u, about 2,300 um2 of gate, and
+is driven by a diode at 0.94 uA. The 12 uA top source of the V_BB buffer made 64 of those units, and it is now 16
+devices of 4u/5u with the same W/L and a quarter of the gate area. The bench then reads 13.9 us at tt, 15.0 us at
+slow_cold and 12.8 us at fast_hot (startup bench, schematic).
+
+## Reference running away while vddd is down
+
+The replica switch under the sink diode of the trim array was driven from vddd, like the trim switches. With vdda
+up and vddd still down the diode had no path, vn rose toward vdda and every mirror on vn ran at full current. The
+macro drew 1.1 mA at tt, 0.47 mA at slow_cold and 2.05 mA at fast_hot before vddd arrived, and at fast_hot the run
+stopped on a time step too small at 114 us with 8 mA in each output (macro_startup, code 1, 100 us ramp, vddd after
+vdda, schematic). The replica switch is now driven from vdda and is 1u/1.6u, so that its drop stays within
+0.35 mV of that of the 1u/0.5u trim switches on vddd at every corner. I_tune at code 8 moved by +0.2% at tt, -0.1%
+at slow_cold and +0.4% at fast_hot, and r1 was retuned for 3.75 uA at tt. The fast_hot case then settles in 5.7 us
+(3.5 us with the change below).
+
+## Time step too small while vddd rises
+
+With the replica switch on vdda but the fixed trim units still switched from vddd, the runs of macro_startup with
+vddd rising after a 100 us vdda ramp stopped on a time step too small at 102.5 us (tt, codes 1 and 31), just as
+vddd passed about 0.6 V. Until then every trim switch was off, so vtp sat at vdda, all unit sources were off and
+their inner nodes floated; at that moment the trim switches closed and the six level shifter latches flipped
+together. A finer step limit (30 ns, or a 5 ns print step) stopped at the same time. `rshunt=1e12` and
+`gmin=1e-13` each passed the tt case, but rshunt then failed at slow_cold (code 1, vddd after), and gmin=1e-13
+failed two other slow_cold runs at the cell's xq1 (mid-ramp and after a dip), so neither was kept. The switch of
+the 18 fixed units is now driven from vdda too, 1u/1.6u like the replica, so the reference runs at 18/26 of I_tune
+before vddd and only the trim bits switch when it arrives. With the kit's default options every case of the
+three corners then runs to the end.
+
+## High-current phase at power-up
+
+From a 1 us vdda ramp the outputs pass through a phase of 2.8 mA (slow_cold) to 4.8 mA (tt) each, lasting about
+10 us, before the macro settles (macro_startup, code 1, schematic). While cap node 2 of each core is still low, the
+follower sinks pull the emitter nodes to ground, the output follower pulls Q_o's emitter to ground, and Q_o runs at
+beta times the base current that the V_BB buffer can source, with V_BB held near 0.87 V. Node 2 is lifted only by
+its start-up clamp, about 3 uA into 60 pF. Once its follower turns on, all cap nodes and V_BB rise together at about
+0.09 V/us, the rate at which I_tune and the clamps charge the core capacitors. V_BB cannot lead them, because any
+lead raises Q_o's base current. With I_tune at 3.75 uA and the core capacitors still sized for 5 uA (30, 60 and
+30 pF), the slow_cold cases from a 1 us ramp settle in 20.45 us at code 1 and 18.76 us at code 31, so
+macro_startup misses at slow_cold by 0.45 us. On a copy with the core capacitors cut to 3, 6 and 3 units, as for
+the core at 3.75 uA, the slow_cold cases read 16.5 us (code 1) and 15.5 us (code 31) and the tt case at code 1
+14.7 us (vddd first).
+
+Two changes in the reference did not help. vcol forced to its final value from the start of the ramp (a behavioural
+source on a throwaway copy, tt, code 1) stretched the settling to 47 us, with V_BB stuck between 0.66 and 0.77 V.
+A 5 pF snubber, which lets V_BB slew faster, gave 11 to 14% overshoot on the load step of ptat_levels. The phase
+is set in the core, by the clamp of the lossless node and by the output follower's sink while v3 is low.
+
 ## A second operating point
 
 At slow_cold and code 1, a .op started from hints taken at code 16 fails, and ngspice's fallback lands on a state
-with 16 mA in each output, while a transient from zero settles normally to 3.8 uA. It resembles the stuck start-up
-described above, but it was not analysed further. Every bench now reaches its operating point from a transient at
-its own code, and start-up is checked by transients only, so this state is not reached there. Whether a transient
-can reach it at some crossing of the ranges is not known yet.
+with 16 mA in each output, while a transient from zero settles normally to 3.8 uA. Every bench reaches its
+operating point from a transient at its own code, so this state is not reached there.
+
+No transient found so far reaches it. With the macro settled, vdda was taken from its corner value to 1.0 V in
+1 us, held there for 5 us and brought back in 1 us (macro_startup with dip=1, 1 us ramp, vddd first):
+
+| Corner | Code | Back within 2% of the values before the dip | Peak output current | Output above 1 mA |
+|---|---|---|---|---|
+| slow_cold | 1 | 14.4 us | 7.8 mA | 6.4 us |
+| slow_cold | 31 | 12.9 us | 7.8 mA | 6.8 us |
+| tt | 1 | 11.1 us | 10.7 mA | 4.9 us |
+| tt | 31 | 10.4 us | 10.5 mA | 5.1 us |
+
+On the way back the outputs pass through the high-current phase described above and leave it within 7 us. A
+shallower dip to 1.6 V at slow_cold, where the reference keeps running, returns in 6.9 us (code 1) and 6.4 us
+(code 31) with outputs of at most 2.2 mA on the way. The runs are made with `signoff sim signoff/onevra.toml
+macro_startup --corner slow_cold --at dip=1 --at code=1,31 --at ramp=1u --at vddd_first=1`, adding
+`--at dip_level=1.6` for the shallow dip. The state found by the .op is therefore taken to be a solution that the
+circuit leaves on its own in every transient run so far (the high-current phase above, held still only by the
+solver), but no .op of it has been analysed, so this is not proven.
 
 ## Bias DAC edge kicked by the comparator's well
 
