@@ -5,6 +5,7 @@ import numpy as np
 
 from onevra import measure
 from onevra.ngspice import (
+    ROOT,
     UNTRIMMED,
     SimulationError,
     Setup,
@@ -12,18 +13,27 @@ from onevra.ngspice import (
     fixture,
     header_text,
     report,
+    nodeset_lines,
+    read_raw,
     run,
     set_code,
     set_fixed,
-    settle,
     tagged,
 )
+from onevra.smallsignal import code_pins
 
 BAL_CODES = (6, 28)
 SHAPE_TONE = 0.9e6
 BAND = (1e3, 0.9e6)
 FINAL_CODES = (1, 16, 31)
 WIDTH = 6
+
+# one transient visits every code that the searches use, and its state at the end of
+# each plateau hints the .op at that code; an .op far from its hints does not converge
+WALK = (16, 6, 28, 1, 31)
+WALK_START = 20e-6
+WALK_PLATEAU = 5e-6
+WALK_STEP = 0.25e-6
 
 
 def sar(measure_step, width=WIDTH):
@@ -99,72 +109,74 @@ def replay(search, trials, width=WIDTH):
     return code
 
 
-def control():
+def settle_codes(setup, header):
+    """.nodeset lines for each code of WALK, from one transient that steps through them."""
+    stop = WALK_START + (len(WALK) - 1) * WALK_PLATEAU
+    body = f"""
+.include {ROOT / 'benches' / 'macro.inc'}
+{code_pins(WALK, WALK_START, WALK_PLATEAU)}
+.option method=gear reltol=1e-4 interp
+
+.control
+set num_threads=1
+set filetype=ascii
+tran {WALK_STEP:g} {stop:g} 0 10n uic
+write cmrr_settle.raw
+.endc
+"""
+    title = "cmrr: start-up and a walk through the codes of the searches"
+    run(setup.folder, "cmrr_settle", deck(title, header, setup.netlist, body))
+    record = read_raw(setup.folder / "cmrr_settle.raw")
+    if "time" not in record:
+        raise SimulationError("cmrr_settle.raw has no time vector")
+    time_points = record["time"]
+    hints = {}
+    for k, code in enumerate(WALK):
+        end = WALK_START + k * WALK_PLATEAU - WALK_STEP
+        index = int(np.argmin(np.abs(time_points - end)))
+        if abs(time_points[index] - end) > WALK_STEP / 2:
+            raise SimulationError(f"cmrr_settle.raw has no point near {end:g} s")
+        hints[code] = nodeset_lines(record, index=index)
+    return hints
+
+
+def sample_deck(setup, header, hints, codes, control, title):
+    body = "\n".join(
+        [
+            fixture(codes),
+            "* unit current into inp and out of inn; acphase 180 on iinn makes it common mode",
+            "iinp 0 inp dc 0 ac 1",
+            "iinn inn 0 dc 0 ac 1",
+            "",
+            hints,
+            ".option method=gear reltol=1e-4",
+            "",
+            ".control",
+            "set num_threads=1",
+            control,
+            ".endc",
+        ]
+    )
+    return deck(title, header, setup.netlist, body)
+
+
+def output_at(setup, header, hints, code, bal):
+    """Differential output current with the input pins tied, at one code and bal code."""
+    codes = dict(UNTRIMMED, code=code, bal=bal, zero=1)
+    control = 'op\nlet out = i(voutn) - i(voutp)\necho "out $&out"'
+    name = f"cmrr_bal{bal}_code{code}"
+    log = run(setup.folder, name, sample_deck(setup, header, hints[code], codes, control, f"cmrr: bal {bal} at code {code}"))
+    rows = tagged(log, "out")
+    if len(rows) != 1:
+        raise SimulationError(f"{name}.log has no output current")
+    return rows[0][0]
+
+
+def shape_control():
+    """The shape search with a common-mode tone, as ngspice control lines."""
     lines = [
-        ".control",
-        "set num_threads=1",
         "setplot const",
-        "",
-        "* an analysis plot can update a const vector but not create one",
-        "let lowside = 0",
-        "let rise = 0",
         "let residue = 0",
-        "",
-        "* bal from the dc step between codes 6 and 28, input pins tied",
-        set_fixed("zero", 1),
-        "let rises = vector(64)*0",
-        "let measured = vector(64)*0",
-        "let balcode = 0",
-        "let weight = 32",
-        "let phase = 0",
-        "while phase < 3",
-        "if phase eq 0",
-        "let probe = balcode + weight",
-        "else",
-        "let probe = balcode + phase - 1",
-        "end",
-        "if measured[probe] eq 0",
-        set_code("bal", "probe"),
-        set_fixed("code", BAL_CODES[0]),
-        "op",
-        "let const.lowside = i(voutn) - i(voutp)",
-        "setplot const",
-        "destroy all",
-        set_fixed("code", BAL_CODES[1]),
-        "op",
-        "let const.rise = i(voutn) - i(voutp) - const.lowside",
-        "setplot const",
-        "destroy all",
-        "let rises[probe] = rise",
-        "let measured[probe] = 1",
-        'echo "bal_trial $&probe $&rise"',
-        "end",
-        "if phase eq 0",
-        "if rises[probe] > 0",
-        "let balcode = probe",
-        "end",
-        "let weight = weight / 2",
-        "if weight < 1",
-        "let phase = 1",
-        "end",
-        "else",
-        "if phase eq 2",
-        "if abs(rises[probe]) < abs(rises[balcode])",
-        "let balcode = probe",
-        "end",
-        "end",
-        "let phase = phase + 1",
-        "if balcode eq 63",
-        "let phase = 3",
-        "end",
-        "end",
-        "end",
-        set_code("bal", "balcode"),
-        'echo "bal_code $&balcode"',
-        "",
-        "* shape from a common-mode tone, same current into both pins",
-        set_fixed("zero", 0),
-        set_fixed("code", 16),
         "alter iinn acphase = 180",
         "let residues = vector(64)*0 - 1",
         "let lowcode = 0",
@@ -192,47 +204,23 @@ def control():
         "let highcode = middle",
         "end",
         "end",
-        set_code("shape", "lowcode"),
         'echo "shape_code $&lowcode"',
-        "",
-        "* differential and common-mode responses with both trims",
-    ]
-    for code in FINAL_CODES:
-        for name, phase in (("dm", 0), ("cm", 180)):
-            lines += [
-                set_fixed("code", code),
-                f"alter iinn acphase = {phase}",
-                f"ac dec 20 {BAND[0]:g} {BAND[1]:g}",
-                "let response = i(voutn) - i(voutp)",
-                f"wrdata cmrr_{name}_{code}.dat response",
-                "setplot const",
-                "destroy all",
-            ]
-    lines += [
-        'echo "cmrr_done 1"',
-        ".endc",
     ]
     return "\n".join(lines)
 
 
-def search_deck(setup, header, nodesets):
-    codes = dict(UNTRIMMED, code=16)
-    body = "\n".join(
-        [
-            fixture(codes),
-            "* unit current into inp and out of inn; acphase 180 on iinn makes it common mode",
-            "iinp 0 inp dc 0 ac 1",
-            "iinn inn 0 dc 0 ac 1",
-            "",
-            nodesets,
-            "* the dac's slew node has no dc path outside its loop, and without a shunt the .op",
-            "* at a new code fails from hints taken at code 16; 100 gohm leaks about 14 pa a node",
-            ".option method=gear reltol=1e-4 rshunt=1e11",
-            "",
-            control(),
+def final_control(code):
+    """Differential and common-mode responses over the band, as ngspice control lines."""
+    lines = []
+    for name, phase in (("dm", 0), ("cm", 180)):
+        lines += [
+            f"alter iinn acphase = {phase}",
+            f"ac dec 20 {BAND[0]:g} {BAND[1]:g}",
+            "let response = i(voutn) - i(voutp)",
+            f"wrdata cmrr_{name}_{code}.dat response",
+            "destroy all",
         ]
-    )
-    return deck("cmrr: bal and shape searches, then rejection at codes 1, 16 and 31", header, setup.netlist, body)
+    return "\n".join(lines)
 
 
 def rejection(folder, code):
@@ -260,22 +248,32 @@ def main():
     setup = Setup.from_environment()
     header = setup.folder / "cmrr_header.spice"
     header.write_text(header_text(setup.header))
+    hints = settle_codes(setup, header)
 
-    nodesets = settle(setup, "cmrr_settle", header)
-    log = run(setup.folder, "cmrr", search_deck(setup, header, nodesets))
-    if not tagged(log, "cmrr_done"):
-        raise SimulationError("cmrr.log ends before the last sweep")
+    # bal from the dc step between codes 6 and 28 with the input pins tied, as the tester sets it
+    low, high = BAL_CODES
+    steps = {}
 
-    bal_trials = tagged(log, "bal_trial")
-    shape_trials = tagged(log, "shape_trial")
-    bal = replay(sar, bal_trials)
-    shape = replay(valley, shape_trials)
-    logged = (tagged(log, "bal_code"), tagged(log, "shape_code"))
-    if logged != ([[bal]], [[shape]]):
-        raise SimulationError(f"ngspice chose bal {logged[0]} and shape {logged[1]}, the logged trials give {bal} and {shape}")
+    def bal_step(bal):
+        steps[bal] = output_at(setup, header, hints, high, bal) - output_at(setup, header, hints, low, bal)
+        print(f"bal {bal}: step {steps[bal] * 1e9:+.2f} nA")
+        return steps[bal]
+
+    bal = sar(bal_step)
+
+    # shape from a common-mode tone at code 16
+    codes = dict(UNTRIMMED, code=16, bal=bal)
+    title = f"cmrr: shape search with bal {bal}"
+    log = run(setup.folder, "cmrr_shape", sample_deck(setup, header, hints[16], codes, shape_control(), title))
+    shape = replay(valley, tagged(log, "shape_trial"))
+    if tagged(log, "shape_code") != [[shape]]:
+        raise SimulationError(f"ngspice chose shape {tagged(log, 'shape_code')}, the logged trials give {shape}")
 
     worst = []
     for code in FINAL_CODES:
+        codes = dict(UNTRIMMED, code=code, bal=bal, shape=shape)
+        title = f"cmrr: responses at code {code} with bal {bal} and shape {shape}"
+        run(setup.folder, f"cmrr_code{code}", sample_deck(setup, header, hints[code], codes, final_control(code), title))
         ratio, freq = rejection(setup.folder, code)
         worst.append(ratio)
         print(f"code {code}: worst rejection {ratio:.2f} dB at {freq / 1e3:.4g} kHz")

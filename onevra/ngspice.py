@@ -194,8 +194,8 @@ def read_raw(path):
 SWITCH_NODES = re.compile(r"\.xtrim\.d\d$|\.xref\.s\d$")
 
 
-def nodeset_lines(record, prefix="xdut."):
-    """Nodesets from the last point of a transient record, for the macro's nodes and its input pins."""
+def nodeset_lines(record, prefix="xdut.", index=-1):
+    """Nodesets from one point of a transient record (the last by default), for the macro's nodes and its input pins."""
     lines = []
     for name, values in sorted(record.items()):
         match = re.fullmatch(r"v\((.+)\)", name)
@@ -204,7 +204,7 @@ def nodeset_lines(record, prefix="xdut."):
         node = match.group(1)
         if not node.startswith(prefix) and node not in ("inp", "inn"):
             continue
-        value = 0.0 if SWITCH_NODES.search(node) else values[-1]
+        value = 0.0 if SWITCH_NODES.search(node) else values[index]
         lines.append(f".nodeset v({node})={value:.6g}")
     if not lines:
         raise SimulationError("the settling record holds none of the macro's nodes")

@@ -80,13 +80,13 @@ WINDOW = 0.5e-6
 DRIVE = 1e-6
 
 
-def code_pins(codes):
+def code_pins(codes, start=START, plateau=PLATEAU):
     """PWL code pins through 100 ohm with 1 ns edges, one plateau per code after the start-up."""
     lines = []
     for k in range(5):
         points = ["0 0", "2u {%s}" % f"vddd*{(codes[0] >> k) & 1}"]
         for step, code in enumerate(codes[1:], 1):
-            edge = START + (step - 1) * PLATEAU
+            edge = start + (step - 1) * plateau
             before, after = (codes[step - 1] >> k) & 1, (code >> k) & 1
             points.append(f"{edge:.9g} {{vddd*{before}}} {edge + 1e-9:.9g} {{vddd*{after}}}")
         lines.append(f"vcode{k} drive{k} 0 pwl({' '.join(points)})")

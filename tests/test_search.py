@@ -257,15 +257,13 @@ def weighted(group):
 
 
 @needs_ngspice
-def test_control_script_on_a_synthetic_macro(tmp_path):
-    sources = "\n".join(f"vbit_{pin} bit_{pin} 0 dc 0" for pin in ngspice.PINS)
-    text = SYNTHETIC.format(
-        sources=sources, bal=weighted("bal"), shape=weighted("shape"), code=weighted("code"), control=cmrr.control()
-    )
+def test_control_scripts_on_a_synthetic_macro(tmp_path):
+    held = {"code4": 1, "bal3": 1, "bal5": 1}
+    sources = "\n".join(f"vbit_{pin} bit_{pin} 0 dc {held.get(pin, 0)}" for pin in ngspice.PINS)
+    control = "\n".join([".control", cmrr.shape_control(), ngspice.set_code("shape", "lowcode"), cmrr.final_control(16), ".endc"])
+    text = SYNTHETIC.format(sources=sources, bal=weighted("bal"), shape=weighted("shape"), code=weighted("code"), control=control)
     log = ngspice.run(tmp_path, "synthetic", text, timeout=60)
-    assert cmrr.replay(cmrr.sar, ngspice.tagged(log, "bal_trial")) == 40
     assert cmrr.replay(cmrr.valley, ngspice.tagged(log, "shape_trial")) == 23
-    assert ngspice.tagged(log, "bal_code") == [[40.0]]
     assert ngspice.tagged(log, "shape_code") == [[23.0]]
     ratio, _ = cmrr.rejection(tmp_path, 16)
     assert ratio == pytest.approx(20 * math.log10(1.002 / 0.004), abs=0.01)
