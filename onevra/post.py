@@ -115,53 +115,68 @@ def voltage(record, node):
 # the mirrored terms, whose collectors sit a cascode below vcol
 MIRRORED = ("t1b", "t2b")
 
-# the 1 mhz tone of the vce deck runs from 30 us on; its first 4 us settle
-FULL_SCALE_WINDOW = (34e-6, 42e-6)
+# the first 2 us of the fullscale record settle the tone
+FULL_SCALE_WINDOW = (22e-6, 30e-6)
 CAP_NODES = ("xcore.x{h}.n1", "xcore.x{h}.n2", "v3{h}")
 
 
-def fullscale_states(record):
-    """Least state of any section of either half under the 1 mhz tone, over its mean there."""
-    t = record["time"]
-    inside = (t >= FULL_SCALE_WINDOW[0]) & (t <= FULL_SCALE_WINDOW[1])
-    if np.count_nonzero(inside) < 50:
-        raise SystemExit("the vce record does not cover the 1 mhz window")
-    celsius = float(np.median(record["v(temperature)"]))
-    least = []
-    for half in "pn":
-        for node in CAP_NODES:
-            cap = voltage(record, node.format(h=half))
-            least.append(float(np.min(measure.state_ratios(t[inside], cap[inside], celsius, *FULL_SCALE_WINDOW))))
-    return min(least)
+def npn_extremes(record):
+    """Largest and least vce and largest vbc over every npn13G2, with the device of each."""
+    worst_vce, least_vce, worst_vbc = [], [], []
+    for device, (collector, base, emitter) in npn_nodes():
+        c, b, e = (voltage(record, node) for node in (collector, base, emitter))
+        worst_vce.append((float(np.max(c - e)), device))
+        least_vce.append((float(np.min(c - e)), device))
+        worst_vbc.append((float(np.max(b - c)), device))
+    return max(worst_vce), min(least_vce), max(worst_vbc)
 
 
 def vce(where):
     worst_vce, least_vce, worst_vbc, headroom = [], [], [], []
-    mirrored_vce, mirrored_vbc = [], []
-    for code, name in ((31, "vce31.raw"), (1, "vce1.raw")):
+    for name in ("vce31.raw", "vce1.raw"):
         record = read_raw(where / name)
         for half in "pn":
             headroom.append(np.min(record["v(vdda)"] - voltage(record, f"x{half}")))
-        for device, (collector, base, emitter) in npn_nodes():
-            c, b, e = (voltage(record, node) for node in (collector, base, emitter))
-            worst_vce.append((np.max(c - e), device))
-            least_vce.append((np.min(c - e), device))
-            worst_vbc.append((np.max(b - c), device))
-            if device.rsplit("_", 1)[0] in MIRRORED:
-                mirrored_vce.append(np.min(c - e))
-                mirrored_vbc.append(np.max(b - c))
-        report(f"least_state_ratio_code{code}", fullscale_states(record))
+        top, least, bc = npn_extremes(record)
+        worst_vce.append(top)
+        least_vce.append(least)
+        worst_vbc.append(bc)
     top, least, bc = max(worst_vce), min(least_vce), max(worst_vbc)
     report("vce_max_v", top[0])
     report("vce_min_v", least[0])
     report("vbc_max_v", bc[0])
-    report("mirrored_vce_min_v", min(mirrored_vce))
-    report("mirrored_vbc_max_v", max(mirrored_vbc))
     report("dac_headroom_min_v", min(headroom))
     print(f"largest vce at {top[1]}, least at {least[1]}, largest vbc at {bc[1]}")
 
 
-BENCHES = {"function": function, "vce": vce}
+def fullscale(where):
+    """Least state of any section and the mirrored terms' levels under the full-scale 1 mhz tone."""
+    states, mirrored_vce, mirrored_vbc = [], [], []
+    for code, name in ((31, "fullscale31.raw"), (1, "fullscale1.raw")):
+        record = read_raw(where / name)
+        t = record["time"]
+        inside = (t >= FULL_SCALE_WINDOW[0]) & (t <= FULL_SCALE_WINDOW[1])
+        if np.count_nonzero(inside) < 50:
+            raise SystemExit(f"{name} does not cover {FULL_SCALE_WINDOW[0]:g} to {FULL_SCALE_WINDOW[1]:g} s")
+        celsius = float(np.median(record["v(temperature)"]))
+        least = min(
+            float(np.min(measure.state_ratios(t[inside], voltage(record, node.format(h=half))[inside], celsius,
+                                              *FULL_SCALE_WINDOW)))
+            for half in "pn" for node in CAP_NODES
+        )
+        report(f"least_state_ratio_code{code}", least)
+        states.append(least)
+        for device, (collector, base, emitter) in npn_nodes():
+            if device.rsplit("_", 1)[0] in MIRRORED:
+                c, b, e = (voltage(record, node)[inside] for node in (collector, base, emitter))
+                mirrored_vce.append(float(np.min(c - e)))
+                mirrored_vbc.append(float(np.max(b - c)))
+    report("least_state_ratio", min(states))
+    report("mirrored_vce_min_v", min(mirrored_vce))
+    report("mirrored_vbc_max_v", max(mirrored_vbc))
+
+
+BENCHES = {"function": function, "vce": vce, "fullscale": fullscale}
 
 
 def main():

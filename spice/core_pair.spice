@@ -42,7 +42,7 @@ xf3 vdda vss n3 e3 vtp vtpc vbn follower
 * start-up clamps: a state left at 0 V never recovers, so each cap node is held
 * up near v_bb at power-up; in operation they sit 0.1 v or more below conduction
 xsu1 vdda vcol n1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, about 2.5 na of leakage in operation
-xsu2 vdda vcol n2 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsu2 vdda vcol n2 vss sg13_hv_nmos w=2u l=4u as=0.62p ad=0.62p ps=4.62u pd=4.62u ; four times the others, so the lossless node leads the start-up
 xsu3 vdda vcol n3 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 cw_n1 n1 vss 100f

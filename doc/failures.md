@@ -92,7 +92,7 @@ the cause either: with a 10 uA tone the state of section 1 stays above 0.45 of i
 the relative disturbance is still 23%. With the full 20 uA tone the state of section 1 does reach zero at code 6,
 as the second review foresaw, which is a separate miss (state_headroom). What makes the fast bias rise show in the
 differential output is not known yet.
-The cause was found later in the term mirrors, as the last entry here describes.
+The cause was found later in the term mirrors, as the entry "Slow term mirrors inside the leapfrog loops" describes.
 
 ## Reference start-up slowed by the cell's gate load
 
@@ -218,3 +218,32 @@ failure falls where the macro leaves that state. The first core with the 30u/6u 
 state, leaves it near 12.5 us and runs the bench to the end (0.032 dB), and so does the new core with the unscaled
 reference (0.041 dB, with a standing current in the mirrors). The benches with a 10 ns step limit (loops, noise,
 step) start normally. This is open: the stuck state itself is the cause to remove.
+
+## Slow start of the shaped bias
+
+With the slew-limited DAC in place, the macro at slow_cold was still starting up when the step bench stepped the
+code at 20 us, and the step read 69% with a least state of 2e-9 (step bench, slow_cold, schematic). The DAC's
+slew node starts at 0 V and climbs on I_up alone, about 55 mV/us, so it needs over 20 us to reach the code 1
+level near 1.35 V (DAC block from zero, code 6: 16.4 us at tt and 21.1 us at slow_cold to within 2%). A weak
+follower from vcol (10u/1u) now charges the node to just under the code 1 level while the reference starts, and
+the DAC settles 6.2 to 7.7 us after the start of a 2 us supply ramp at codes 1, 6 and 31 at the three corners,
+with under 1.3 nA through the clamp in operation. A 20u/2u or 40u/1u clamp made the slow_cold transient stop on a
+time step too small in the reference just after the ramp, so the narrow one was kept. The step bench at slow_cold
+then reads 3.0% with a least state of 0.29.
+
+## Operating points of the cmrr bench at new codes
+
+The cmrr bench searched bal with an .op at codes 6 and 28 in one ngspice run, from hints taken at code 16. With
+the revised circuit every .op at another code failed gmin and source stepping (cmrr bench, tt, two samples), and
+so did each throwaway copy that kept the first circuit's DAC, reference or core in place of the new one, so no
+single block was the cause. A shunt of 100 GOhm on every node let a one-code step converge but not a step from 16
+to 6. The bench now takes its hints at every code it uses (16, 6, 28, 1 and 31) from one transient that walks
+through them, and runs the bal search from Python with one .op a code and trial, each from the hints of its own
+code. A sample takes about 145 s with two running at once.
+
+## The 31 to 1 fall at a low trim
+
+With the falls at about 1.3 e-folds per us, the edge from code 31 to 1 took 3.18 us at the trim for 0.88 MHz (trim
+5, fall bench, tt, schematic), because the edge rates follow I_tune. The steering tail was widened from 0.387 to
+0.412 of a unit, which puts the fall at 1.46 e-folds per us at tt (dac_settle bench, trim 8), and the edge at
+2.42 us at tt and 2.57 us at slow_cold.
