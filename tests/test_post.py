@@ -1,0 +1,78 @@
+import math
+
+import numpy as np
+import pytest
+
+from onevra import measure, post
+
+
+def write_raw(path, t, vectors):
+    names = ["time"] + list(vectors)
+    lines = [
+        "Title: synthetic",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(t)}",
+        "Variables:",
+    ]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, point in enumerate(t):
+        values = [point] + [vectors[name][k] for name in vectors]
+        lines.append(f" {k}\t{values[0]:.12e}")
+        lines += [f"\t{value:.12e}" for value in values[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def record(t, depth, mirrored_vce):
+    """Every node of the macro at 1.2 v, the states of half p with a tone of the given depth per code."""
+    thermal = measure.IDEALITY * measure.BOLTZMANN * 300.15 / measure.CHARGE
+    vectors = {"v(temperature)": np.full_like(t, 27.0), "v(vdda)": np.full_like(t, 2.7)}
+    for _, nodes in post.npn_nodes():
+        for node in nodes:
+            if node != "0" and not node.startswith("out"):
+                vectors[f"v(xdut.{node})"] = np.full_like(t, 1.2)
+    for half in "pn":
+        vectors[f"v(out{half})"] = np.full_like(t, 1.2)
+    for node, ratio in zip(("xcore.xp.n1", "xcore.xp.n2", "v3p"), depth):
+        vectors[f"v(xdut.{node})"] = 1.2 - thermal * np.log(1 + ratio * np.sin(2 * np.pi * 1e6 * t))
+
+    # mirrored terms 0.5 v over their emitters, but the one of section 1 in half p dips to mirrored_vce
+    for half in "pn":
+        for node in ("k1", "k2"):
+            vectors[f"v(xdut.xcore.x{half}.{node})"] = np.full_like(t, 1.7)
+    vectors["v(xdut.xcore.xp.k1)"] = vectors["v(xdut.xcore.xp.e2)"] + mirrored_vce + 0.2 * (1 + np.sin(2 * np.pi * 1e6 * t))
+    return vectors
+
+
+def test_fullscale_reads_states_and_mirrored_terms(tmp_path):
+    t = np.linspace(20e-6, 30e-6, 2001)
+    write_raw(tmp_path / "fullscale31.raw", t, record(t, (0.7, 0.2, 0.1), 0.3))
+    write_raw(tmp_path / "fullscale1.raw", t, record(t, (0.5, 0.85, 0.1), 0.45))
+    printed = {}
+    post.report, saved = (lambda name, value: printed.__setitem__(name, value)), post.report
+    try:
+        post.fullscale(tmp_path)
+    finally:
+        post.report = saved
+    assert printed["least_state_ratio_code31"] == pytest.approx(0.3, abs=2e-3)
+    assert printed["least_state_ratio_code1"] == pytest.approx(0.15, abs=2e-3)
+    assert printed["least_state_ratio"] == printed["least_state_ratio_code1"]
+    assert printed["mirrored_vce_min_v"] == pytest.approx(0.3, abs=1e-3)
+    assert -0.3 < printed["mirrored_vbc_max_v"] < -0.25
+
+
+def test_fullscale_fails_on_a_missing_record(tmp_path):
+    t = np.linspace(20e-6, 30e-6, 2001)
+    write_raw(tmp_path / "fullscale31.raw", t, record(t, (0.7, 0.2, 0.1), 0.3))
+    with pytest.raises(FileNotFoundError):
+        post.fullscale(tmp_path)
+
+
+def test_fullscale_fails_on_a_short_record(tmp_path):
+    t = np.linspace(10e-6, 15e-6, 501)
+    for name in ("fullscale31.raw", "fullscale1.raw"):
+        write_raw(tmp_path / name, t, record(t, (0.7, 0.2, 0.1), 0.3))
+    with pytest.raises(SystemExit):
+        post.fullscale(tmp_path)
