@@ -162,3 +162,71 @@ Second review
      - dcgain bench prints every follower's collector current (R3); loops bench shows each follower loop's
        phase margin.
      - Follower currents within 0.4% of I_g at every corner; follower loop margins 77 to 86 degrees. Fixed.
+
+Review of the revisions
+-----------------------
+
+The first circuit missed the three rows of the code step. The revisions (fast loop devices, a lift output of the
+bias DAC, shaped bias edges, smaller core capacitors, whole-macro start-up) were reviewed once more against the
+specification, with the ideal ladder integrated where a figure was needed. Figures here are from single-bench
+runs (``signoff sim``) of the revised schematic netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R17
+     - A lift term of its own in the core is weighed with the signal path by the bal search, which leaves a
+       signal-gain error of about 1.5% sigma at lambda = 1/3.
+     - high
+     - The lift is a second output of the bias DAC into X, 3 uA a code per half beside the 4 uA of the bias, so
+       it passes Q_i and t1a with the signal and bal trims both.
+     - cmrr at 20 samples; a fixed case with 2.5 mV in series with the gate of the lift output of half p
+       (``make review``).
+     - See the cmrr row of the datasheet for the 20 samples. Fixed case: see below the table.
+   * - R18
+     - No bias edge that settles within 1 us keeps state 2 alive on the step from 31 to 1.
+     - high
+     - The DAC current moves at a fixed rate in the logarithm of the current from one slew-limited node shared by
+       both halves: rises at 2.0 and falls at 1.46 e-folds per us at tt (dac_settle bench, trim 8), both
+       following I_tune.
+     - step bench (6 to 28 and back) and fall bench (31 to 1 under a 1 uA tone per half) at every corner, and at
+       trims 5 and 11 (0.88 and 1.11 MHz at tt, ``make step-trims``).
+     - Edges 6 to 28: 0.81, 0.88 and 0.75 us; 28 to 6: 1.12, 1.19 and 1.06 us; 31 to 1: 2.42, 2.57 and 2.31 us
+       (tt, slow_cold, fast_hot). Least state on 31 to 1 at least 0.76. At trim 5 the 31 to 1 edge took 3.18 us
+       with the first fall rate of 1.3 e-folds per us, which led to the faster fall.
+   * - R19
+     - A ring of dummy MIM units would fail the kit's MIM.gR, and the macro already held 99.5% of the chip's
+       recommended MIM area.
+     - high
+     - I_tune, I_g and the core capacitors scaled to 3.75 uA and 3, 6 and 3 units of 7.5 pF; the V_BB snubber
+       and two small reference capacitors moved to MOS gates; the DAC uses MOS capacitors only.
+     - MIM area multiplied out from the subcircuits (``make sizing``); the drc item of the drawn core.
+     - 122,900 um2 for the macro, under 131,000. The drawn core is not built yet, so its drc item is not run.
+   * - R20
+     - The test-mode walk loses code 1 behind the slower fall.
+     - high
+     - The first walk code is held 48 cycles and the alternation codes 32.
+     - testmode at slow_cold; the logic bench's dwell counts.
+     - not run yet, the sequencer is not built
+   * - R21
+     - A lift sized on the step tone misses full scale, and the output bias moves with lambda.
+     - medium
+     - lambda = 0.75. The output bias is written as (1 + lambda) 4 uA times the code where it is checked (the
+       noise bench prints 7.09 uA per half at code 1, tt).
+     - fullscale bench: a full-scale 1 MHz tone at codes 31 and 1, least state and the mirrored terms' least
+       Vce and largest Vbc (project row fullscale_headroom, least state at least 0.1).
+     - Least state 0.016 at tt (unmet, listed) and 0.24 at fast_hot; at slow_cold the run stops on a time step
+       too small during start-up. With a 100 kHz full-scale tone the mirrored terms keep a Vce of 0.46 V and a
+       Vbc of 0.21 V at slow_cold and 2.7 V.
+
+Checked and held: the term mirrors were to have their pole above 150 MHz at the least current of code 6 under the
+step tone. A plain mirror reaches 73 MHz at 1.9 uA and keeps its pair sigma near 3%; a standing current of 6 uA
+put it at 169 MHz but cost up to 7 dB of CM rejection, and was dropped. The step rows are met without it (step
+bench: 2.9, 3.0 and 2.3% at tt, slow_cold and fast_hot), so the pole aim is recorded as missed, not the rows.
