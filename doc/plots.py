@@ -51,12 +51,32 @@ def step(spec, out):
     figure.savefig(out / "step.png")
 
 
+def fall(spec, out):
+    t, (load_p, load_n, _, qi_p, qi_n, _) = measure.read_wrdata(spec / "fall" / "tt" / "fall.dat", 6)
+    window = (t > 18e-6) & (t < 26e-6)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=100, sharex=True)
+    top.plot(t[window] * 1e6, (load_n - load_p)[window] * 1e6, label="differential output")
+    top.set_ylabel("current (uA)")
+    top.legend(fontsize=7)
+    bottom.semilogy(t[window] * 1e6, (qi_p + qi_n)[window] / 2 * 1e6, label="dac current of one half")
+    bottom.set_ylabel("current (uA)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=7)
+    for axis in (top, bottom):
+        axis.axvline(20, color="grey", linewidth=0.8)
+        axis.grid(True, which="both", alpha=0.3)
+    top.set_title("fall bench, tt, code 31 to 1 at 20 us, 1 uA tone per half, schematic", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "fall.png")
+
+
 def main():
     build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
     spec = build / "signoff" / "onevra" / "spec"
     out = ROOT / "doc"
     response(spec, out)
     step(spec, out)
+    fall(spec, out)
 
 
 if __name__ == "__main__":

@@ -210,8 +210,8 @@ def thd(t, y, freq, harmonics=9, periods=None):
     return 100 * math.sqrt(np.sum(distortion**2)) / fundamental
 
 
-def f3db(freq, mag_db):
-    """Frequency where the response first falls 3 dB below its first point, interpolated in log frequency."""
+def _response(freq, mag_db):
+    """A magnitude response on ascending positive frequencies, as arrays."""
     freq = _array("freq", freq)
     mag_db = _array("mag_db", mag_db)
     if freq.size != mag_db.size:
@@ -222,6 +222,12 @@ def f3db(freq, mag_db):
         raise MeasureError("frequencies must be positive")
     if np.any(np.diff(freq) <= 0):
         raise MeasureError("frequencies are not sorted ascending")
+    return freq, mag_db
+
+
+def f3db(freq, mag_db):
+    """Frequency where the response first falls 3 dB below its first point, interpolated in log frequency."""
+    freq, mag_db = _response(freq, mag_db)
 
     target = mag_db[0] - 3
     below = np.nonzero(mag_db <= target)[0]
@@ -235,16 +241,7 @@ def f3db(freq, mag_db):
 
 def flatness(freq, mag_db, low, high, reference):
     """Largest response between low and high over the response at reference, in dB, interpolated in log frequency."""
-    freq = _array("freq", freq)
-    mag_db = _array("mag_db", mag_db)
-    if freq.size != mag_db.size:
-        raise MeasureError(f"freq has {freq.size} points and mag_db has {mag_db.size}")
-    if freq.size < 2:
-        raise MeasureError("response needs at least two points")
-    if np.any(freq <= 0):
-        raise MeasureError("frequencies must be positive")
-    if np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequencies are not sorted ascending")
+    freq, mag_db = _response(freq, mag_db)
     low = _positive("low", low)
     high = _positive("high", high)
     reference = _positive("reference", reference)
