@@ -15,6 +15,10 @@ xnc8 g tt c8 vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ ke
 xp1 b g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u $ 0.19 uA units, long for low lambda
 xp2 g g vdda vdda sg13_hv_pmos w=2u l=10u m=5 as=0.62p ad=0.62p ps=4.62u pd=4.62u
 
+* about 1 pf on the diode node, so the cell's current does not jump when the injector
+* lets go; without it the start-up transients stopped on a time step too small in xq1
+xcb b vss cap_cmim w=26u l=26u $ 1 pf
+
 * start-up
 * the pull-up leaks about 0.2 uA for good, while the injector is off once vn is up.
 xpst s vss vdda vdda sg13_hv_pmos w=0.5u l=100u as=0.155p ad=0.155p ps=1.62u pd=1.62u $ weak pull-up
