@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 second reading of the plan against the specification. Each finding below names its failing case, how severe it
 is, the fix or the reason for none, the run that covers it and that run's result on the current circuit. Runs
 named by bench are the project's own benches in ``benches/`` and ``onevra/``. Every result is from the schematic
-netlists with estimated wire loads. Entries marked *not run yet* belong to parts that are not built.
+netlists with estimated wire loads of the revised circuit, in one ``signoff run`` in CI on a clean clone unless
+the entry names another run. Entries marked *not run yet* belong to parts that are not built.
 
 First review
 ------------
@@ -27,20 +28,23 @@ First review
      - Q_o has its base on V_BB and its emitter on the emitter node of Q_ef1, whose feedback sink carries I_g
        plus the output current.
      - dcgain bench: output bias over 4 uA times the code at every code; function and dcgain rows.
-     - Output bias over the Q_i bias within 0.71% (tt) and 0.42% (fast_hot), 1.78% at slow_cold, where base currents weigh most. function and dc_gain_change met.
+     - Output bias over the Q_i bias within 1.44% (tt), 1.01% (slow_cold) and 2.47% (fast_hot). function and
+       dc_gain_change met.
    * - R2
      - The doubly terminated ladder has a DC gain of 1/2, so equal Q_i and Q_o read -6 dB.
      - high
      - Q_o has twice the units of Q_ef1 (32 against 16).
      - function bench at tt; dcgain bench at code 16.
-     - 0.08 dB at tt (function); 0.04 to 0.18 dB over the corners.
+     - -0.10 dB at tt (function); -0.22 to 0.08 dB over the corners.
    * - R3
      - A follower biased by a plain I_g sink is turned off by the emitter-driven terms that draw from its
        emitter.
      - high
      - Every follower has its collector current forced to I_g by a feedback sink on its emitter node.
-     - dcgain bench prints the collector current of every follower of half p at code 16.
-     - 5.003 to 5.010 uA against I_g of 5.01 uA (tt); within 0.4% of I_g at slow_cold and fast_hot. Not yet recorded through the step.
+     - dcgain bench prints the collector current of every follower of half p at code 16; the step and fall
+       benches print them through the edges.
+     - 3.726 to 3.749 uA against I_g of 3.75 uA (dcgain, tt). Through 6 to 28 and back: 3.67 to 3.79 uA (tt),
+       3.03 to 3.14 uA (slow_cold), 4.89 to 5.02 uA (fast_hot); through 31 to 1 within 1.5% of each corner's I_g.
    * - R4
      - The model uses kT/q where the npn follows n kT/q, which puts the model 2 to 3% high in f3db.
      - medium
@@ -53,27 +57,30 @@ First review
      - The source resistor is in series with 1 uF, and the bench fixture charges that capacitor to the pin level
        during start-up of a transient.
      - noise bench: Q_i collector current at its operating point, code 1.
-     - 4.05 uA at tt, equal to the DAC unit; 3.68 and 4.50 uA at slow_cold and fast_hot, each equal to that corner's unit.
+     - 7.18 uA at tt, the unit of 4.08 uA plus the lift of 0.75 of it; the noise bench prints an output bias
+       of 7.09 uA per half.
    * - R6
      - nmos cascodes with their gates referenced to vss saturate the core terms.
      - high
      - The cascode gate line vcol is a replica cascode on the 2 Vbe string less a PTAT drop, so the mirrored
        term collectors sit about 0.17 V below V_BB.
      - vce bench: least Vce and largest Vbc of every npn13G2 group at codes 1 and 31.
-     - At 2.7 V: least Vce 0.30 V and largest Vbc 0.36 V (tt), 0.24 V and 0.31 V (fast_hot). At slow_cold the mirrored terms saturate at code 1 with a full-scale input (Vce 7 mV, Vbc 0.89 V). Open.
+     - At 2.7 V with a full-scale 100 kHz tone: least Vce 0.39, 0.45 and 0.26 V and largest Vbc 0.30, 0.28 and
+       0.36 V (tt, slow_cold, fast_hot). With a full-scale 1 MHz tone (fullscale bench) the mirrored terms still
+       reach a Vce of 0.034 V and a Vbc of 0.70 V at tt, and 0.013 V and 0.79 V at slow_cold. Open (R21).
    * - R7
      - Follower collectors on vdda give a Vce of about 2 V.
      - high
      - Each follower collector is fed by its own I_g source and sits at a gate-source voltage plus a Vbe above
        vss, near 1.5 V.
      - vce bench, vce_max row at 2.7 V.
-     - 1.11 V (tt, the V_BB shunt of the reference), 1.36 V (slow_cold), 0.95 V (fast_hot), met.
+     - 1.13 V (tt, the V_BB shunt of the reference), 1.25 V (slow_cold), 0.96 V (fast_hot), met.
    * - R8
      - With single-unit followers the half-to-half gain error is beyond the reach of a 5-bit bal trim.
      - high
      - 16 separate units in every loop term, follower and Q_i, 32 in Q_o; 6-bit bal and shape trims.
      - cmrr bench prints each sample's codes; an end code is a miss.
-     - 20 samples at tt: bal codes 19 to 50, shape codes 2 to 41, no end code.
+     - 20 samples at tt: bal codes 24 to 43, shape codes 24 to 39, no end code.
    * - R9
      - A mismatch in one section 2 term leaves a band-edge error that no DC trim removes.
      - high
@@ -81,13 +88,14 @@ First review
        0.9 MHz.
      - a fixed case with 2.5 mV in series with the base of the section 2 term from section 3 in half p, trims
        searched; then cmrr at 20 samples.
-     - Fixed case (``make review``): bal 27, shape 38, 44.5 dB. cmrr at 20 samples: 32.3 to 48.3 dB, met.
+     - Fixed case (``make review``, tt, on the circuit before the capacitor of the reference cell's diode node):
+       bal 28, shape 37, 46.8 dB. cmrr at 20 samples: 36.9 to 48.0 dB, met.
    * - R10
      - A PTAT DAC unit leaves the step tone above the bias at slow_cold.
      - high
      - The DAC unit is temperature-flat (Vbe/R plus delta-Vbe/R).
      - step bench prints the least i_i+ at every corner.
-     - Least i_i+ 2.96 uA (tt), 1.54 uA (slow_cold), 5.25 uA (fast_hot). The DAC gives 22.2 uA at code 6 at slow_cold.
+     - Least i_i+ 23.0 uA (tt), 18.8 uA (slow_cold), 28.1 uA (fast_hot), with the lift.
    * - R11
      - The test-mode walk counted as rising steps reads 30, not 31.
      - high
@@ -100,13 +108,16 @@ First review
      - medium
      - M_f in weak inversion, V_BB on 2 Vbe, DAC compliance 0.45 V.
      - vce bench at code 31 with peak I_bias prints the least headroom vdda - X of the DAC.
-     - Least vdda - X 1.12 V (tt), 0.91 V (slow_cold) and 1.29 V (fast_hot) at 2.7 V; 0.51 V at slow_cold and 2.3 V, where Vce(Q_f) reaches 1.32 V. Met.
+     - Least vdda - X 1.12 V (tt), 1.01 V (slow_cold) and 1.29 V (fast_hot) at 2.7 V. The 2.3 V case was not
+       rerun on the revised circuit.
    * - R13
      - A tester-like trim search could exceed the CI time.
      - medium
      - bal by .op at codes 6 and 28 with a binary search, shape by AC, in one ngspice run per sample.
      - time of one cmrr sample at tt.
-     - One cmrr sample takes 104 to 129 s with eight samples running at once, about 50 s of it the settling transient. The testmode deck is not built yet.
+     - The bal search now runs from Python with one .op a code and trial, after one transient that walks the
+       codes (the .op at a new code no longer converged from hints of another). One sample takes 131 to 169 s
+       with eight running at once. The testmode deck is not built yet.
    * - R14
      - The planted fault "followers merged" moves no row.
      - medium
@@ -118,13 +129,13 @@ First review
      - medium
      - Linear current-mode trim after the cell, 18 fixed units plus 8, 4, 2 and 1, step 3.85% of code 8.
      - trim bench at every corner.
-     - -30.7%, +26.9% and a largest step of 3.84% at all three corners, met.
+     - -30.7%, +26.9% and a largest step of 3.86% at all three corners, met.
    * - R16
      - Base currents into V_BB move the gain over the codes.
      - medium
      - V_BB buffered below 100 Ohm at 1 MHz.
      - dcgain bench at slow_cold.
-     - 0.11 dB over codes 1 to 31 at slow_cold, met.
+     - 0.16 dB over codes 1 to 31 at slow_cold, met.
 
 Second review
 -------------
@@ -143,17 +154,17 @@ Second review
      - The 600 kHz step tone drives the state of section 1 close to zero at code 6, because the internal states
        peak above the input at that frequency.
      - high
-     - Still open. Bias-only terms, equal in both halves, that lift every state above its signal peak.
+     - A lift output of the bias DAC into X, 0.75 times the bias (R17, R21).
      - step bench prints the least state of each section relative to its quiescent value
        (least_state_ratio, a project row with a floor of 0.1).
-     - Least state 0.020 of quiescent (tt), 0.006 (slow_cold), 0.026 (fast_hot). Open, listed.
+     - Least state 0.38 of quiescent (tt), 0.28 (slow_cold), 0.47 (fast_hot). Met.
    * - C2
      - A downward code step with a signal present can cut off both halves, and no bench steps down.
      - high
-     - Still open. The DAC's falling edge is slowed by an RC on each switch gate, which is not enough; the edge
-       must be shaped so that no state reaches zero.
+     - The DAC current falls at a fixed rate in the logarithm of the current (R18).
      - step bench steps 28 back to 6 under the tone (disturbance_down_pct, a project row at 5%).
-     - Disturbance 29.9% (tt), 24.5% (slow_cold), 22.8% (fast_hot). Open, listed. The step from 31 to 1 is not run yet.
+     - Disturbance 1.3% (tt), 2.1% (slow_cold), 1.0% (fast_hot). From 31 to 1 under 1 uA per half (fall
+       bench): 1.6, 2.2 and 1.1%. Met.
    * - C3
      - With every follower collector on the shared vcol rail, no node shows a follower's current, so the
        feedback sink has nothing to sense.
@@ -169,7 +180,8 @@ Review of the revisions
 The first circuit missed the three rows of the code step. The revisions (fast loop devices, a lift output of the
 bias DAC, shaped bias edges, smaller core capacitors, whole-macro start-up) were reviewed once more against the
 specification, with the ideal ladder integrated where a figure was needed. Figures here are from single-bench
-runs (``signoff sim``) of the revised schematic netlists with estimated wire loads.
+runs (``signoff sim``) or from the CI run of the revised schematic netlists with estimated wire loads, as each
+entry says.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +201,8 @@ runs (``signoff sim``) of the revised schematic netlists with estimated wire loa
        it passes Q_i and t1a with the signal and bal trims both.
      - cmrr at 20 samples; a fixed case with 2.5 mV in series with the gate of the lift output of half p
        (``make review``).
-     - See the cmrr row of the datasheet for the 20 samples. Fixed case: see below the table.
+     - cmrr (CI): 36.9 to 48.0 dB over the 20 samples. Fixed case (``make review``, tt, before the capacitor of
+       the reference cell's diode node): bal 32, shape 32, 57.8 dB.
    * - R18
      - No bias edge that settles within 1 us keeps state 2 alive on the step from 31 to 1.
      - high
@@ -198,9 +211,10 @@ runs (``signoff sim``) of the revised schematic netlists with estimated wire loa
        following I_tune.
      - step bench (6 to 28 and back) and fall bench (31 to 1 under a 1 uA tone per half) at every corner, and at
        trims 5 and 11 (0.88 and 1.11 MHz at tt, ``make step-trims``).
-     - Edges 6 to 28: 0.81, 0.88 and 0.75 us; 28 to 6: 1.12, 1.19 and 1.06 us; 31 to 1: 2.42, 2.57 and 2.31 us
-       (tt, slow_cold, fast_hot). Least state on 31 to 1 at least 0.76. At trim 5 the 31 to 1 edge took 3.18 us
-       with the first fall rate of 1.3 e-folds per us, which led to the faster fall.
+     - CI: edges 6 to 28 of 0.81, 0.88 and 0.75 us, 28 to 6 of 1.12, 1.19 and 1.06 us, 31 to 1 of 2.42, 2.57
+       and 2.31 us (tt, slow_cold, fast_hot); least state on 31 to 1 at least 0.76. At trim 5 the 31 to 1 edge
+       took 3.18 us with the first fall rate of 1.3 e-folds per us (``make step-trims``), which led to the
+       faster fall; the trim runs were not repeated after it.
    * - R19
      - A ring of dummy MIM units would fail the kit's MIM.gR, and the macro already held 99.5% of the chip's
        recommended MIM area.
@@ -208,7 +222,7 @@ runs (``signoff sim``) of the revised schematic netlists with estimated wire loa
      - I_tune, I_g and the core capacitors scaled to 3.75 uA and 3, 6 and 3 units of 7.5 pF; the V_BB snubber
        and two small reference capacitors moved to MOS gates; the DAC uses MOS capacitors only.
      - MIM area multiplied out from the subcircuits (``make sizing``); the drc item of the drawn core.
-     - 122,900 um2 for the macro, under 131,000. The drawn core is not built yet, so its drc item is not run.
+     - 121,680 um2 for the macro, under 131,000. The drawn core is not built yet, so its drc item is not run.
    * - R20
      - The test-mode walk loses code 1 behind the slower fall.
      - high
@@ -222,9 +236,9 @@ runs (``signoff sim``) of the revised schematic netlists with estimated wire loa
        noise bench prints 7.09 uA per half at code 1, tt).
      - fullscale bench: a full-scale 1 MHz tone at codes 31 and 1, least state and the mirrored terms' least
        Vce and largest Vbc (project row fullscale_headroom, least state at least 0.1).
-     - Least state 0.016 at tt (unmet, listed) and 0.24 at fast_hot; at slow_cold the run stops on a time step
-       too small during start-up. With a 100 kHz full-scale tone the mirrored terms keep a Vce of 0.46 V and a
-       Vbc of 0.21 V at slow_cold and 2.7 V.
+     - CI: least state 0.015 (tt), 0.005 (slow_cold) and 0.24 (fast_hot), unmet and listed; the mirrored terms
+       reach a Vce of 0.034 V (tt) and 0.013 V (slow_cold). lambda = 0.75 is too small near the corner on this
+       circuit; a larger lift costs noise and power, and was not tried.
 
 Checked and held: the term mirrors were to have their pole above 150 MHz at the least current of code 6 under the
 step tone. A plain mirror reaches 73 MHz at 1.9 uA and keeps its pair sigma near 3%; a standing current of 6 uA

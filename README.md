@@ -27,32 +27,39 @@ changes (about 2.0 e-folds per us up and 1.5 down at tt), from one slew-limited 
 
 ## Results
 
-Figures from the project's benches run through `signoff run`. Each names its bench and corners.
+Figures from one `signoff run` of the schematic netlists with estimated wire loads, in CI on a clean clone, at
+tt, slow_cold and fast_hot. Rows marked with an asterisk are the project's own; the datasheet gives the edges
+and the notes.
 
-| Figure | Limit | Result | Bench, corners |
+| Figure | Limit | Result | Bench |
 |---|---|---|---|
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | 0.08 dB at tt, 0.04 to 0.18 dB over all | function, all |
-| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 39.1 dB at tt, 32.1 dB worst (fast_hot) | function, all |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 1.001 to 1.038 MHz, trim codes 9, 14, 4 | ftrim, all |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 6.2 nA at tt, 6.5 nA worst | noise, all |
-| DC gain change over codes 1 to 31 | at most 1 dB | 0.09 dB at tt, 0.11 dB worst | dcgain, all |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.03% at tt, 0.045% worst | thd, all |
-| Quiescent power, code 1 | at most 600 uW | 431 uW | power, tt |
-| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.11 V at tt, 1.36 V worst (slow_cold) | vce, all |
-| Bias settling, code 6 to 28 | at most 1 us | 0.42 us at tt, 0.44 us worst | step, all |
-| Step disturbance, code 6 to 28 | at most 5% | 23.4% at tt, 19.5 to 23.4% (unmet) | step, all |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 32.3 dB worst, 32.3 to 48.3 dB | cmrr, tt |
-| Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim, all |
-| Largest trim step | at most 4% | 3.84% | trim, all |
-| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 74 deg at tt, 69 deg worst | loops, all |
-| Reference start-up | at most 20 us | 14.5 us at tt, 15.6 us worst | startup, all |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 37.1 dB at tt, 35.5 to 42.4 dB | im3, all |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.10 dB at tt, -0.22 to 0.08 dB over all | function |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 30.8 dB at tt, 25.0 dB worst (fast_hot) | function |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.990 to 1.021 MHz, trim codes 8, 14, 3 | ftrim |
+| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.026 dB worst | ftrim |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.4 nA worst | noise |
+| DC gain change over codes 1 to 31 | at most 1 dB | 0.11 dB at tt, 0.16 dB worst | dcgain |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0008 to 0.0085% (five runs); the run at tt, code 31 stopped | thd |
+| Quiescent power, code 1 | at most 600 uW | 401 uW | power, tt |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.13 V at tt, 1.25 V worst (slow_cold) | vce |
+| Step disturbance, code 6 to 28 | at most 5% | 2.8% at tt, 3.0% worst (slow_cold) | step |
+| Bias settling, code 6 to 28 | at most 1 us | 0.81 us at tt, 0.88 us worst | step |
+| Least state under the step tone * | at least 0.1 | 0.28 worst (slow_cold) | step |
+| Step disturbance, code 28 to 6 * | at most 5% | 2.1% worst | step |
+| Bias edge, code 28 to 6 * | at most 1.5 us | 1.19 us worst | step |
+| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 2.2% worst | fall |
+| Bias edge, code 31 to 1 * | at most 3 us | 2.57 us worst | fall |
+| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.015 at tt, 0.005 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 36.9 dB worst, 36.9 to 48.0 dB | cmrr, tt |
+| Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim |
+| Largest trim step | at most 4% | 3.86% | trim |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 53.4 deg at tt, 52.7 deg worst | loops |
+| Reference start-up | at most 20 us | 14.8 us worst | startup |
+| Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.5 us worst where it ran; two slow_cold runs stopped | macro_startup |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 59.2 dB worst | im3 |
 
-"All" is tt, slow_cold and fast_hot; every figure is from the schematic netlists with estimated wire loads.
-The model, the test-mode sequencer, its logic flow and the drawn core are not built yet, so their rows are not
-measured.
-
-Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons.
+Rows not met, runs that stopped, and parts not built yet stand in `signoff/pending`, with their figures and
+reasons. The model, the test-mode sequencer, its logic flow and the drawn core are not built yet.
 
 ## Use
 
@@ -69,8 +76,9 @@ Build everything from source, run the unit tests and the whole sign-off, as CI d
     make test
 
 `make sizing` regenerates the device tables, prints every size with its reason and adds up the macro's MIM area by
-block. `make review` runs the design review's cases that no sign-off row holds (a 2.5 mV term offset in half p,
-trims searched). `make datasheet` redraws the plots in doc/ from the records of the last `make signoff`. The sizes
+block. `make review` runs the design review's cases that no sign-off row holds (2.5 mV in series with a term of
+half p, and with the lift output of half p, trims searched). `make step-trims` runs the step and fall benches at
+tt with the trims for 0.88 and 1.11 MHz. `make datasheet` redraws the plots in doc/ from the records of the last `make signoff`. The sizes
 are carried by the subcircuits in `spice/`, one block a file.
 
 ## Repository

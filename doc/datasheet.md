@@ -10,8 +10,16 @@ Biasing" (N. Krishnapura and Y. P. Tsividis), Sections II.A and II.B.
 ## Operation
 
 The signal enters as currents into inp and inn, which sit near 1.5 V. The outputs are the collector currents of
-the output transistors, I_bias plus the filtered signal current in each half, and must be held between 1.0 and
-1.6 V by the next stage. The differential current gain is 0 dB in the passband.
+the output transistors and must be held between 1.0 and 1.6 V by the next stage. Each carries its half's DAC
+current, 7 uA times the code (the 4 uA bias of the specification and a 3 uA lift, lambda = 0.75), plus the
+filtered signal current. The differential current gain is 0 dB in the passband. The lift keeps every state of
+the ladder away from zero when the signal peak nears the bias.
+
+When the code changes, the DAC current moves at a fixed rate in the logarithm of the current, rising at about
+2.0 and falling at about 1.5 e-folds per us at tt (dac_settle bench, trim 8, schematic). Both halves take their
+current from one slew-limited node, so the edge is the same in both and cancels in the differential output. The
+rates follow I_tune, and so the trim and the filter's corner. A step from 6 to 28 settles in about 0.8 us, from
+28 to 6 in about 1.1 us and from 31 to 1 in about 2.4 us.
 
 The corner follows I_tune and the core capacitors, not the bias. I_tune comes from a PTAT reference with a 4-bit
 trim, code 8 untrimmed, which is set once per part at 27 C and 2.5 V. Two 6-bit trims of half p, bal (DC gain)
@@ -26,8 +34,8 @@ lowers the trimmed current. The zero input disconnects both pins and ties them t
 | vddd | supply | 1.08 to 1.32 V | logic supply of the code and trim inputs |
 | vss | ground | 0 V | ground and substrate |
 | inp, inn | in | about 1.5 V | signal currents, single-ended peak at most I_bias |
-| outp, outn | out | 1.0 to 1.6 V | output currents, I_bias plus signal |
-| code[4:0] | in | vddd | bias code 1 to 31, I_bias = 4 uA x code per half |
+| outp, outn | out | 1.0 to 1.6 V | output currents, 7 uA x code plus signal |
+| code[4:0] | in | vddd | bias code 1 to 31, I_bias = 4 uA x code per half, with a lift of 3 uA x code |
 | trim[3:0] | in | vddd | corner trim, I_tune = I_8 (18 + code) / 26 |
 | bal[5:0] | in | vddd | DC gain trim of half p, 1% of its gain a code |
 | shape[5:0] | in | vddd | I_g trim of the section 2 follower of half p, 1% of I_g a code |
@@ -37,50 +45,85 @@ The test-mode sequencer ports (test_mode, tclk, rst_n) are not part of this rele
 
 ## Performance
 
-| Figure | Limit | Result | Bench, corners |
-|---|---|---|---|
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | 0.08 dB at tt, 0.04 to 0.18 dB over all | function, all |
-| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 39.1 dB at tt, 32.1 dB worst (fast_hot) | function, all |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 1.001 to 1.038 MHz, trim codes 9, 14, 4 | ftrim, all |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 6.2 nA at tt, 6.5 nA worst | noise, all |
-| DC gain change over codes 1 to 31 | at most 1 dB | 0.09 dB at tt, 0.11 dB worst | dcgain, all |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.03% at tt, 0.045% worst | thd, all |
-| Quiescent power, code 1 | at most 600 uW | 431 uW | power, tt |
-| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.11 V at tt, 1.36 V worst (slow_cold) | vce, all |
-| Bias settling, code 6 to 28 | at most 1 us | 0.42 us at tt, 0.44 us worst | step, all |
-| Step disturbance, code 6 to 28 | at most 5% | 23.4% at tt, 19.5 to 23.4% (unmet) | step, all |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 32.3 dB worst, 32.3 to 48.3 dB | cmrr, tt |
-| Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim, all |
-| Largest trim step | at most 4% | 3.84% | trim, all |
-| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 74 deg at tt, 69 deg worst | loops, all |
-| Reference start-up | at most 20 us | 14.5 us at tt, 15.6 us worst | startup, all |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 37.1 dB at tt, 35.5 to 42.4 dB | im3, all |
+Every figure below is from one `signoff run` of the schematic netlists with estimated wire loads, in CI on a
+clean clone (tt, slow_cold and fast_hot). Rows marked with an asterisk are the project's own.
 
-"All" is tt, slow_cold and fast_hot; every figure is from the schematic netlists with estimated wire loads.
-The model, the test-mode sequencer, its logic flow and the drawn core are not built yet, so their rows are not
-measured.
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.10 dB at tt, -0.22 to 0.08 dB over all | function |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 30.8 dB at tt, 25.0 dB worst (fast_hot) | function |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.990 to 1.021 MHz, trim codes 8, 14, 3 | ftrim |
+| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.026 dB worst | ftrim |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.4 nA worst | noise |
+| DC gain change over codes 1 to 31 | at most 1 dB | 0.11 dB at tt, 0.16 dB worst | dcgain |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0008 to 0.0085% (five runs); the run at tt, code 31 stopped | thd |
+| Quiescent power, code 1 | at most 600 uW | 401 uW | power, tt |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.13 V at tt, 1.25 V worst (slow_cold) | vce |
+| Step disturbance, code 6 to 28 | at most 5% | 2.8% at tt, 3.0% worst (slow_cold) | step |
+| Bias settling, code 6 to 28 | at most 1 us | 0.81 us at tt, 0.88 us worst | step |
+| Least state under the step tone * | at least 0.1 | 0.28 worst (slow_cold) | step |
+| Step disturbance, code 28 to 6 * | at most 5% | 2.1% worst | step |
+| Bias edge, code 28 to 6 * | at most 1.5 us | 1.19 us worst | step |
+| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 2.2% worst | fall |
+| Bias edge, code 31 to 1 * | at most 3 us | 2.57 us worst | fall |
+| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.015 at tt, 0.005 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 36.9 dB worst, 36.9 to 48.0 dB | cmrr, tt |
+| Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim |
+| Largest trim step | at most 4% | 3.86% | trim |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 53.4 deg at tt, 52.7 deg worst | loops |
+| Reference start-up | at most 20 us | 14.8 us worst | startup |
+| Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.5 us worst where it ran; two slow_cold runs stopped | macro_startup |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 59.2 dB worst | im3 |
+
+The THD run at tt and code 31 and the two macro_startup runs at slow_cold with vddd rising after a 100 us vdda
+ramp stop on a time step too small in the reference during start-up, so they give no value and stand in the
+pending list. The model, the test-mode sequencer, its logic flow and the drawn core are not built yet, so their
+rows are not measured.
+
+## Bias edges
+
+| Edge | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 6 to 28, to 2% of final | 0.81 us | 0.88 us | 0.75 us |
+| 28 to 6 | 1.12 us | 1.19 us | 1.06 us |
+| 31 to 1 | 2.42 us | 2.57 us | 2.31 us |
+| Least state, 31 to 1 under 1 uA per half | 0.83 | 0.76 | 0.86 |
+| Follower currents through 6 to 28 and back | 3.67 to 3.79 uA | 3.03 to 3.14 uA | 4.89 to 5.02 uA |
+
+From the step and fall benches of the same run. At tt with the trims for 0.88 and 1.11 MHz (codes 5 and 11,
+`make step-trims`, before the fall was made faster) the step from 6 to 28 read 3.0 and 2.8%, and the 31 to 1
+edge 3.18 and 2.50 us, which led to the faster fall.
 
 ## Blocks
 
 | Block | Contents | Supply current at code 1, tt |
 |---|---|---|
-| ptat_ref | delta-Vbe cell on rppd with start-up, 4-bit current-mode trim, V_BB buffer, vcol, vbn, 4 uA DAC unit | 33 uA (ptat_levels bench, tt, schematic, run by hand) |
-| bias_dac | switched binary target into a diode npn, a slew-limited loop (two gain stages, a steering pair, 17 pF MOS capacitor) on one shared base line, one shared npn and pmos mirror with bias (4 uA) and lift (3 uA) outputs per code and half | about 26 uA plus the outputs with the 5 uA reference, about 22 uA with 3.75 uA |
+| ptat_ref | delta-Vbe cell on rppd with start-up, 4-bit current-mode trim, V_BB buffer, vcol, vbn, 4 uA DAC unit, I_tune 3.75 uA | 29 uA (ptat_levels bench, tt, schematic, run by hand) |
+| bias_dac | switched binary target into a diode npn, a slew-limited loop (two gain stages, a steering pair, 17 pF MOS capacitor, a start-up clamp) on one shared base line, one shared npn and pmos mirror with bias (4 uA) and lift (3 uA) outputs per code and half | about 22 uA plus the outputs |
 | level_shifter | vddd to vdda latch for the DAC and zero switches | leakage only |
 | log_input | Q_i (16 units), feedback source M_f and Q_f, zero switches | |
-| core_pair | both halves' three sections, 16-unit terms and followers, 30, 60 and 30 pF | |
+| core_pair | both halves' three sections, 16-unit terms and followers, 22.5, 45 and 22.5 pF, term mirrors of 10u/0.65u | |
 | log_output | Q_ef1 (16 units) with its feedback sink and bal trim, Q_o (32 units) | |
+
+## Capacitor area
+
+The macro holds 121,680 um2 of cap_cmim (`make sizing`, multiplied out from the subcircuits), 69.6% of the kit's
+recommended chip total. The core takes 120,300 um2 in 24 units of 7.5 pF.
 
 ## Plots
 
-Both plots are drawn by doc/plots.py from the records of a signoff run.
+The plots are drawn by doc/plots.py from the records of a signoff run.
 
 ![Differential and common-mode-to-differential response](response.png)
 
 The differential response and the common-mode leak of one mismatch sample after its trims were searched (cmrr
-bench, tt, sample 9, schematic). After its bal trim (code 48, 16% off half p's gain) the differential gain of
-this sample is 1.5 dB below nominal.
+bench, tt, sample 9, bal 39 and shape 31, schematic).
 
 ![Step test](step.png)
 
 The step test at tt (step bench, schematic): the bias steps from code 6 to 28 at 20 us under the 600 kHz tone.
+
+![Fall from code 31 to 1](fall.png)
+
+The fall from code 31 to 1 at tt under a 1 uA tone per half (fall bench, schematic), with the DAC current of one
+half on a log scale.

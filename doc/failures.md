@@ -247,3 +247,18 @@ With the falls at about 1.3 e-folds per us, the edge from code 31 to 1 took 3.18
 5, fall bench, tt, schematic), because the edge rates follow I_tune. The steering tail was widened from 0.387 to
 0.412 of a unit, which puts the fall at 1.46 e-folds per us at tt (dac_settle bench, trim 8), and the edge at
 2.42 us at tt and 2.57 us at slow_cold.
+
+## Start-up transients stopping on a time step too small
+
+Several whole-macro transients stopped on a time step too small in an npn13G2 of the reference (xq1, xq2 or xqa)
+0.5 to 1.3 us after the end of the 2 us supply ramp, while the start-up injector lets go and every unit source
+turns on at once (function at slow_cold, vce at tt, thd at fast_hot and at tt, code 31, fullscale at slow_cold,
+each in one run or another; schematic). Which run stops moves with small changes anywhere in the macro. Tried
+on the stopped decks, cut to their first 8 us: gmin of 1e-11 instead of 1e-12 passed some and not others and is
+kept in the configuration; itl4 of 50 or 100 changed nothing; a 1 pF capacitor on the cell's diode node b or a
+0.5 pF MOS capacitor on the start-up node s each passed the three decks tried; a pmos capacitor on the cell gate
+g or a longer injector did not. The 1 pF capacitor on b is in the reference. The CI run after it still stopped
+in one run (thd, tt, code 31, at 2.7 us), which stands in the pending list, and in the two slow_cold runs of
+macro_startup with vddd rising after a 100 us ramp. A weaker DAC start-up clamp (2u/4u) passed the thd run but
+stopped two others. The cause is not found; the next step is to slow the release of the start-up injector and
+the fall of vtp, so that the unit sources do not all turn on within a few ns.
