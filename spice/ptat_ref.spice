@@ -21,7 +21,6 @@ xcb b vss cap_cmim w=26u l=26u $ 1 pf
 
 * start-up
 * the pull-up leaks about 0.2 uA for good, while the injector is off once vn is up.
-xcs_start vss s vss vss sg13_hv_nmos w=10u l=10u as=3.1p ad=3.1p ps=20.62u pd=20.62u $ slows the release of the injector, so the unit sources do not all turn on at once
 xpst s vss vdda vdda sg13_hv_pmos w=0.5u l=100u as=0.155p ad=0.155p ps=1.62u pd=1.62u $ weak pull-up
 xnst2 s vn vss vss sg13_hv_nmos w=4u l=1u as=1.24p ad=1.24p ps=8.62u pd=8.62u $ 40 sink units of drive
 xnst g s b vss sg13_hv_nmos w=1u l=1u as=0.31p ad=0.31p ps=2.62u pd=2.62u $ injects into the q1 diode
