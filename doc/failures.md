@@ -260,5 +260,8 @@ kept in the configuration; itl4 of 50 or 100 changed nothing; a 1 pF capacitor o
 g or a longer injector did not. The 1 pF capacitor on b is in the reference. The CI run after it still stopped
 in one run (thd, tt, code 31, at 2.7 us), which stands in the pending list, and in the two slow_cold runs of
 macro_startup with vddd rising after a 100 us ramp. A weaker DAC start-up clamp (2u/4u) passed the thd run but
-stopped two others. The cause is not found; the next step is to slow the release of the start-up injector and
-the fall of vtp, so that the unit sources do not all turn on within a few ns.
+stopped two others. A 10u/10u MOS capacitor on the start-up node s as well passed twelve stopped or nearby decks cut to
+8 us, but the whole run with it stopped in five other runs (ftrim and loops at slow_cold, three macro_startup
+runs) and slowed the reference start-up to 18.1 us at slow_cold, so it was taken out again. The cause is not
+found; the next step is to make the release of the start-up injector and the fall of vtp gradual by design, so
+that the unit sources do not all turn on within a few ns.
