@@ -17,7 +17,6 @@ from onevra.ngspice import (
     read_raw,
     run,
     set_code,
-    set_fixed,
     tagged,
 )
 from onevra.smallsignal import code_pins
