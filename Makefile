@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 
-.PHONY: all sizing sim test unit signoff pending review step-trims datasheet clean
+.PHONY: all sizing sim test unit signoff pending review step-trims crossings mismatch-step datasheet clean
 
 all: test
 
@@ -30,6 +30,21 @@ review:
 # (codes 5 and 11 in the ftrim search at tt)
 step-trims:
 	signoff sim $(CONFIG) step fall --corner tt --at trim=5,11
+
+# each block's shortest bench at the crossings of the supply, temperature,
+# process and passive ranges, outside ci (about 15 minutes on 8 cores)
+CROSSING_CORNERS := slow_cold,fast_hot_low,fast_hot_wcs,slow_cold_bcs
+CROSSING_BENCHES := startup trim ptat_levels dac_settle function ftrim loops vce step
+
+crossings:
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# the step bench on every mismatch sample after its trims, outside ci (about
+# 15 minutes on 8 cores); least.py lists the five of least rejection
+mismatch-step:
+	signoff sim sweeps/mismatch.toml trimmed --corner tt --samples 20 --out build/mismatch
+	$(PYTHON) sweeps/least.py build/mismatch/spec/values.csv
 
 datasheet:
 	$(PYTHON) doc/plots.py

@@ -79,8 +79,10 @@ First review
      - With single-unit followers the half-to-half gain error is beyond the reach of a 5-bit bal trim.
      - high
      - 16 separate units in every loop term, follower and Q_i, 32 in Q_o; 6-bit bal and shape trims.
-     - cmrr bench prints each sample's codes; an end code is a miss.
-     - 20 samples at tt: bal codes 24 to 43, shape codes 24 to 39, no end code.
+     - cmrr bench prints each sample's codes; an end code is a miss. It also prints each sample's passband gain
+       at 100 kHz after its trims (project row trimmed_gain, -1 to 1 dB at codes 1, 16 and 31).
+     - 20 samples at tt: bal codes 24 to 43, shape codes 24 to 39, no end code. Trimmed gain -0.77 dB (sample
+       19, code 1) to +0.56 dB (sample 12, code 31), met.
    * - R9
      - A mismatch in one section 2 term leaves a band-edge error that no DC trim removes.
      - high
@@ -94,8 +96,10 @@ First review
      - A PTAT DAC unit leaves the step tone above the bias at slow_cold.
      - high
      - The DAC unit is temperature-flat (Vbe/R plus delta-Vbe/R).
-     - step bench prints the least i_i+ at every corner.
-     - Least i_i+ 23.0 uA (tt), 18.8 uA (slow_cold), 28.1 uA (fast_hot), with the lift.
+     - step bench prints the least i_i+ at every corner; the crossings run outside CI (``make crossings``).
+     - Least i_i+ 23.0 uA (tt), 18.8 uA (slow_cold), 28.1 uA (fast_hot), with the lift. At the crossings 27.9 uA
+       (fast_hot_low), 19.5 uA (fast_hot_wcs) and 27.4 uA (slow_cold_bcs); the DAC unit reads 3.70 to 4.53 uA
+       over slow_cold and the crossings (ptat_levels bench).
    * - R11
      - The test-mode walk counted as rising steps reads 30, not 31.
      - high
@@ -108,8 +112,8 @@ First review
      - medium
      - M_f in weak inversion, V_BB on 2 Vbe, DAC compliance 0.45 V.
      - vce bench at code 31 with peak I_bias prints the least headroom vdda - X of the DAC.
-     - Least vdda - X 1.12 V (tt), 1.01 V (slow_cold) and 1.29 V (fast_hot) at 2.7 V. The 2.3 V case was not
-       rerun on the revised circuit.
+     - Least vdda - X 1.12 V (tt), 1.01 V (slow_cold) and 1.29 V (fast_hot) at 2.7 V. At 2.3 V (vce bench,
+       ``signoff sim`` at slow_cold and fast_hot) 0.61 and 0.88 V, with the largest Vce 1.24 and 0.96 V. Met.
    * - R13
      - A tester-like trim search could exceed the CI time.
      - medium

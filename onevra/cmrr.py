@@ -1,9 +1,11 @@
+import argparse
+import re
 import sys
 import time
 
 import numpy as np
 
-from onevra import measure
+from onevra import measure, transient
 from onevra.ngspice import (
     ROOT,
     UNTRIMMED,
@@ -25,6 +27,7 @@ BAL_CODES = (6, 28)
 SHAPE_TONE = 0.9e6
 BAND = (1e3, 0.9e6)
 FINAL_CODES = (1, 16, 31)
+GAIN_FREQ = 100e3
 WIDTH = 6
 
 # one transient visits every code that the searches use, and its state at the end of
@@ -242,7 +245,52 @@ def rejection(folder, code):
     return float(ratio[worst]), float(freq[inside][worst])
 
 
-def main():
+def trimmed_gain(folder, code):
+    """Differential gain in dB at GAIN_FREQ from the differential sweep at one code, interpolated in log frequency."""
+    freq, (dm,) = measure.read_wrdata(folder / f"cmrr_dm_{code}.dat", 1, complex_values=True)
+    if np.any(np.diff(freq) <= 0) or not freq[0] <= GAIN_FREQ <= freq[-1]:
+        raise SimulationError(f"code {code}: the sweep does not hold {GAIN_FREQ:g} Hz")
+    magnitude = np.abs(dm) / 2
+    if np.any(magnitude <= 0):
+        raise SimulationError(f"code {code}: no differential gain")
+    return float(np.interp(np.log10(GAIN_FREQ), np.log10(freq), 20 * np.log10(magnitude)))
+
+
+def farthest(values):
+    """The value farthest from zero, the first of a tie."""
+    if not values:
+        raise SimulationError("no values to pick from")
+    return max(values, key=abs)
+
+
+def step_deck(setup, header, bal, shape):
+    """The step bench with this sample's trims, on the runner's header and netlist."""
+    bench = (ROOT / "benches" / "step.sp").read_text()
+    fixture_text = (ROOT / "benches" / "macro.inc").read_text()
+    fixture_text, count = re.subn(r"^\.param trim=8 bal=32 shape=32 zero=0$",
+                                  f".param trim=8 bal={bal} shape={shape} zero=0", fixture_text, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("benches/macro.inc has no untrimmed parameter line")
+    title, _, body = bench.partition("\n")
+    body, count = re.subn(r"^\.include spice/onevra\.spice\n\.include benches/macro\.inc$",
+                          lambda match: fixture_text.rstrip(), body, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("benches/step.sp no longer includes the macro and its fixture")
+    body = re.sub(r"^\.end\s*\Z", "", body.rstrip(), flags=re.MULTILINE)
+    return deck(f"{title} with bal {bal} and shape {shape}", header, setup.netlist, body)
+
+
+def trimmed_step(setup, header, bal, shape):
+    """Figures of the step bench with this sample's trims, run in a folder of its own."""
+    folder = setup.folder / "step"
+    run(folder, "step", step_deck(setup, header, bal, shape), timeout=1200)
+    return transient.step(folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", action="store_true", help="also run the step bench with the trims that the searches chose")
+    args = parser.parse_args(argv)
     start = time.monotonic()
     setup = Setup.from_environment()
     header = setup.folder / "cmrr_header.spice"
@@ -269,6 +317,7 @@ def main():
         raise SimulationError(f"ngspice chose shape {tagged(log, 'shape_code')}, the logged trials give {shape}")
 
     worst = []
+    gains = []
     for code in FINAL_CODES:
         codes = dict(UNTRIMMED, code=code, bal=bal, shape=shape)
         title = f"cmrr: responses at code {code} with bal {bal} and shape {shape}"
@@ -276,13 +325,19 @@ def main():
         ratio, freq = rejection(setup.folder, code)
         worst.append(ratio)
         print(f"code {code}: worst rejection {ratio:.2f} dB at {freq / 1e3:.4g} kHz")
+        gains.append(trimmed_gain(setup.folder, code))
+        print(f"code {code}: trimmed gain {gains[-1]:+.3f} dB at {GAIN_FREQ / 1e3:g} kHz")
     for name, chosen in (("bal", bal), ("shape", shape)):
         if chosen in (0, 2**WIDTH - 1):
             print(f"miss: the {name} search ended at end code {chosen}")
 
     report("rejection_db", min(worst))
+    report("trimmed_gain_db", farthest(gains))
     report("bal_code", bal)
     report("shape_code", shape)
+    if args.step:
+        for name, value in trimmed_step(setup, header, bal, shape).items():
+            report(f"step_{name}", value)
     print(f"sample {setup.seed or '-'} took {time.monotonic() - start:.0f} s")
 
 

@@ -60,7 +60,7 @@ def fixed_case(description, netlist_args):
     os.environ["SIGNOFF_DIR"] = str(folder)
     os.environ["SIGNOFF_CORNER"] = "tt"
     print(f"fixed case: {OFFSET * 1e3:g} mV in series with {description}, tt, runs in {folder}")
-    cmrr.main()
+    cmrr.main([])
 
 
 def term_offset():

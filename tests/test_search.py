@@ -274,3 +274,42 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
     text = "broken\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\nlet x = v(nowhere)\n.endc\n.end\n"
     with pytest.raises(SimulationError):
         ngspice.run(tmp_path, "broken", text, timeout=60)
+
+
+# trimmed gain and the step at the trims
+
+def test_trimmed_gain_reads_the_gain_at_100_khz(tmp_path):
+    freq = np.geomspace(1e3, 0.9e6, 61)
+    write_response(tmp_path / "cmrr_dm_16.dat", freq, 2 * 0.9 / (1 + 1j * freq / 1e6))
+    expected = 20 * math.log10(0.9 / abs(1 + 0.1j))
+    assert cmrr.trimmed_gain(tmp_path, 16) == pytest.approx(expected, abs=1e-3)
+
+
+def test_trimmed_gain_fails_without_100_khz_in_the_sweep(tmp_path):
+    freq = np.geomspace(200e3, 0.9e6, 20)
+    write_response(tmp_path / "cmrr_dm_1.dat", freq, np.full(freq.size, 2 + 0j))
+    with pytest.raises(SimulationError):
+        cmrr.trimmed_gain(tmp_path, 1)
+    with pytest.raises(MeasureError):
+        cmrr.trimmed_gain(tmp_path, 31)
+
+
+def test_farthest_picks_the_largest_magnitude_in_either_order():
+    assert cmrr.farthest([0.2, -0.7, 0.5]) == -0.7
+    assert cmrr.farthest([0.5, -0.7, 0.2]) == -0.7
+    assert cmrr.farthest([-0.1, 0.9]) == 0.9
+    assert cmrr.farthest([0.9, -0.1]) == 0.9
+    with pytest.raises(SimulationError):
+        cmrr.farthest([])
+
+
+def test_step_deck_carries_the_trims(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    setup = ngspice.Setup(tmp_path / "header.spice", netlist, tmp_path, "tt", "3")
+    text = cmrr.step_deck(setup, tmp_path / "header.spice", 41, 17)
+    assert ".param trim=8 bal=41 shape=17 zero=0" in text
+    assert "bal=32" not in text
+    assert "benches/macro.inc" not in text
+    assert text.count("\n.end\n") == 1 and text.endswith(".end\n")
+    assert "tran 10n 40u" in text

@@ -78,8 +78,14 @@ Build everything from source, run the unit tests and the whole sign-off, as CI d
 `make sizing` regenerates the device tables, prints every size with its reason and adds up the macro's MIM area by
 block. `make review` runs the design review's cases that no sign-off row holds (2.5 mV in series with a term of
 half p, and with the lift output of half p, trims searched). `make step-trims` runs the step and fall benches at
-tt with the trims for 0.88 and 1.11 MHz. `make datasheet` redraws the plots in doc/ from the records of the last `make signoff`. The sizes
-are carried by the subcircuits in `spice/`, one block a file.
+tt with the trims for 0.88 and 1.11 MHz. `make datasheet` redraws the plots in doc/ from the records of the last
+`make signoff`. The sizes are carried by the subcircuits in `spice/`, one block a file.
+
+Two longer sweeps run outside CI, each in about 15 minutes on 8 cores, and their results are recorded in the
+datasheet. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature, process
+and passive ranges that the sign-off corners leave out (sweeps/crossings.toml). `make mismatch-step` runs the cmrr
+searches and then the step bench with the chosen trims on each of the 20 mismatch samples (sweeps/mismatch.toml),
+and lists the five samples of least rejection.
 
 ## Repository
 
@@ -90,5 +96,6 @@ are carried by the subcircuits in `spice/`, one block a file.
 | benches/ | ngspice decks and the fixture they share |
 | onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim) and the review runs |
 | signoff/ | the configuration, the copied limits and the pending list |
+| sweeps/ | configurations of the sweeps outside CI (crossings, mismatch step) and their listing script |
 | tests/ | unit tests of the measurement code |
 | doc/ | datasheet, design review, design failures |

@@ -94,6 +94,85 @@ From the step and fall benches of the same run. At tt with the trims for 0.88 an
 `make step-trims`, before the fall was made faster) the step from 6 to 28 read 3.0 and 2.8%, and the 31 to 1
 edge 3.18 and 2.50 us, which led to the faster fall.
 
+## Mismatch
+
+The cmrr bench draws 20 fixed-seed mismatch samples at tt, searches bal and shape for each as the tester does
+(bal from the DC step between codes 6 and 28 with the input at zero, shape from a common-mode tone at 0.9 MHz),
+and then measures the rejection and the passband gain at codes 1, 16 and 31. The trimmed gain stays within -0.77
+dB (sample 19, code 1) and +0.56 dB (sample 12, code 31), inside the -1 to 1 dB of the function rows. The gain
+rises by 0.07 to 0.15 dB from code 1 to code 31 in every sample.
+
+With mismatch, part of the bias step leaks into the differential output at the common-mode rejection, so the
+step bench was run on each sample with its own trims (`make mismatch-step`, tt, schematic, 20 samples). The five
+samples of least rejection:
+
+| Sample | Rejection | Step 6 to 28 | Step 28 to 6 | Least state |
+|---|---|---|---|---|
+| 10 | 36.9 dB | 2.47% | 1.52% | 0.375 |
+| 16 | 37.2 dB | 3.81% | 1.97% | 0.413 |
+| 8 | 37.3 dB | 2.99% | 2.44% | 0.341 |
+| 1 | 37.8 dB | 1.92% | 1.92% | 0.329 |
+| 4 | 38.0 dB | 4.40% | 2.39% | 0.440 |
+
+Over all 20 samples the step from 6 to 28 reads 1.92 to 4.40% (sample 4 the largest), the step back 0.96 to
+3.48%, and the least state 0.29 to 0.47, against 2.81%, 1.34% and 0.38 without mismatch (step bench, tt). These
+figures are recorded and not gated.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the
+three sign-off corners leave out (`make crossings`, schematic, trim searched per corner at 27 C and 2.5 V where
+the bench does so). slow_cold is the sign-off corner, repeated here for the block benches that CI does not run.
+
+| Crossing | MOS | vdda | Temperature | res, cap, hbt | vddd |
+|---|---|---|---|---|---|
+| slow_cold | ss | 2.3 V | 0 C | wcs | 1.08 V |
+| fast_hot_low | ff | 2.3 V | 85 C | bcs | 1.08 V |
+| fast_hot_wcs | ff | 2.7 V | 85 C | wcs | 1.32 V |
+| slow_cold_bcs | ss | 2.3 V | 0 C | bcs | 1.08 V |
+
+| Figure | Limit | slow_cold | fast_hot_low | fast_hot_wcs | slow_cold_bcs | Bench |
+|---|---|---|---|---|---|---|
+| Reference start-up | at most 20 us | 14.8 us | 13.4 us | 13.4 us | 14.1 us | startup |
+| I_tune at trim 8 | | 3.08 uA | 4.95 uA | 4.06 uA | 3.77 uA | ptat_levels |
+| DAC unit | at least 3.6 uA | 3.70 uA | 4.53 uA | 3.74 uA | 4.50 uA | ptat_levels |
+| Trim range, code 0 and 15 | -25% and +25% | -30.7%, +26.9% | -30.8%, +26.9% | -30.8%, +27.0% | -30.7%, +26.9% | trim |
+| Largest trim step | at most 4% | 3.84% | 3.85% | 3.86% | 3.84% | trim |
+| DAC level against 7 uA a code | | -7.9% | +14.1% | -6.6% | +12.8% | dac_settle |
+| DAC edges 6 to 28, 28 to 6, 31 to 1 | | 0.87, 1.19, 2.57 us | 0.75, 1.06, 2.32 us | 0.94, 1.30, 2.81 us | 0.70, 0.98, 2.11 us | dac_settle |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | +0.08 dB | -0.08 dB | -0.13 dB | +0.02 dB | function |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 36.3 dB | 25.2 dB | 36.6 dB | 24.9 dB | function |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 1.013 to 1.021 MHz | 0.985 to 0.993 MHz | 1.009 to 1.022 MHz | 0.993 to 0.999 MHz | ftrim |
+| Trim code chosen | | 14 | 3 | 14 | 3 | ftrim |
+| Passband flatness | at most 0.5 dB | 0.026 dB | 0.027 dB | 0.024 dB | 0.027 dB | ftrim |
+| Least phase margin of any loop | at least 45 deg | 52.7 deg | 54.1 deg | 54.0 deg | 53.1 deg | loops |
+| Largest npn13G2 Vce, at 2.7 V | at most 1.4 V | 1.25 V | 0.96 V | 0.99 V | 1.20 V | vce |
+| Step disturbance, 6 to 28 and 28 to 6 | at most 5% | 2.99, 2.08% | 2.27, 0.97% | 3.17, 1.93% | 1.96, 0.92% | step |
+| Bias settling, 6 to 28 | at most 1 us | 0.88 us | 0.75 us | 0.94 us | 0.70 us | step |
+| Bias edge, 28 to 6 | at most 1.5 us | 1.19 us | 1.06 us | 1.30 us | 0.98 us | step |
+| Least state under the step tone | at least 0.1 | 0.28 | 0.47 | 0.30 | 0.49 | step |
+| Least Q_i current under the step tone | above 0 | 18.8 uA | 27.9 uA | 19.5 uA | 27.4 uA | step |
+
+Every block works and every row holds at each crossing. The vce bench runs at 2.7 V at every corner, so its
+fast_hot_low column is fast_hot with the low vddd. The absolute bias follows the rppd spread, so the DAC level
+moves by -8 to +14% of 7 uA a code, and the step rows and the least Q_i current hold with it. The noise and
+power benches were not run at the crossings. The tightest figure is the bias settling at fast_hot_wcs, 0.94 us against 1 us, where the DAC edges are
+slowest (rise at 1.73 e-folds per us). With the default charge tolerance of ngspice, the vce runs at code 31 of
+fast_hot_wcs and slow_cold_bcs stopped on a time step too small during start-up; the figures above are from the
+run with the configuration's chgtol of 1e-16 C, in which every run completed.
+
+## Margins
+
+The largest Vce of any npn13G2 at 2.7 V is set at every corner by the reference's V_BB shunt q_2, whose collector
+sits one 25 kOhm drop below V_BB, and every device of the signal path stays below it. It reads 1.25 V at
+slow_cold (vce bench, CI), 0.15 V under the limit, where the first circuit read 1.36 V. At 2.3 V it reads 1.24 V
+at slow_cold and 0.96 V at fast_hot, with the DAC's least headroom vdda - X at 0.61 and 0.88 V against its 0.45 V
+compliance (vce bench at 2.3 V, `signoff sim`, schematic).
+
+The largest trim step is one unit of the 26 that make I_tune at code 8, 3.85% by construction, plus the spread of
+the switch drops. It reads 3.84 to 3.86% at every corner and crossing, so its margin of 0.14 points is held by
+the unit count and does not move with the rest of the circuit.
+
 ## Blocks
 
 | Block | Contents | Supply current at code 1, tt |

@@ -265,3 +265,14 @@ stopped two others. A 10u/10u MOS capacitor on the start-up node s as well passe
 runs) and slowed the reference start-up to 18.1 us at slow_cold, so it was taken out again. The cause is not
 found; the next step is to make the release of the start-up injector and the fall of vtp gradual by design, so
 that the unit sources do not all turn on within a few ns.
+
+The crossings run outside CI stopped the same way in the vce bench at code 31 (fast_hot_wcs and slow_cold_bcs,
+2.5 and 3.2 us, in xq1). On a copy of the fast_hot_wcs deck cut to 2.6 us the node voltages near the stop are
+smooth (b at 0.64 V, vtp falling at about 1.9 V/us while the unit sources turn on), and every small change of the
+step control let it pass: a maximum step of 1 ns instead of 20 ns, trtol 20, abstol 1e-13, vntol 1e-5 or chgtol
+1e-16, while itl4 of 40 did not. So the stop comes from the step control and not from the circuit. The default
+charge tolerance (chgtol, 1e-14 C) is several times the junction charge of a unit npn13G2 (about 2 fC), so the
+truncation error of the reference's small devices likely never limits the step, which grows to 10 to 20 ns while
+the sources turn on. With chgtol at 1e-16 C in the configuration, every run that had stopped ran through on
+the same netlist: thd at tt, code 31 (0.0014%), the eight macro_startup runs at slow_cold (11.5 us worst) and
+vce at the two crossings (0.99 and 1.20 V), each run with `signoff sim` on a copy.
