@@ -120,7 +120,7 @@ First review
      - bal by .op at codes 6 and 28 with a binary search, shape by AC, in one ngspice run per sample.
      - time of one cmrr sample at tt.
      - The bal search now runs from Python with one .op a code and trial, after one transient that walks the
-       codes (the .op at a new code no longer converged from hints of another). One sample takes 131 to 169 s
+       codes (the .op at a new code no longer converged from hints of another). One sample takes 132 to 176 s
        with eight running at once. The testmode deck is not built yet.
    * - R14
      - The planted fault "followers merged" moves no row.

@@ -39,7 +39,7 @@ and the notes.
 | Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.026 dB worst | ftrim |
 | Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.4 nA worst | noise |
 | DC gain change over codes 1 to 31 | at most 1 dB | 0.11 dB at tt, 0.16 dB worst | dcgain |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0008 to 0.0085% (five runs); the run at tt, code 31 stopped | thd |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0018% at tt, 0.0085% worst (fast_hot, code 31) | thd |
 | Quiescent power, code 1 | at most 600 uW | 401 uW | power, tt |
 | Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.13 V at tt, 1.25 V worst (slow_cold) | vce |
 | Step disturbance, code 6 to 28 | at most 5% | 2.8% at tt, 3.0% worst (slow_cold) | step |
@@ -51,15 +51,15 @@ and the notes.
 | Bias edge, code 31 to 1 * | at most 3 us | 2.57 us worst | fall |
 | Least state, full-scale 1 MHz tone * | at least 0.1 | 0.015 at tt, 0.005 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
 | CM to DM rejection, 20 mismatch samples | at least 30 dB | 36.9 dB worst, 36.9 to 48.0 dB | cmrr, tt |
+| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.77 to +0.56 dB, -0.77 dB worst (sample 19) | cmrr, tt |
 | Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim |
 | Largest trim step | at most 4% | 3.86% | trim |
 | Phase margin of every loop, codes 1 and 31 | at least 45 deg | 53.4 deg at tt, 52.7 deg worst | loops |
 | Reference start-up | at most 20 us | 14.8 us worst | startup |
-| Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.5 us worst where it ran; two slow_cold runs stopped | macro_startup |
+| Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.5 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
 | S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 59.2 dB worst | im3 |
 
-Rows not met, runs that stopped, and parts not built yet stand in `signoff/pending`, with their figures and
-reasons. The model, the test-mode sequencer, its logic flow and the drawn core are not built yet.
+Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons. The model, the test-mode sequencer, its logic flow and the drawn core are not built yet.
 
 ## Use
 
