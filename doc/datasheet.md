@@ -76,8 +76,8 @@ clean clone (tt, slow_cold and fast_hot). Rows marked with an asterisk are the p
 | Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.5 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
 | S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 59.2 dB worst | im3 |
 
-The full-scale headroom is not met and stands in the pending list with its figures. The model, the test-mode sequencer, its logic flow and the drawn core are not built yet, so their
-rows are not measured.
+The full-scale headroom is not met and stands in the pending list with its figures. The model, the test-mode
+sequencer, its logic flow and the drawn core are not built yet, so their rows are not measured.
 
 ## Bias edges
 
@@ -154,11 +154,11 @@ the bench does so). slow_cold is the sign-off corner, repeated here for the bloc
 
 Every block works and every row holds at each crossing. The vce bench runs at 2.7 V at every corner, so its
 fast_hot_low column is fast_hot with the low vddd. The absolute bias follows the rppd spread, so the DAC level
-moves by -8 to +14% of 7 uA a code, and the step rows and the least Q_i current hold with it. The noise and
-power benches were not run at the crossings. The tightest figure is the bias settling at fast_hot_wcs, 0.94 us against 1 us, where the DAC edges are
-slowest (rise at 1.73 e-folds per us). With the default charge tolerance of ngspice, the vce runs at code 31 of
-fast_hot_wcs and slow_cold_bcs stopped on a time step too small during start-up; the figures above are from the
-run with the configuration's chgtol of 1e-16 C, in which every run completed.
+moves by -8 to +14% of 7 uA a code, and the step rows and the least Q_i current hold with it. The noise and power
+benches were not run at the crossings. The tightest figure is the bias settling at fast_hot_wcs, 0.94 us against 1
+us, where the DAC edges are slowest (rise at 1.73 e-folds per us). With the default charge tolerance of ngspice,
+the vce runs at code 31 of fast_hot_wcs and slow_cold_bcs stopped on a time step too small during start-up; the
+figures above are from the run with the configuration's chgtol of 1e-16 C, in which every run completed.
 
 ## Margins
 
