@@ -59,7 +59,8 @@ and the notes.
 | Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.5 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
 | S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 59.2 dB worst | im3 |
 
-Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons. The model, the test-mode sequencer, its logic flow and the drawn core are not built yet.
+Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons. The model, the
+test-mode sequencer, its logic flow and the drawn core are not built yet.
 
 ## Use
 
