@@ -248,12 +248,10 @@ def rejection(folder, code):
 def trimmed_gain(folder, code):
     """Differential gain in dB at GAIN_FREQ from the differential sweep at one code, interpolated in log frequency."""
     freq, (dm,) = measure.read_wrdata(folder / f"cmrr_dm_{code}.dat", 1, complex_values=True)
-    if np.any(np.diff(freq) <= 0) or not freq[0] <= GAIN_FREQ <= freq[-1]:
-        raise SimulationError(f"code {code}: the sweep does not hold {GAIN_FREQ:g} Hz")
     magnitude = np.abs(dm) / 2
     if np.any(magnitude <= 0):
         raise SimulationError(f"code {code}: no differential gain")
-    return float(np.interp(np.log10(GAIN_FREQ), np.log10(freq), 20 * np.log10(magnitude)))
+    return measure.level_at(freq, 20 * np.log10(magnitude), GAIN_FREQ)
 
 
 def farthest(values):
@@ -299,12 +297,11 @@ def main(argv=None):
 
     # bal from the dc step between codes 6 and 28 with the input pins tied, as the tester sets it
     low, high = BAL_CODES
-    steps = {}
 
     def bal_step(bal):
-        steps[bal] = output_at(setup, header, hints, high, bal) - output_at(setup, header, hints, low, bal)
-        print(f"bal {bal}: step {steps[bal] * 1e9:+.2f} nA")
-        return steps[bal]
+        step = output_at(setup, header, hints, high, bal) - output_at(setup, header, hints, low, bal)
+        print(f"bal {bal}: step {step * 1e9:+.2f} nA")
+        return step
 
     bal = sar(bal_step)
 

@@ -251,11 +251,19 @@ def flatness(freq, mag_db, low, high, reference):
         if not freq[0] <= value <= freq[-1]:
             raise MeasureError(f"{name} {value:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
 
-    log_freq = np.log10(freq)
-    edges = np.interp(np.log10([low, high]), log_freq, mag_db)
+    edges = np.interp(np.log10([low, high]), np.log10(freq), mag_db)
     inside = mag_db[(freq > low) & (freq < high)]
-    level = np.interp(math.log10(reference), log_freq, mag_db)
+    level = level_at(freq, mag_db, reference)
     return float(max(np.max(edges), np.max(inside, initial=-np.inf)) - level)
+
+
+def level_at(freq, mag_db, at):
+    """Response at one frequency inside the sweep, interpolated in log frequency."""
+    freq, mag_db = _response(freq, mag_db)
+    at = _positive("at", at)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.interp(math.log10(at), np.log10(freq), mag_db))
 
 
 def disturbance(t, y, freq, t_step, window):

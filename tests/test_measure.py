@@ -8,6 +8,7 @@ from onevra.measure import (
     disturbance,
     f3db,
     flatness,
+    level_at,
     plateau_count,
     read_wrdata,
     resample,
@@ -479,3 +480,20 @@ def test_flatness_rejects():
         flatness(freq, garbled, 1e3, 700e3, 100e3)
     with pytest.raises(MeasureError):
         flatness([], [], 1e3, 700e3, 100e3)
+
+
+def test_level_at_interpolates_in_log_frequency():
+    freq = np.array([1e4, 1e5, 1e6])
+    mag = np.array([0.0, -2.0, -20.0])
+    assert level_at(freq, mag, math.sqrt(1e5 * 1e6)) == pytest.approx(-11.0)
+    assert level_at(freq, mag, 1e5) == pytest.approx(-2.0)
+
+
+def test_level_at_fails_outside_the_sweep_or_on_a_garbled_one():
+    freq = np.array([1e4, 1e5, 1e6])
+    with pytest.raises(MeasureError):
+        level_at(freq, np.zeros(3), 2e6)
+    with pytest.raises(MeasureError):
+        level_at(freq[::-1], np.zeros(3), 1e5)
+    with pytest.raises(MeasureError):
+        level_at(freq, np.array([0.0, math.nan, 1.0]), 1e5)

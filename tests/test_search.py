@@ -288,7 +288,7 @@ def test_trimmed_gain_reads_the_gain_at_100_khz(tmp_path):
 def test_trimmed_gain_fails_without_100_khz_in_the_sweep(tmp_path):
     freq = np.geomspace(200e3, 0.9e6, 20)
     write_response(tmp_path / "cmrr_dm_1.dat", freq, np.full(freq.size, 2 + 0j))
-    with pytest.raises(SimulationError):
+    with pytest.raises(MeasureError):
         cmrr.trimmed_gain(tmp_path, 1)
     with pytest.raises(MeasureError):
         cmrr.trimmed_gain(tmp_path, 31)

@@ -19,7 +19,7 @@ When the code changes, the DAC current moves at a fixed rate in the logarithm of
 2.0 and falling at about 1.5 e-folds per us at tt (dac_settle bench, trim 8, schematic). Both halves take their
 current from one slew-limited node, so the edge is the same in both and cancels in the differential output. The
 rates follow I_tune, and so the trim and the filter's corner. A step from 6 to 28 settles in about 0.8 us, from
-28 to 6 in about 1.1 us and from 31 to 1 in about 2.4 us.
+28 to 6 in about 1.1 us and from 31 to 1 in about 2.4 us (step and fall benches, tt, schematic, CI).
 
 The corner follows I_tune and the core capacitors, not the bias. I_tune comes from a PTAT reference with a 4-bit
 trim, code 8 untrimmed, which is set once per part at 27 C and 2.5 V. Two 6-bit trims of half p, bal (DC gain)
@@ -95,11 +95,11 @@ edge 3.18 and 2.50 us, which led to the faster fall.
 
 ## Mismatch
 
-The cmrr bench draws 20 fixed-seed mismatch samples at tt, searches bal and shape for each as the tester does
-(bal from the DC step between codes 6 and 28 with the input at zero, shape from a common-mode tone at 0.9 MHz),
-and then measures the rejection and the passband gain at codes 1, 16 and 31. The trimmed gain stays within -0.77
-dB (sample 19, code 1) and +0.56 dB (sample 12, code 31), inside the -1 to 1 dB of the function rows. The gain
-rises by 0.07 to 0.15 dB from code 1 to code 31 in every sample.
+The cmrr bench draws 20 fixed-seed mismatch samples at tt, searches bal and shape for each as the tester does (bal
+from the DC step between codes 6 and 28 with the input at zero, shape from a common-mode tone at 0.9 MHz), and then
+measures the rejection and the passband gain at codes 1, 16 and 31. In CI (tt, schematic) the trimmed gain stays
+within -0.77 dB (sample 19, code 1) and +0.56 dB (sample 12, code 31), inside the -1 to 1 dB of the function rows.
+The gain rises by 0.07 to 0.15 dB from code 1 to code 31 in every sample.
 
 With mismatch, part of the bias step leaks into the differential output at the common-mode rejection, so the
 step bench was run on each sample with its own trims (`make mismatch-step`, tt, schematic, 20 samples). The five
@@ -113,9 +113,9 @@ samples of least rejection:
 | 1 | 37.8 dB | 1.92% | 1.92% | 0.329 |
 | 4 | 38.0 dB | 4.40% | 2.39% | 0.440 |
 
-Over all 20 samples the step from 6 to 28 reads 1.92 to 4.40% (sample 4 the largest), the step back 0.96 to
-3.48%, and the least state 0.29 to 0.47, against 2.81%, 1.34% and 0.38 without mismatch (step bench, tt). These
-figures are recorded and not gated.
+Over all 20 samples the step from 6 to 28 reads 1.92 to 4.40% (sample 4 the largest), the step back 0.96 to 3.48%,
+and the least state 0.29 to 0.47, against 2.81%, 1.34% and 0.38 without mismatch (step bench, tt, schematic, CI).
+These figures are recorded and not gated.
 
 ## Crossings
 
@@ -156,17 +156,18 @@ Every block works and every row holds at each crossing. The vce bench runs at 2.
 fast_hot_low column is fast_hot with the low vddd. The absolute bias follows the rppd spread, so the DAC level
 moves by -8 to +14% of 7 uA a code, and the step rows and the least Q_i current hold with it. The noise and power
 benches were not run at the crossings. The tightest figure is the bias settling at fast_hot_wcs, 0.94 us against 1
-us, where the DAC edges are slowest (rise at 1.73 e-folds per us). With the default charge tolerance of ngspice,
-the vce runs at code 31 of fast_hot_wcs and slow_cold_bcs stopped on a time step too small during start-up; the
-figures above are from the run with the configuration's chgtol of 1e-16 C, in which every run completed.
+us, where the DAC edges are slowest (rise at 1.73 e-folds per us, dac_settle bench). With the default charge
+tolerance of ngspice, the vce runs at code 31 of fast_hot_wcs and slow_cold_bcs stopped on a time step too small
+during start-up; the figures above are from the run with the configuration's chgtol of 1e-16 C, in which every run
+completed.
 
 ## Margins
 
 The largest Vce of any npn13G2 at 2.7 V is set at every corner by the reference's V_BB shunt q_2, whose collector
-sits one 25 kOhm drop below V_BB, and every device of the signal path stays below it. It reads 1.25 V at
-slow_cold (vce bench, CI), 0.15 V under the limit, where the first circuit read 1.36 V. At 2.3 V it reads 1.24 V
-at slow_cold and 0.96 V at fast_hot, with the DAC's least headroom vdda - X at 0.61 and 0.88 V against its 0.45 V
-compliance (vce bench at 2.3 V, `signoff sim`, schematic).
+sits one 25 kOhm drop below V_BB, and every device of the signal path stays below it. It reads 1.25 V at slow_cold
+(vce bench, CI), 0.15 V under the limit, where the first circuit read 1.36 V (vce bench, CI, schematic of the first
+circuit). At 2.3 V it reads 1.24 V at slow_cold and 0.96 V at fast_hot, with the DAC's least headroom vdda - X at
+0.61 and 0.88 V against its 0.45 V compliance (vce bench at 2.3 V, `signoff sim`, schematic).
 
 The largest trim step is one unit of the 26 that make I_tune at code 8, 3.85% by construction, plus the spread of
 the switch drops. It reads 3.84 to 3.86% at every corner and crossing, so its margin of 0.14 points is held by
@@ -177,7 +178,7 @@ the unit count and does not move with the rest of the circuit.
 | Block | Contents | Supply current at code 1, tt |
 |---|---|---|
 | ptat_ref | delta-Vbe cell on rppd with start-up, 4-bit current-mode trim, V_BB buffer, vcol, vbn, 4 uA DAC unit, I_tune 3.75 uA | 29 uA (ptat_levels bench, tt, schematic, run by hand) |
-| bias_dac | switched binary target into a diode npn, a slew-limited loop (two gain stages, a steering pair, 17 pF MOS capacitor, a start-up clamp) on one shared base line, one shared npn and pmos mirror with bias (4 uA) and lift (3 uA) outputs per code and half | about 22 uA plus the outputs |
+| bias_dac | switched binary target into a diode npn, a slew-limited loop (two gain stages, a steering pair, 17 pF MOS capacitor, a start-up clamp) on one shared base line, one shared npn and pmos mirror with bias (4 uA) and lift (3 uA) outputs per code and half | about 22 uA plus the outputs (dac_settle bench, tt, schematic: 51 uA beside the outputs, less the reference's 29 uA) |
 | level_shifter | vddd to vdda latch for the DAC and zero switches | leakage only |
 | log_input | Q_i (16 units), feedback source M_f and Q_f, zero switches | |
 | core_pair | both halves' three sections, 16-unit terms and followers, 22.5, 45 and 22.5 pF, term mirrors of 10u/0.65u | |

@@ -271,7 +271,7 @@ The crossings run outside CI stopped the same way in the vce bench at code 31 (f
 smooth (b at 0.64 V, vtp falling at about 1.9 V/us while the unit sources turn on), and every small change of the
 step control let it pass: a maximum step of 1 ns instead of 20 ns, trtol 20, abstol 1e-13, vntol 1e-5 or chgtol
 1e-16, while itl4 of 40 did not. So the stop comes from the step control and not from the circuit. The default
-charge tolerance (chgtol, 1e-14 C) is several times the junction charge of a unit npn13G2 (about 2 fC), so the
+charge tolerance (chgtol, 1e-14 C) is several times the junction charge of a unit npn13G2 (1 to 2 fC), so the
 truncation error of the reference's small devices likely never limits the step, which grows to 10 to 20 ns while
 the sources turn on. With chgtol at 1e-16 C in the configuration, every run that had stopped ran through on
 the same netlist: thd at tt, code 31 (0.0014%), the eight macro_startup runs at slow_cold (11.5 us worst) and
