@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 
-.PHONY: all sizing sim test unit signoff pending review step-trims crossings mismatch-step datasheet clean
+.PHONY: all sizing sim test unit layout signoff pending review step-trims crossings mismatch-step datasheet clean
 
 all: test
 
@@ -19,7 +19,13 @@ sim:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn core, build/gds/core_pair.gds, from the kit's cells and PCells
+layout:
+	$(PYTHON) layout/core_pair.py
+
+# the drawn core alone (DRC, LVS, extraction, its row and fault), then the macro
+signoff: layout
+	signoff run signoff/core_pair.toml
 	signoff run $(CONFIG)
 
 review:
@@ -53,7 +59,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-test: sizing unit signoff pending
+test: sizing unit layout signoff pending
 
 clean:
 	rm -rf build

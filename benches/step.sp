@@ -26,41 +26,32 @@ btemperature temperature 0 v=temper
 .option method=gear reltol=1e-4
 .control
 save i(voutp) i(voutn) @iinp[current] v(temperature)
-save v(xdut.xcore.xp.n1) v(xdut.xcore.xp.n2) v(xdut.v3p) v(xdut.xcore.xn.n1) v(xdut.xcore.xn.n2) v(xdut.v3n)
+* the core is simulated as drawn and extracted: its inner nets are flat, xp_n1 for xp.n1
+save v(xdut.xcore.xp_n1) v(xdut.xcore.xp_n2) v(xdut.v3p) v(xdut.xcore.xn_n1) v(xdut.xcore.xn_n2) v(xdut.v3n)
 
 * the device tail is held in its own variable because ngspice reads [ic] after $k as a list index
 set device = ".qnpn13g2[ic]"
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save @q.xdut.xinp.xqi.xq$k$device @q.xdut.xinn.xqi.xq$k$device
-  save @q.xdut.xcore.xp.xf1.xq.xq$k$device @q.xdut.xcore.xp.xf2.xq.xq$k$device
-  save @q.xdut.xcore.xp.xf3.xq.xq$k$device @q.xdut.xoutp.xqef1.xq$k$device
+  save @q.xdut.xoutp.xqef1.xq$k$device
 end
 tran 10n 40u 15u 10n uic
 
-* q_i of each half and the followers of half p, 16 units each
+* q_i of each half and the output follower of half p, 16 units each
 let qi_p = 0
 let qi_n = 0
-let ef_1 = 0
-let ef_2 = 0
-let ef_3 = 0
 let ef_out = 0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   set unit_p = "@q.xdut.xinp.xqi.xq$k$device"
   set unit_n = "@q.xdut.xinn.xqi.xq$k$device"
-  set unit_1 = "@q.xdut.xcore.xp.xf1.xq.xq$k$device"
-  set unit_2 = "@q.xdut.xcore.xp.xf2.xq.xq$k$device"
-  set unit_3 = "@q.xdut.xcore.xp.xf3.xq.xq$k$device"
   set unit_o = "@q.xdut.xoutp.xqef1.xq$k$device"
   let qi_p = qi_p + $unit_p
   let qi_n = qi_n + $unit_n
-  let ef_1 = ef_1 + $unit_1
-  let ef_2 = ef_2 + $unit_2
-  let ef_3 = ef_3 + $unit_3
   let ef_out = ef_out + $unit_o
 end
 
 wrdata step.dat i(voutp) i(voutn) @iinp[current] qi_p qi_n v(temperature)
-wrdata step_follower.dat ef_1 ef_2 ef_3 ef_out
-wrdata step_state.dat v(xdut.xcore.xp.n1) v(xdut.xcore.xp.n2) v(xdut.v3p) v(xdut.xcore.xn.n1) v(xdut.xcore.xn.n2) v(xdut.v3n)
+wrdata step_follower.dat ef_out
+wrdata step_state.dat v(xdut.xcore.xp_n1) v(xdut.xcore.xp_n2) v(xdut.v3p) v(xdut.xcore.xn_n1) v(xdut.xcore.xn_n2) v(xdut.v3n)
 .endc
 .end

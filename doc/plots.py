@@ -70,6 +70,40 @@ def fall(spec, out):
     figure.savefig(out / "fall.png")
 
 
+# drawing layers of the layout plot: (layer, datatype), colour, opacity
+LAYOUT_LAYERS = [((67, 0), "0.75", 1.0, "Metal5: bottom plates, dummies"),
+                 ((36, 0), "tab:blue", 0.8, "MIM"),
+                 ((1, 0), "tab:green", 1.0, "active"),
+                 ((5, 0), "tab:red", 1.0, "poly"),
+                 ((30, 0), "tab:purple", 0.5, "Metal3 tracks"),
+                 ((50, 0), "tab:cyan", 0.7, "Metal4 trunks"),
+                 ((134, 0), "tab:orange", 0.6, "TopMetal2 strips")]
+
+
+def layout(gds, out):
+    import gdstk
+    from matplotlib.collections import PolyCollection
+    from matplotlib.patches import Patch
+
+    top = gdstk.read_gds(str(gds)).top_level()[0]
+    figure, axis = plt.subplots(figsize=(4.2, 6.4), dpi=100)
+    handles = []
+    for (layer, datatype), colour, alpha, label in LAYOUT_LAYERS:
+        polygons = top.get_polygons(layer=layer, datatype=datatype)
+        axis.add_collection(PolyCollection([p.points for p in polygons], facecolors=colour, edgecolors="none",
+                                           alpha=alpha))
+        handles.append(Patch(color=colour, alpha=alpha, label=label))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axis.set_xlim(x0, x1)
+    axis.set_ylim(y0, y1)
+    axis.set_aspect("equal")
+    axis.set_xlabel("um")
+    axis.legend(handles=handles, fontsize=6, loc="lower left", bbox_to_anchor=(0, 1.0), ncol=2)
+    axis.set_title(f"core_pair, layout/core_pair.py: {x1 - x0:.0f} um by {y1 - y0:.0f} um", fontsize=8, pad=52)
+    figure.tight_layout()
+    figure.savefig(out / "layout.png")
+
+
 def main():
     build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
     spec = build / "signoff" / "onevra" / "spec"
@@ -77,6 +111,7 @@ def main():
     response(spec, out)
     step(spec, out)
     fall(spec, out)
+    layout(build / "gds" / "core_pair.gds", out)
 
 
 if __name__ == "__main__":

@@ -11,11 +11,16 @@ from onevra.smallsignal import hints, untrimmed
 # each loop is broken at the base of its feedback npn, the one point every path of the loop crosses
 BREAKS = {
     "log_input": r"^(xqf\s+\S+\s+)(nf)(\s)",
-    "follower": r"^(xqfb\s+\S+\s+)(nf)(\s)",
-    "follower_trim": r"^(xqfb\s+\S+\s+)(nf)(\s)",
+    "follower": r"^(xqfb\d*\s+\S+\s+)(nf)(\s)",
+    "follower_trim": r"^(xqfb\d*\s+\S+\s+)(nf)(\s)",
     "log_output": r"^(xqfb\s+\S+\s+)(nf)(\s)",
     "bias_dac": r"^(xqf\s+\S+\s+)(nf)(\s)",
 }
+
+# the drawn core's extracted netlist is flat: its follower sinks are npn13g2 lines whose base is
+# x[pn]_xf[123]_nf, and the probe of each goes in beside them
+FLAT_CORE = "core_pair"
+FLAT_BREAK = r"^(\S+\s+\S+\s+)(x[pn]_xf[123]_nf)(\s+\S+\s+\S+\s+npn13g2\b)"
 
 # instances of half p; half n is the same circuit
 LOOPS = {
@@ -28,28 +33,58 @@ LOOPS = {
 }
 
 
+def probe(path, flat):
+    """Names of a loop's probe: voltage source, current source, driver node and load node."""
+    if flat and path.startswith("xdut.xcore."):
+        inner = path[len("xdut.xcore."):].replace(".", "_")
+        return (f"xdut.xcore.vloop_{inner}", f"xdut.xcore.iloop_{inner}",
+                f"xdut.xcore.{inner}_nf", f"xdut.xcore.{inner}_nf_loop")
+    return f"{path}.vloop", f"{path}.iloop", f"{path}.nf", f"{path}.nf_loop"
+
+
 def probed(netlist):
-    """The cells with a Tian probe at every loop break: 0 V and 0 A, so the operating point is the same."""
+    """The cells with a Tian probe at every loop break: 0 V and 0 A, so the operating point is the same.
+
+    Returns the netlist and whether the core is the flat extracted one."""
     text = Path(netlist).read_text()
-    out, subckt, done = [], None, set()
+    out, subckt, done, flat_nodes = [], None, set(), []
     for line in text.splitlines():
         match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
         if match:
             subckt = match.group(1).lower()
         elif re.match(r"\s*\.ends", line, re.IGNORECASE):
+            if subckt == FLAT_CORE:
+                for node in flat_nodes:
+                    inner = node[:-len("_nf")]
+                    out.append(f"vloop_{inner} {node}_loop {node} dc 0 ac 0")
+                    out.append(f"iloop_{inner} 0 {node}_loop dc 0 ac 0")
             subckt = None
         pattern = BREAKS.get(subckt)
         if pattern and re.match(pattern, line, re.IGNORECASE):
             out.append(re.sub(pattern, r"\1nf_loop\3", line, count=1, flags=re.IGNORECASE))
-            out.append("vloop nf_loop nf dc 0 ac 0")
-            out.append("iloop 0 nf_loop dc 0 ac 0")
+            if subckt not in done:
+                out.append("vloop nf_loop nf dc 0 ac 0")
+                out.append("iloop 0 nf_loop dc 0 ac 0")
             done.add(subckt)
             continue
+        if subckt == FLAT_CORE:
+            match = re.match(FLAT_BREAK, line, re.IGNORECASE)
+            if match:
+                node = match.group(2).lower()
+                if node not in flat_nodes:
+                    flat_nodes.append(node)
+                out.append(re.sub(FLAT_BREAK, r"\1\2_loop\3", line, count=1, flags=re.IGNORECASE))
+                continue
         out.append(line)
+    flat = len(flat_nodes) == 6
+    if flat:
+        done |= {"follower", "follower_trim"}
+    elif flat_nodes:
+        raise ngspice.SimulationError(f"the flat core has loop breaks at {', '.join(flat_nodes)} only")
     missing = set(BREAKS) - done
     if missing:
         raise ngspice.SimulationError(f"no loop break found in {', '.join(sorted(missing))}")
-    return "\n".join(out) + "\n"
+    return "\n".join(out) + "\n", flat
 
 
 def loop_gain(voltage_run, current_run):
@@ -86,16 +121,17 @@ def phase_margin(freq, gain):
     return 180.0 + math.degrees(crossing), unity
 
 
-def deck_body(setup, code, start):
+def deck_body(setup, code, start, flat):
     steps = []
     for name, path in LOOPS.items():
-        source, sink = f"@v.{path}.vloop[acmag]", f"@i.{path}.iloop[acmag]"
+        vsrc, isrc, node, node_loop = probe(path, flat)
+        source, sink = f"@v.{vsrc}[acmag]", f"@i.{isrc}[acmag]"
         for run, (vmag, imag) in (("v", (1, 0)), ("i", (0, 1))):
             steps += [
                 f"alter {source} = {vmag}",
                 f"alter {sink} = {imag}",
                 "ac dec 50 1k 10g",
-                f"wrdata {name}_{run}_{code}.dat v({path}.nf) v({path}.nf_loop) i(v.{path}.vloop)",
+                f"wrdata {name}_{run}_{code}.dat v({node}) v({node_loop}) i(v.{vsrc})",
             ]
         steps += [f"alter {source} = 0", f"alter {sink} = 0"]
     return ngspice.fixture(untrimmed(code)) + start + "\n.control\nop\n" + "\n".join(steps) + "\n.endc\n"
@@ -103,16 +139,17 @@ def deck_body(setup, code, start):
 
 def run(setup):
     netlist = setup.folder / "probed.spice"
-    netlist.write_text(probed(setup.netlist))
+    text, flat = probed(setup.netlist)
+    netlist.write_text(text)
     worst = None
     for code in (1, 31):
         start = hints(setup, f"loops_settle_{code}", code)
 
         # the probe nodes need hints of their own, else the .op at fast_hot fails
         start += "".join(f".nodeset v({node}_loop)={value}\n" for node, value in
-                         re.findall(r"^\.nodeset v\((xdut\.(?:xin[pn]|xout[pn]|xcore\.x[pn]\.xf[123]|xdac)\.nf)\)=(\S+)$",
+                         re.findall(r"^\.nodeset v\((xdut\.(?:xin[pn]\.|xout[pn]\.|xcore\.x[pn]\.xf[123]\.|xcore\.x[pn]_xf[123]_|xdac\.)nf)\)=(\S+)$",
                                     start, re.MULTILINE))
-        text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, start))
+        text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, start, flat))
         ngspice.run(setup.folder, f"loops_{code}", text)
         for name in LOOPS:
             records = []

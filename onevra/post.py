@@ -104,12 +104,17 @@ def npn_nodes():
 
 
 def voltage(record, node):
+    """A node's voltage by its schematic name; inside the drawn core, whose extracted netlist
+    is flat, xcore.xp.xf1.c is also found as xcore.xp_xf1_c."""
     if node == "0":
         return 0.0
-    key = "v(xdut." + node + ")" if not node.startswith("out") else f"v({node})"
-    if key not in record:
-        raise SystemExit(f"node {node} is missing from the record")
-    return record[key]
+    keys = ["v(xdut." + node + ")" if not node.startswith("out") else f"v({node})"]
+    if node.startswith("xcore."):
+        keys.append("v(xdut.xcore." + node[len("xcore."):].replace(".", "_") + ")")
+    for key in keys:
+        if key in record:
+            return record[key]
+    raise SystemExit(f"node {node} is missing from the record")
 
 
 # the mirrored terms, whose collectors sit a cascode below vcol

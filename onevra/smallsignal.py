@@ -21,10 +21,9 @@ def hints(setup, name, code):
     return "\n".join(lines) + "\n"
 
 
+# the output follower of half p; the core's followers are units of the extracted core, whose
+# devices carry no schematic names to probe
 FOLLOWERS = {
-    "q_ef_1": "xdut.xcore.xp.xf1.xq",
-    "q_ef_2": "xdut.xcore.xp.xf2.xq",
-    "q_ef2_3": "xdut.xcore.xp.xf3.xq",
     "q_ef1": "xdut.xoutp.xqef1",
 }
 

@@ -13,7 +13,9 @@ RISE = 20e-6
 FALL = 30e-6
 WINDOW = 5e-6
 FALL_EDGE = 20e-6
-FOLLOWERS = ("1", "2", "3", "out")
+# the output follower of half p; the core's own followers are units of the extracted core,
+# whose devices carry no schematic names to probe
+FOLLOWERS = ("out",)
 BIAS_BAND = 0.02
 
 THD_TONE = 100e3
@@ -50,7 +52,7 @@ def least_states(t, caps, celsius, reference, run):
 
 
 def follower_range(where, name, t, run):
-    """Least and largest collector current of the followers of half p, 16 units each."""
+    """Least and largest collector current of the output follower of half p, 16 units."""
     s, currents = measure.read_wrdata(where / name, len(FOLLOWERS))
     if not np.array_equal(s, t):
         raise measure.MeasureError(f"{name} has other time points than the main record")

@@ -45,12 +45,6 @@ xsu1 vdda vcol n1 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xsu2 vdda vcol n2 vss sg13_hv_nmos w=2u l=4u as=0.62p ad=0.62p ps=4.62u pd=4.62u ; four times the others, so the lossless node leads the start-up
 xsu3 vdda vcol n3 vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-cw_n1 n1 vss 100f
-cw_n2 n2 vss 100f
-cw_n3 n3 vss 100f
-cw_e1 e1 vss 50f
-cw_e2 e2 vss 80f
-cw_e3 e3 vss 50f
 .ends
 
 * emitter follower forced to i_g by a feedback sink on its emitter
@@ -59,10 +53,10 @@ xq c b e vss npn16 ; same units as the terms it drives
 xsrc vdda c vtp vtpc unit_source ; i_g into the collector node
 xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, c sits near 1.5 v
 xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 ua, 0.4 of i_tune
-xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
+xqfb1 e nf vss vss npn13G2 Nx=1 selft=0 ; i_g plus up to 50 ua of term current, two units
+xqfb2 e nf vss vss npn13G2 Nx=1 selft=0
 xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
 xcd vss c vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 0.3 pf, dominant pole of the loop
-cw_c c vss 30f
 .ends
 
 .subckt follower_trim vdda vss b e vtp vtpc vbn s0 s1 s2 s3 s4 s5
@@ -72,8 +66,8 @@ xmgc c vtpc g vdda sg13_hv_pmos w=39.6u l=1u as=13.5p ad=13.5p ps=79.88u pd=79.8
 xtrim c vbn vss s0 s1 s2 s3 s4 s5 trim_sink
 xmf vdda c nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, c sits near 1.5 v
 xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 ua, 0.4 of i_tune
-xqfb e nf vss vss npn13G2 Nx=2 selft=0 ; i_g plus up to 50 ua of term current
+xqfb1 e nf vss vss npn13G2 Nx=1 selft=0 ; i_g plus up to 50 ua of term current, two units
+xqfb2 e nf vss vss npn13G2 Nx=1 selft=0
 xcc c nf nf vss sg13_hv_nmos w=10u l=10u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.5 pf, loop compensation
 xcd vss c vss vss sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; about 0.3 pf, dominant pole of the loop
-cw_c c vss 30f
 .ends

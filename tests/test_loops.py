@@ -95,10 +95,46 @@ def test_probe_breaks_every_loop(tmp_path):
         ".subckt log_output a\nxqfb eo nf vss vss npn13G2\n.ends\n"
         ".subckt bias_dac a\nxqf fc nf vb vss npn13G2\n.ends\n"
     )
-    text = loops.probed(cells)
+    text, flat = loops.probed(cells)
+    assert not flat
     assert text.count("vloop nf_loop nf dc 0 ac 0") == 5
     assert "xqfb eo nf_loop vss" in text
     assert "xqf fc nf_loop vb" in text
+
+
+def test_probe_breaks_both_sink_units_once(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(
+        ".subckt log_input a b\nxqf ve nf vss vss npn13G2\n.ends\n"
+        ".subckt follower a\nxqfb1 e nf vss vss npn13G2\nxqfb2 e nf vss vss npn13G2\n.ends\n"
+        ".subckt follower_trim a\nxqfb1 e nf vss vss npn13G2\nxqfb2 e nf vss vss npn13G2\n.ends\n"
+        ".subckt log_output a\nxqfb eo nf vss vss npn13G2\n.ends\n"
+        ".subckt bias_dac a\nxqf fc nf vb vss npn13G2\n.ends\n"
+    )
+    text, _ = loops.probed(cells)
+    assert text.count("vloop nf_loop nf dc 0 ac 0") == 5
+    assert text.count("xqfb2 e nf_loop vss") == 2
+
+
+def test_probe_breaks_the_flat_extracted_core(tmp_path):
+    sinks = "".join(f"X{k}{h}{f} x{h}_e{f} x{h}_xf{f}_nf vss vss npn13g2 nx=1\n"
+                    for h in "pn" for f in "123" for k in (1, 2))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(
+        ".subckt log_input a b\nxqf ve nf vss vss npn13G2\n.ends\n"
+        ".subckt core_pair a\n" + sinks +
+        "X9 xp_xf1_c xp_xf1_nf xp_xf1_nf vss sg13_hv_nmos w=10u l=10u\n.ends\n"
+        ".subckt log_output a\nxqfb eo nf vss vss npn13G2\n.ends\n"
+        ".subckt bias_dac a\nxqf fc nf vb vss npn13G2\n.ends\n"
+    )
+    text, flat = loops.probed(cells)
+    assert flat
+    assert "X1p1 xp_e1 xp_xf1_nf_loop vss vss npn13g2" in text
+    assert "X9 xp_xf1_c xp_xf1_nf xp_xf1_nf vss" in text
+    assert text.count("vloop_xp_xf1 xp_xf1_nf_loop xp_xf1_nf dc 0 ac 0") == 1
+    assert loops.probe("xdut.xcore.xp.xf1", True) == ("xdut.xcore.vloop_xp_xf1", "xdut.xcore.iloop_xp_xf1",
+                                                      "xdut.xcore.xp_xf1_nf", "xdut.xcore.xp_xf1_nf_loop")
+    assert loops.probe("xdut.xinp", True)[0] == "xdut.xinp.vloop"
 
 
 def test_probe_fails_when_a_break_is_gone(tmp_path):

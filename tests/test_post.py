@@ -76,3 +76,12 @@ def test_fullscale_fails_on_a_short_record(tmp_path):
         write_raw(tmp_path / name, t, record(t, (0.7, 0.2, 0.1), 0.3))
     with pytest.raises(SystemExit):
         post.fullscale(tmp_path)
+
+
+def test_voltage_inside_the_extracted_core():
+    flat = {"v(xdut.xcore.xp_xf1_c)": np.array([1.5]), "v(xdut.v3p)": np.array([1.1])}
+    assert post.voltage(flat, "xcore.xp.xf1.c")[0] == 1.5
+    assert post.voltage(flat, "v3p")[0] == 1.1
+    assert post.voltage({"v(xdut.xcore.xp.xf1.c)": np.array([1.4])}, "xcore.xp.xf1.c")[0] == 1.4
+    with pytest.raises(SystemExit):
+        post.voltage(flat, "xcore.xp.xf2.c")

@@ -102,11 +102,11 @@ def step_record(tmp_path, bump=1e-6, tau=150e-9, dip=0.3):
 
 
 def follower_currents(t, edge):
-    """Followers at 3.75 ua; the second dips to 2 ua and the output one rises to 5 ua after the edge."""
-    currents = [np.full_like(t, 3.75e-6) for _ in transient.FOLLOWERS]
-    currents[1] -= 1.75e-6 * np.exp(-(((t - edge - 0.5e-6) / 0.2e-6) ** 2))
-    currents[3] += 1.25e-6 * np.exp(-(((t - edge - 0.7e-6) / 0.2e-6) ** 2))
-    return currents
+    """The output follower at 3.75 ua, dipping to 2 ua and rising to 5 ua after the edge."""
+    current = np.full_like(t, 3.75e-6)
+    current -= 1.75e-6 * np.exp(-(((t - edge - 0.5e-6) / 0.2e-6) ** 2))
+    current += 1.25e-6 * np.exp(-(((t - edge - 1.5e-6) / 0.2e-6) ** 2))
+    return [current]
 
 
 def test_step_figures(tmp_path):
@@ -128,9 +128,8 @@ def test_step_figures(tmp_path):
     assert figures["least_state_ratio_2"] < 0.45
     assert figures["least_state_ratio"] == figures["least_state_ratio_2"]
     assert figures["settled_state_ratio"] == pytest.approx(0.5, abs=2e-3)
-    assert figures["follower_2_min_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["follower_out_min_ua"] == pytest.approx(2.0, rel=1e-3)
     assert figures["follower_out_max_ua"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["follower_1_min_ua"] == pytest.approx(3.75, rel=1e-6)
 
 
 def fall_record(tmp_path, rate=1.2e6, bump=0.05e-6, dip=0.3):
