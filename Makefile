@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 
-.PHONY: all sizing sim test unit layout signoff pending review step-trims crossings mismatch-step datasheet clean
+.PHONY: all sizing sim test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step datasheet clean
 
 all: test
 
@@ -19,13 +19,21 @@ sim:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core, build/gds/core_pair.gds, from the kit's cells and PCells
+# the drawn core, build/gds/core_pair.gds, from the kit's cells and PCells, and its extraction
+# as simulated, with the schematic's selft=0 on every npn13G2
 layout:
 	$(PYTHON) layout/core_pair.py
+	signoff extract signoff/core_pair.toml core_pair -D extracted= --to build/magic --out build/magic/log
+	$(PYTHON) layout/extracted.py build/magic/core_pair.spice build/extracted/core_pair.sim.spice
 
-# the drawn core alone (DRC, LVS, extraction, its row and fault), then the macro
+# the drawn core alone (DRC, LVS, extraction, its row and fault) beside the macro, each whole
 signoff: layout
+	$(MAKE) -j2 --output-sync=target signoff-core signoff-macro
+
+signoff-core:
 	signoff run signoff/core_pair.toml
+
+signoff-macro:
 	signoff run $(CONFIG)
 
 review:

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan, and later by a
 second reading of the plan against the specification. Each finding below names its failing case, how severe it
 is, the fix or the reason for none, the run that covers it and that run's result on the current circuit. Runs
-named by bench are the project's own benches in ``benches/`` and ``onevra/``. Every result is from the schematic
-netlists with estimated wire loads of the revised circuit, in one ``signoff run`` in CI on a clean clone unless
-the entry names another run. Entries marked *not run yet* belong to parts that are not built.
+named by bench are the project's own benches in ``benches/`` and ``onevra/``. Every result is from one ``signoff
+run`` in CI on a clean clone, of the revised macro with its drawn core extracted (Magic, capacitance only) and the
+other blocks' schematic netlists with estimated wire loads, unless the entry names another run. Entries marked
+*not run yet* belong to parts that are not built.
 
 First review
 ------------

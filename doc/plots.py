@@ -30,7 +30,7 @@ def response(spec, out):
     axis.set_ylim(-80, 5)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=6)
-    axis.set_title("cmrr bench, tt, mismatch sample 9, trims searched, schematic", fontsize=8)
+    axis.set_title("cmrr bench, tt, mismatch sample 9, trims searched, extracted core", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "response.png")
 
@@ -46,7 +46,7 @@ def step(spec, out):
     axis.set_ylabel("current (uA)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
-    axis.set_title("step bench, tt, code 6 to 28 at 20 us, 600 kHz tone, schematic", fontsize=8)
+    axis.set_title("step bench, tt, code 6 to 28 at 20 us, 600 kHz tone, extracted core", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "step.png")
 
@@ -65,7 +65,7 @@ def fall(spec, out):
     for axis in (top, bottom):
         axis.axvline(20, color="grey", linewidth=0.8)
         axis.grid(True, which="both", alpha=0.3)
-    top.set_title("fall bench, tt, code 31 to 1 at 20 us, 1 uA tone per half, schematic", fontsize=8)
+    top.set_title("fall bench, tt, code 31 to 1 at 20 us, 1 uA tone per half, extracted core", fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "fall.png")
 

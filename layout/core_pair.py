@@ -6,9 +6,11 @@ Plan ("Drawn core" in the architecture):
 - The 24 cap units of 7.5 pF (70.8 um square cap_cmim) sit in a 5 by 5 array around a
   dummy at its centre, with the sections of both halves interleaved so that each of the
   six groups (C1, C2, C3 of half p and half n) has its centroid on the array's centre. A
-  ring of dummy plates (Metal5 and TopMetal1, no MIM, so no MIM area) surrounds it. The
-  bottom plates share one Metal5 sheet on vss; each top plate rises to a TopMetal2 strip
-  of its net over its column, and the strips land on TopMetal1 buses under the array.
+  ring of dummy plates (Metal5 and TopMetal1, no MIM, so no MIM area) surrounds it; every
+  dummy is tied to vss. The bottom plates are joined by Metal5 bridges on vss; each top
+  plate rises to a TopMetal2 strip of its net over its column, and the strips land on
+  TopMetal1 buses under the array. Twin states (C1 of half p and of half n, and so on)
+  get as many strips as each other, all of the array's full height.
 - Every matched npn group (the 16 units of a term or follower) shares a row with its
   twin of the other half, interleaved p n n p, with a dummy at each row end. The units
   are the kit's npn13G2 cells of sg13g2_pr.gds.
@@ -16,9 +18,10 @@ Plan ("Drawn core" in the architecture):
   build/pcells). In each MOS row half n is the mirror image of half p about the row's
   centre line.
 - Wiring: every device terminal drops a Metal2 stub into the channel above or below its
-  row; each net of a channel has its own Metal3 track there; nets that leave a channel
-  run on Metal4 trunks at the block's sides (half p and shared nets left, half n right,
-  at mirrored places). Ports are labelled on the trunks' Metal4 at the block's foot.
+  row; each net of a channel has its own Metal3 track there, 1.2 um from the next; a net
+  that leaves its channel runs on a Metal4 trunk near the middle of its stubs, 2 um from
+  any trunk beside it, half p's trunks left of the centre line and half n's at the
+  mirrored places. Ports are labelled on their trunks' Metal4 at the block's foot.
 
 The device list comes from the schematic (spice/core_pair.spice and spice/units.spice),
 flattened here, so the drawing holds the schematic's devices and nets one for one; the
@@ -172,7 +175,8 @@ class Device:
 def mos_device(kind, w, l, nets, name):
     """A kit MOS with its gate strapped: poly bar with contacts above the fingers, the
     bar's Metal1 to a Metal2 stub up, each source and drain finger to a stub down."""
-    ng = math.ceil(w / 5.0 - 1e-9)        # fingers of at most 5 um, each a multiple of 10 nm
+    ng = math.ceil(w / 10.0 - 1e-9)       # fingers of at most 10 um, each a multiple of 10 nm: fewer
+                                          # devices in the extracted netlist, each as fast to simulate
     while abs(w * 100 / ng - round(w * 100 / ng)) > 1e-6:
         ng += 1
     ws = w / ng
@@ -426,7 +430,7 @@ def build(out):
     # cap array above the block, buses between
     bus_y = {}
     y_bus0 = y_block + 4.0
-    for k, key in enumerate(["p1", "p2", "p3", "n1", "n2", "n3"]):
+    for k, key in enumerate(["p1", "n1", "p2", "n2", "p3", "n3"]):        # twins side by side
         bus_y[CAP_NET[key]] = y_bus0 + 2.0 + 4.0 * k
     y_arr = y_bus0 + 4.0 * 6 + 4.0
     y_foot = -2.0
@@ -579,6 +583,16 @@ def cap_array(top, lib, y0, bus_y, trunk_x):
     rect(top, M5, min(xv, tab) - 0.7, y0 - 3.7, max(xv, tab) + 0.7, y0 - 2.3)
     via(top, xv, y0 - 3.0, V4, M4, M5)
     # top plates to TopMetal2 strips over their column, down to the TopMetal1 buses
+    # Every strip runs the array's whole height, and a net of either half with fewer columns than its
+    # twin gets plain strips in columns of its own until both have as many, so that twin states carry
+    # the same wiring: their difference turns the common-mode bias edge into a differential step
+    for key in ("1", "2", "3"):
+        cols = {h: {c for c, net in strips if net == CAP_NET[h + key]} for h in "pn"}
+        for h, other in (("p", "n"), ("n", "p")):
+            spare = sorted(set(range(1, n - 1)) - cols[h], key=lambda c: abs(c - (n - 1) / 2))
+            for c in spare[:max(0, len(cols[other]) - len(cols[h]))]:
+                strips[c, CAP_NET[h + key]] = []
+    y_top = y0 + (n - 2) * CAP_P + CAP_P / 2 + 3.1
     by_col = {}
     for (c, net), ys in sorted(strips.items()):
         by_col.setdefault(c, []).append((net, ys))
@@ -586,7 +600,7 @@ def cap_array(top, lib, y0, bus_y, trunk_x):
         cx = x0 + c * CAP_P + (CAP_P - CAP_W) / 2
         for k, (net, ys) in enumerate(nets):
             sx = cx + 8.0 + k * 12.0
-            rect(top, TM2, sx - 1.1, bus_y[net] - 1.1, sx + 1.1, max(ys) + CAP_W / 2 + 3.1)
+            rect(top, TM2, sx - 1.1, bus_y[net] - 1.1, sx + 1.1, y_top)
             for uy in ys:
                 for dy in (-2.0, 2.0):
                     tv2(top, sx, uy + CAP_W / 2 + dy)

@@ -142,6 +142,16 @@ write cmrr_settle.raw
     return hints
 
 
+# the shape trim's switched legs: hinted at the untrimmed code, their drains are far from where a trial code puts
+# them, and the .op of the extracted core failed from such hints; Newton finds them unhinted
+SHAPE_LEGS = re.compile(r"^\.nodeset v\(xdut\.xcore\.xp[._]xf2[._]xtrim[._]d\d\)=", re.IGNORECASE)
+
+
+def without_shape_legs(hints):
+    """The .nodeset lines without those of the shape trim's leg drains."""
+    return "\n".join(line for line in hints.splitlines() if not SHAPE_LEGS.match(line)) + "\n"
+
+
 def sample_deck(setup, header, hints, codes, control, title):
     body = "\n".join(
         [
@@ -308,7 +318,8 @@ def main(argv=None):
     # shape from a common-mode tone at code 16
     codes = dict(UNTRIMMED, code=16, bal=bal)
     title = f"cmrr: shape search with bal {bal}"
-    log = run(setup.folder, "cmrr_shape", sample_deck(setup, header, hints[16], codes, shape_control(), title))
+    log = run(setup.folder, "cmrr_shape", sample_deck(setup, header, without_shape_legs(hints[16]), codes, shape_control(),
+                                                      title))
     shape = replay(valley, tagged(log, "shape_trial"))
     if tagged(log, "shape_code") != [[shape]]:
         raise SimulationError(f"ngspice chose shape {tagged(log, 'shape_code')}, the logged trials give {shape}")
@@ -318,7 +329,8 @@ def main(argv=None):
     for code in FINAL_CODES:
         codes = dict(UNTRIMMED, code=code, bal=bal, shape=shape)
         title = f"cmrr: responses at code {code} with bal {bal} and shape {shape}"
-        run(setup.folder, f"cmrr_code{code}", sample_deck(setup, header, hints[code], codes, final_control(code), title))
+        run(setup.folder, f"cmrr_code{code}", sample_deck(setup, header, without_shape_legs(hints[code]), codes,
+                                                         final_control(code), title))
         ratio, freq = rejection(setup.folder, code)
         worst.append(ratio)
         print(f"code {code}: worst rejection {ratio:.2f} dB at {freq / 1e3:.4g} kHz")

@@ -313,3 +313,12 @@ def test_step_deck_carries_the_trims(tmp_path):
     assert "benches/macro.inc" not in text
     assert text.count("\n.end\n") == 1 and text.endswith(".end\n")
     assert "tran 10n 40u" in text
+
+
+def test_shape_leg_hints_are_left_out():
+    from onevra import cmrr
+
+    hints = "\n".join([".nodeset v(xdut.xcore.xp_xf2_xtrim_d3)=0", ".nodeset v(xdut.xcore.xp.xf2.xtrim.d0)=1.1",
+                       ".nodeset v(xdut.xcore.xn_xf2_xtrim_d3)=0", ".nodeset v(xdut.xcore.xp_n2)=1.2"])
+    kept = cmrr.without_shape_legs(hints).splitlines()
+    assert kept == [".nodeset v(xdut.xcore.xn_xf2_xtrim_d3)=0", ".nodeset v(xdut.xcore.xp_n2)=1.2"]

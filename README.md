@@ -65,9 +65,11 @@ test-mode sequencer, its logic flow and the drawn core are not built yet.
 
 ## Use
 
-`signoff` is the project's sign-off command and a tool the project needs, along with ngspice and the IHP SG13G2
-kit under `PDK_ROOT`. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list.
+`signoff` is the project's sign-off command and a tool the project needs, along with ngspice, KLayout (for the
+kit's PCells), the Python package gdstk and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is its verdict, and
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are
+two configurations: signoff/core_pair.toml judges the drawn core alone (DRC, LVS, extraction, one row and its
+planted fault), and signoff/onevra.toml the whole macro with that core extracted.
 
 Run the main bench (function) at the typical corner and print the results table:
 
@@ -77,11 +79,15 @@ Build everything from source, run the unit tests and the whole sign-off, as CI d
 
     make test
 
-`make sizing` regenerates the device tables, prints every size with its reason and adds up the macro's MIM area by
+`make layout` draws the core (build/gds/core_pair.gds, from layout/core_pair.py), extracts it with `signoff
+extract` and writes the netlist that both configurations simulate (build/extracted/core_pair.sim.spice: Magic's
+extraction with the schematic's selft=0 on every npn13G2 and the shorted row-end dummies left out, as LVS leaves
+them out). The benches probe the core's inner nets by their flat extracted names (xp_n1 for xp.n1), so they run on
+the drawn core and not on its schematic. `make sizing` regenerates the device tables, prints every size with its reason and adds up the macro's MIM area by
 block. `make review` runs the design review's cases that no sign-off row holds (2.5 mV in series with a term of
 half p, and with the lift output of half p, trims searched). `make step-trims` runs the step and fall benches at
 tt with the trims for 0.88 and 1.11 MHz. `make datasheet` redraws the plots in doc/ from the records of the last
-`make signoff`. The sizes are carried by the subcircuits in `spice/`, one block a file.
+`make signoff` and the layout. The sizes are carried by the subcircuits in `spice/`, one block a file.
 
 Two longer sweeps run outside CI, each in about 15 minutes on 8 cores, and their results are recorded in the
 datasheet. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature, process
@@ -95,9 +101,10 @@ and lists the five samples of least rejection.
 |---|---|
 | spice/ | one subcircuit a file, shared unit cells in units.spice, the top level onevra.spice |
 | sizing/ | the device tables (Ic-Vbe of npn13G2, gm/ID of sg13_hv MOS) and the sizing scripts |
+| layout/ | core_pair.py (gdstk), the kit's PCells one at a time (pcell.py), the simulated netlist (extracted.py) |
 | benches/ | ngspice decks and the fixture they share |
 | onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim) and the review runs |
-| signoff/ | the configuration, the copied limits and the pending list |
+| signoff/ | the macro's configuration, the drawn core's configuration, the copied limits and the pending list |
 | sweeps/ | configurations of the sweeps outside CI (crossings, mismatch step) and their listing script |
-| tests/ | unit tests of the measurement code |
+| tests/ | unit tests of the measurement and layout code, faults/ (planted patches) |
 | doc/ | datasheet, design review, design failures |

@@ -276,3 +276,82 @@ truncation error of the reference's small devices likely never limits the step, 
 the sources turn on. With chgtol at 1e-16 C in the configuration, every run that had stopped ran through on
 the same netlist: thd at tt, code 31 (0.0014%), the eight macro_startup runs at slow_cold (11.5 us worst) and
 vce at the two crossings (0.99 and 1.20 V), each run with `signoff sim` on a copy.
+
+## Drawn core: floating dummy plates made the extracted runs ten times slower
+
+The first clean drawing of core_pair left the Metal5 and TopMetal1 dummy plates of the capacitor ring floating.
+Magic gave each piece a net of its own, tied to ground through 1e15 Ohm, and 674 of the 1361 extracted
+capacitors touched such a net. The step bench at tt with the extracted core had not finished after 15 minutes,
+where the schematic took 71 s (`signoff sim`, tt). Runs by hand on copies of its deck: without the extracted
+capacitors it took 2 min 11 s, with the self-heating of the extracted npn13G2 (the extraction carries no
+selft=0) 2 min 37 s, and with the floating capacitors and selft=0 it had not finished after 8 minutes, so the
+floating nets and not the self-heating held it back. Fix: every dummy strip is tied to vss, its TopMetal1 to its
+Metal5 by TopVia1s and its Metal5 to the bottom plates by bridges; the extraction then has no floating net.
+
+## Drawn core: step disturbance up from 2.8 to 4.1% with the first wiring
+
+With the first wiring (every trunk at the block's side, 0.6 um apart, channel tracks 0.6 um apart) the step
+bench at tt read 4.14% for the step from 6 to 28 and 2.75% back, against 2.75% and 1.28% on the schematic
+(step bench, tt, extracted and schematic, runs by hand at chgtol 1e-14, which moved the schematic figures by less
+than 0.001 points). The extraction had put 200 to 300 fF on each follower collector, 150 to 200 fF on each
+mirror gate and about 100 fF on each mirrored term's collector, much of it coupling between neighbouring trunks
+(107 fF from the mirror gate of section 1 to that of section 2). Removing one group's extracted capacitance at a
+time on a copy of the deck gave, for the step up: follower collectors 3.31%, mirror gates 3.48%, mirrored term
+collectors 3.67%, states 3.77%, follower sink bases 3.89% and emitters 4.12%. So the loads of the high-impedance
+nodes of the term mirrors and followers, not the states, made most of it. Fix: each trunk is placed near the
+middle of its net's stubs and 2 um from any trunk it runs beside, channel tracks are 1.2 um apart, and the rows
+are ordered so that the mirror's nmos row sits beside its pmos row and the follower rows beside their MOS rows.
+The follower collectors then carry 70 to 110 fF, the mirror gates 18 fF and the mirrored terms 39 fF, and the step
+bench at tt reads 2.80% and 1.70% (`signoff sim`, tt, extracted).
+
+## Drawn core: first DRC runs
+
+The first drawing passed LVS (378 devices) and failed six rules of the kit's deck, each mended in the script:
+the well of a pmos row enclosed its ties by less than 0.62 um inside the thick oxide (NW.e1) and the thick oxide
+extended less than 0.27 um past the ties (TGO.a), so both now reach 1 um past each row; pmos devices 40 to 53
+um wide had p+ active more than 20 um from a well tie (LU.a), so each pmos row carries a well tie along the top
+of each half; the dummy plates and a single Metal5 sheet under the array were wider than 30 um without slits
+(Slt.c), so the dummies are three strips and the bottom plates are joined by 10 um bridges; and the two halves'
+first ties at the centre of a pmos row kept their buried layer less than 1.5 um apart (NBL.b), so the halves are
+3 um apart there. Later, TopVia1s and track ends off the 5 nm grid, a short track under 0.144 um2 (M3.d) and the
+notch between a 0.29 um via pad and a 0.26 um track (M3.b) made every shape snap to the grid, tracks at least
+0.6 um long and wires as wide as the pads.
+
+## Drawn core: operating points failed on the extracted core
+
+With the extracted core every command bench whose operating point starts from the hints of a settling
+transient (loops, noise, ftrim, cmrr) fell back from Newton to gmin stepping, where the same deck on the schematic
+converged at once. Two causes, each found on a copy of the loops deck at fast_hot, code 1. First, the extracted
+npn13G2 carry no selft=0, so the kit's self-heating network was on, its temperature limiter received NaN, and
+each .op ended in source stepping after about two minutes; the loops bench at fast_hot had not finished its code
+1 after 15 minutes. Second, with selft=0 added the .op still failed and ended on a singular matrix; without the
+18 row-end dummy npn13G2, whose four terminals are all on vss, it converged at once, and with their collectors
+on vdda it still failed. Fix: `make layout` writes the simulated netlist from Magic's extraction with selft=0 on
+every npn13G2 and the shorted dummies left out, as LVS leaves them out (layout/extracted.py); both configurations
+take it through their `extracted` key, and signoff checks that it matches the schematic and holds Magic's
+capacitance. The loops bench at fast_hot then took 2 min 30 s (`signoff sim`).
+
+## Drawn core: code fall disturbance up from 2.2 to 4.7% with unequal state wiring
+
+With the first balanced trunks the fall bench (code 31 to 1 under a 1 uA tone per half) read 4.41% at tt and
+4.74% at fast_hot on the extracted core, against 1.63% and 1.10% on the schematic (`signoff sim`). Removing one
+group's extracted capacitance at a time on copies of the fast_hot deck: the six capacitors from the states to
+vss 1.51%, the states' couplings 3.68%, every other group 4.44 to 4.84%. Setting the states of half n to the
+capacitance of their twins in half p, and changing nothing else, gave 1.52%. So the cause was the difference
+between the halves: C1, C2 and C3 of half p carried 27, 38 and -4 fF more to vss than those of half n (0.1% of
+the section capacitors), and the 30-fold common-mode bias fall turned it into a differential step. The TopMetal2
+strips to the cap units ran only as high as each net's top unit, and C2 of half p had a strip in five columns
+where half n had four. Fix: every strip runs the whole array, each state gets as many strips as its twin (a plain
+strip in a free column), and the buses under the array alternate p and n. The fall bench then read 2.21% at tt
+and 1.74% at fast_hot (`signoff sim`, extracted). The states still differ by 12 to 20 fF to vss; strips over
+different plates see different neighbours, which the common-centroid map does not mirror.
+
+## Drawn core: the output stage's start-up stopped again at slow_cold
+
+With the extracted core, the thd run at slow_cold, code 5, and the fullscale run at slow_cold stopped on a time
+step too small in log_output's feedback sink q_fb (xoutp.xqfb, Nx = 8) at 7.86 and 7.91 us, during start-up. On a
+copy of the thd deck a maximum step of 10 ns instead of 25 ns, abstol of 1e-13 and trtol of 5 each stopped at the
+same place; a charge tolerance of 1e-15 C instead of the configuration's 1e-16 C ran through (0.0074%). The thd
+and fullscale decks set 1e-15 for themselves, and every thd run completed (`signoff sim`, three corners). The
+cause is the one recorded above for the reference's start-up: the unit sources all turn on within a few ns, and
+which run stops depends on the step control; the start-up is still to be made gradual by design.
