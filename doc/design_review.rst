@@ -29,23 +29,26 @@ First review
      - Q_o has its base on V_BB and its emitter on the emitter node of Q_ef1, whose feedback sink carries I_g
        plus the output current.
      - dcgain bench: output bias over 4 uA times the code at every code; function and dcgain rows.
-     - Output bias over the Q_i bias within 1.44% (tt), 1.01% (slow_cold) and 2.47% (fast_hot). function and
+     - Output bias over the Q_i bias within 1.78% (tt), 0.67% (slow_cold) and 2.77% (fast_hot). function and
        dc_gain_change met.
    * - R2
      - The doubly terminated ladder has a DC gain of 1/2, so equal Q_i and Q_o read -6 dB.
      - high
      - Q_o has twice the units of Q_ef1 (32 against 16).
      - function bench at tt; dcgain bench at code 16.
-     - -0.10 dB at tt (function); -0.22 to 0.08 dB over the corners.
+     - -0.13 dB at tt (function); -0.24 to 0.05 dB over the corners.
    * - R3
      - A follower biased by a plain I_g sink is turned off by the emitter-driven terms that draw from its
        emitter.
      - high
      - Every follower has its collector current forced to I_g by a feedback sink on its emitter node.
-     - dcgain bench prints the collector current of every follower of half p at code 16; the step and fall
-       benches print them through the edges.
-     - 3.726 to 3.749 uA against I_g of 3.75 uA (dcgain, tt). Through 6 to 28 and back: 3.67 to 3.79 uA (tt),
-       3.03 to 3.14 uA (slow_cold), 4.89 to 5.02 uA (fast_hot); through 31 to 1 within 1.5% of each corner's I_g.
+     - dcgain bench prints the collector current of every follower of half p at code 16, the extracted core's
+       units found by their nets; the step and fall benches print the output follower's through the edges (the
+       extracted core's units carry no schematic names to probe there).
+     - 3.726 to 3.772 uA against I_g of 3.75 uA (dcgain, tt); 3.08 to 3.11 uA (slow_cold) and 4.95 to 5.01 uA
+       (fast_hot). The output follower through 6 to 28 and back: 3.67 to 3.79 uA (tt), 3.02 to 3.14 uA
+       (slow_cold), 4.89 to 5.02 uA (fast_hot). The core's followers through the edges were last read on the
+       schematic core: within 1.5% of each corner's I_g.
    * - R4
      - The model uses kT/q where the npn follows n kT/q, which puts the model 2 to 3% high in f3db.
      - medium
@@ -59,7 +62,7 @@ First review
        during start-up of a transient.
      - noise bench: Q_i collector current at its operating point, code 1.
      - 7.18 uA at tt, the unit of 4.08 uA plus the lift of 0.75 of it; the noise bench prints an output bias
-       of 7.09 uA per half.
+       of 7.06 uA per half.
    * - R6
      - nmos cascodes with their gates referenced to vss saturate the core terms.
      - high
@@ -68,7 +71,7 @@ First review
      - vce bench: least Vce and largest Vbc of every npn13G2 group at codes 1 and 31.
      - At 2.7 V with a full-scale 100 kHz tone: least Vce 0.39, 0.45 and 0.26 V and largest Vbc 0.30, 0.28 and
        0.36 V (tt, slow_cold, fast_hot). With a full-scale 1 MHz tone (fullscale bench) the mirrored terms still
-       reach a Vce of 0.034 V and a Vbc of 0.70 V at tt, and 0.013 V and 0.79 V at slow_cold. Open (R21).
+       reach a Vce of 0.041 V and a Vbc of 0.69 V at tt, and 0.014 V and 0.78 V at slow_cold. Open (R21).
    * - R7
      - Follower collectors on vdda give a Vce of about 2 V.
      - high
@@ -82,8 +85,8 @@ First review
      - 16 separate units in every loop term, follower and Q_i, 32 in Q_o; 6-bit bal and shape trims.
      - cmrr bench prints each sample's codes; an end code is a miss. It also prints each sample's passband gain
        at 100 kHz after its trims (project row trimmed_gain, -1 to 1 dB at codes 1, 16 and 31).
-     - 20 samples at tt: bal codes 24 to 43, shape codes 24 to 39, no end code. Trimmed gain -0.77 dB (sample
-       19, code 1) to +0.56 dB (sample 12, code 31), met.
+     - 20 samples at tt: bal codes 26 to 45, shape codes 21 to 41, no end code. Trimmed gain -0.84 dB (sample
+       20, code 1) to +0.82 dB (sample 2, code 31), met.
    * - R9
      - A mismatch in one section 2 term leaves a band-edge error that no DC trim removes.
      - high
@@ -92,7 +95,7 @@ First review
      - a fixed case with 2.5 mV in series with the base of the section 2 term from section 3 in half p, trims
        searched; then cmrr at 20 samples.
      - Fixed case (``make review``, tt, on the circuit before the capacitor of the reference cell's diode node):
-       bal 28, shape 37, 46.8 dB. cmrr at 20 samples: 36.9 to 48.0 dB, met.
+       bal 28, shape 37, 46.8 dB. cmrr at 20 samples: 35.6 to 46.4 dB, met.
    * - R10
      - A PTAT DAC unit leaves the step tone above the bias at slow_cold.
      - high
@@ -121,8 +124,10 @@ First review
      - bal by .op at codes 6 and 28 with a binary search, shape by AC, in one ngspice run per sample.
      - time of one cmrr sample at tt.
      - The bal search now runs from Python with one .op a code and trial, after one transient that walks the
-       codes (the .op at a new code no longer converged from hints of another). One sample takes 132 to 176 s
-       with eight running at once. The testmode deck is not built yet.
+       codes (the .op at a new code no longer converged from hints of another). One sample takes 195 to 288 s
+       with the extracted core and eight running at once (132 to 176 s on the schematic core); the shape search
+       leaves the hints of the shape legs' drains out, which the extracted core's .op needs. The testmode deck is
+       not built yet.
    * - R14
      - The planted fault "followers merged" moves no row.
      - medium
@@ -168,8 +173,8 @@ Second review
      - high
      - The DAC current falls at a fixed rate in the logarithm of the current (R18).
      - step bench steps 28 back to 6 under the tone (disturbance_down_pct, a project row at 5%).
-     - Disturbance 1.3% (tt), 2.1% (slow_cold), 1.0% (fast_hot). From 31 to 1 under 1 uA per half (fall
-       bench): 1.6, 2.2 and 1.1%. Met.
+     - Disturbance 1.9% (tt), 2.6% (slow_cold), 1.4% (fast_hot). From 31 to 1 under 1 uA per half (fall
+       bench): 2.3, 3.2 and 1.8%. Met.
    * - C3
      - With every follower collector on the shared vcol rail, no node shows a follower's current, so the
        feedback sink has nothing to sense.
@@ -177,7 +182,8 @@ Second review
      - Each follower collector has its own I_g source and drives its own sink; vcol is only a cascode gate line.
      - dcgain bench prints every follower's collector current (R3); loops bench shows each follower loop's
        phase margin.
-     - Follower currents within 0.4% of I_g at every corner; follower loop margins 77 to 86 degrees. Fixed.
+     - Follower currents within 0.7% of I_g at every corner (dcgain); the core's follower loops have margins of
+       47.9 to 51.2 degrees over the corners, the least of any loop with the extracted core (loops). Fixed.
 
 Review of the revisions
 -----------------------
@@ -206,7 +212,7 @@ entry says.
        it passes Q_i and t1a with the signal and bal trims both.
      - cmrr at 20 samples; a fixed case with 2.5 mV in series with the gate of the lift output of half p
        (``make review``).
-     - cmrr (CI): 36.9 to 48.0 dB over the 20 samples. Fixed case (``make review``, tt, before the capacitor of
+     - cmrr (CI): 35.6 to 46.4 dB over the 20 samples. Fixed case (``make review``, tt, before the capacitor of
        the reference cell's diode node): bal 32, shape 32, 57.8 dB.
    * - R18
      - No bias edge that settles within 1 us keeps state 2 alive on the step from 31 to 1.
@@ -226,8 +232,10 @@ entry says.
      - high
      - I_tune, I_g and the core capacitors scaled to 3.75 uA and 3, 6 and 3 units of 7.5 pF; the V_BB snubber
        and two small reference capacitors moved to MOS gates; the DAC uses MOS capacitors only.
-     - MIM area multiplied out from the subcircuits (``make sizing``); the drc item of the drawn core.
-     - 121,680 um2 for the macro, under 131,000. The drawn core is not built yet, so its drc item is not run.
+     - MIM area multiplied out from the subcircuits (``make sizing``); the drc item of the drawn core
+       (signoff/core_pair.toml) and the MIM area that layout/core_pair.py prints.
+     - 121,680 um2 for the macro, under 131,000. The drawn core holds 120,303 um2 of MIM in 24 units, with its
+       dummies drawn without MIM; its drc item passes, MIM.gR and MIM.g included (CI).
    * - R20
      - The test-mode walk loses code 1 behind the slower fall.
      - high
@@ -241,11 +249,13 @@ entry says.
        noise bench prints 7.09 uA per half at code 1, tt).
      - fullscale bench: a full-scale 1 MHz tone at codes 31 and 1, least state and the mirrored terms' least
        Vce and largest Vbc (project row fullscale_headroom, least state at least 0.1).
-     - CI: least state 0.015 (tt), 0.005 (slow_cold) and 0.24 (fast_hot), unmet and listed; the mirrored terms
-       reach a Vce of 0.034 V (tt) and 0.013 V (slow_cold). lambda = 0.75 is too small near the corner on this
+     - CI: least state 0.017 (tt), 0.006 (slow_cold) and 0.24 (fast_hot), unmet and listed; the mirrored terms
+       reach a Vce of 0.041 V (tt) and 0.014 V (slow_cold). lambda = 0.75 is too small near the corner on this
        circuit; a larger lift costs noise and power, and was not tried.
 
 Checked and held: the term mirrors were to have their pole above 150 MHz at the least current of code 6 under the
 step tone. A plain mirror reaches 73 MHz at 1.9 uA and keeps its pair sigma near 3%; a standing current of 6 uA
 put it at 169 MHz but cost up to 7 dB of CM rejection, and was dropped. The step rows are met without it (step
 bench: 2.9, 3.0 and 2.3% at tt, slow_cold and fast_hot), so the pole aim is recorded as missed, not the rows.
+Checked again on the extracted core: the mirror gates carry 17 to 20 fF of wiring and the mirrored term
+collectors 39 to 42 fF (layout/extracted.py's netlist), and the step rows read 2.4, 2.9 and 1.8% (CI).

@@ -28,40 +28,45 @@ both halves share.
 
 ## Results
 
-Figures from one `signoff run` of the schematic netlists with estimated wire loads, in CI on a clean clone, at
-tt, slow_cold and fast_hot. Rows marked with an asterisk are the project's own; the datasheet gives the edges
-and the notes.
+Figures from one CI run on a clean clone (`make test`), at tt, slow_cold and fast_hot, of the macro with its
+drawn core extracted (Magic, capacitance only) and the other blocks' schematic netlists with estimated wire loads.
+Every row that holds core_pair, noise and step among them, simulates the extracted core. Rows marked with an
+asterisk are the project's own; the datasheet gives the edges, the notes and the schematic figures before the
+core was drawn.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.10 dB at tt, -0.22 to 0.08 dB over all | function |
-| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 30.8 dB at tt, 25.0 dB worst (fast_hot) | function |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.990 to 1.021 MHz, trim codes 8, 14, 3 | ftrim |
-| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.026 dB worst | ftrim |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.4 nA worst | noise |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.13 dB at tt, -0.24 to 0.05 dB over all | function |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 31.2 dB at tt, 25.5 dB worst (fast_hot) | function |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.981 to 1.016 MHz, trim codes 8, 14, 3 | ftrim |
+| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.037 dB worst | ftrim |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.3 nA worst | noise |
 | DC gain change over codes 1 to 31 | at most 1 dB | 0.11 dB at tt, 0.16 dB worst | dcgain |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0018% at tt, 0.0085% worst (fast_hot, code 31) | thd |
-| Quiescent power, code 1 | at most 600 uW | 401 uW | power, tt |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0055% at tt, 0.012% worst (fast_hot, code 31) | thd |
+| Quiescent power, code 1 | at most 600 uW | 402 uW | power, tt |
 | Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.13 V at tt, 1.25 V worst (slow_cold) | vce |
-| Step disturbance, code 6 to 28 | at most 5% | 2.8% at tt, 3.0% worst (slow_cold) | step |
+| Step disturbance, code 6 to 28 | at most 5% | 2.4% at tt, 2.9% worst (slow_cold) | step |
 | Bias settling, code 6 to 28 | at most 1 us | 0.81 us at tt, 0.88 us worst | step |
 | Least state under the step tone * | at least 0.1 | 0.28 worst (slow_cold) | step |
-| Step disturbance, code 28 to 6 * | at most 5% | 2.1% worst | step |
+| Step disturbance, code 28 to 6 * | at most 5% | 2.6% worst | step |
 | Bias edge, code 28 to 6 * | at most 1.5 us | 1.19 us worst | step |
-| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 2.2% worst | fall |
+| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 3.2% worst (slow_cold) | fall |
 | Bias edge, code 31 to 1 * | at most 3 us | 2.57 us worst | fall |
-| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.015 at tt, 0.005 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 36.9 dB worst, 36.9 to 48.0 dB | cmrr, tt |
-| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.77 to +0.56 dB, -0.77 dB worst (sample 19) | cmrr, tt |
+| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.017 at tt, 0.006 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.6 dB worst, 35.6 to 46.4 dB | cmrr, tt |
+| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.84 to +0.82 dB, -0.84 dB worst (sample 20) | cmrr, tt |
 | Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim |
 | Largest trim step | at most 4% | 3.86% | trim |
-| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 53.4 deg at tt, 52.7 deg worst | loops |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 48.6 deg at tt, 47.9 deg worst (follower 1, slow_cold) | loops |
 | Reference start-up | at most 20 us | 14.8 us worst | startup |
-| Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.5 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 59.2 dB worst | im3 |
+| Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.6 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 58.3 dB worst | im3 |
 
-Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons. The model, the
-test-mode sequencer, its logic flow and the drawn core are not built yet.
+The drawn core alone (signoff/core_pair.toml, same CI run) is clean in DRC, matches its schematic in LVS (378
+devices and 17 ports), and keeps the passband gain at 100 kHz, code 16, within -0.24 to +0.05 dB (tt, slow_cold,
+fast_hot) with the extracted core; its planted fault, a cap unit of half n on the C1 net of half p, is caught by
+LVS. Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons. The model,
+the test-mode sequencer and its logic flow are not built yet.
 
 ## Use
 
@@ -83,11 +88,12 @@ Build everything from source, run the unit tests and the whole sign-off, as CI d
 extract` and writes the netlist that both configurations simulate (build/extracted/core_pair.sim.spice: Magic's
 extraction with the schematic's selft=0 on every npn13G2 and the shorted row-end dummies left out, as LVS leaves
 them out). The benches probe the core's inner nets by their flat extracted names (xp_n1 for xp.n1), so they run on
-the drawn core and not on its schematic. `make sizing` regenerates the device tables, prints every size with its reason and adds up the macro's MIM area by
-block. `make review` runs the design review's cases that no sign-off row holds (2.5 mV in series with a term of
-half p, and with the lift output of half p, trims searched). `make step-trims` runs the step and fall benches at
-tt with the trims for 0.88 and 1.11 MHz. `make datasheet` redraws the plots in doc/ from the records of the last
-`make signoff` and the layout. The sizes are carried by the subcircuits in `spice/`, one block a file.
+the drawn core and not on its schematic. `make sizing` regenerates the device tables, prints every size with its
+reason and adds up the macro's MIM area by block. `make review` runs the design review's cases that no sign-off row
+holds (2.5 mV in series with a term of half p, and with the lift output of half p, trims searched). `make
+step-trims` runs the step and fall benches at tt with the trims for 0.88 and 1.11 MHz. `make datasheet` redraws the
+plots in doc/ from the records of the last `make signoff` and the layout. The sizes are carried by the subcircuits
+in `spice/`, one block a file.
 
 Two longer sweeps run outside CI, each in about 15 minutes on 8 cores, and their results are recorded in the
 datasheet. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature, process

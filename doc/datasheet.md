@@ -19,7 +19,7 @@ When the code changes, the DAC current moves at a fixed rate in the logarithm of
 2.0 and falling at about 1.5 e-folds per us at tt (dac_settle bench, trim 8, schematic). Both halves take their
 current from one slew-limited node, so the edge is the same in both and cancels in the differential output. The
 rates follow I_tune, and so the trim and the filter's corner. A step from 6 to 28 settles in about 0.8 us, from
-28 to 6 in about 1.1 us and from 31 to 1 in about 2.4 us (step and fall benches, tt, schematic, CI).
+28 to 6 in about 1.1 us and from 31 to 1 in about 2.4 us (step and fall benches, tt, extracted core, CI).
 
 The corner follows I_tune and the core capacitors, not the bias. I_tune comes from a PTAT reference with a 4-bit
 trim, code 8 untrimmed, which is set once per part at 27 C and 2.5 V. Two 6-bit trims of half p, bal (DC gain)
@@ -45,39 +45,42 @@ The test-mode sequencer ports (test_mode, tclk, rst_n) are not part of this rele
 
 ## Performance
 
-Every figure below is from one `signoff run` of the schematic netlists with estimated wire loads, in CI on a
-clean clone (tt, slow_cold and fast_hot). Rows marked with an asterisk are the project's own.
+Every figure below is from one CI run on a clean clone (`make test`: tt, slow_cold and fast_hot), of the macro
+with its drawn core extracted (Magic, capacitance only) and the other blocks' schematic netlists with estimated
+wire loads. signoff's own table labels these runs "schematic", since five of the six blocks are; each run's
+netlist holds "core_pair, extracted by the project". Rows marked with an asterisk are the project's own. The
+section Drawn core compares them with the schematic figures of the core before it was drawn.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.10 dB at tt, -0.22 to 0.08 dB over all | function |
-| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 30.8 dB at tt, 25.0 dB worst (fast_hot) | function |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.990 to 1.021 MHz, trim codes 8, 14, 3 | ftrim |
-| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.026 dB worst | ftrim |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.4 nA worst | noise |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.13 dB at tt, -0.24 to 0.05 dB over all | function |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 31.2 dB at tt, 25.5 dB worst (fast_hot) | function |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.981 to 1.016 MHz, trim codes 8, 14, 3 | ftrim |
+| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.037 dB worst | ftrim |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.3 nA worst | noise |
 | DC gain change over codes 1 to 31 | at most 1 dB | 0.11 dB at tt, 0.16 dB worst | dcgain |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0018% at tt, 0.0085% worst (fast_hot, code 31) | thd |
-| Quiescent power, code 1 | at most 600 uW | 401 uW | power, tt |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0055% at tt, 0.012% worst (fast_hot, code 31) | thd |
+| Quiescent power, code 1 | at most 600 uW | 402 uW | power, tt |
 | Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.13 V at tt, 1.25 V worst (slow_cold) | vce |
-| Step disturbance, code 6 to 28 | at most 5% | 2.8% at tt, 3.0% worst (slow_cold) | step |
+| Step disturbance, code 6 to 28 | at most 5% | 2.4% at tt, 2.9% worst (slow_cold) | step |
 | Bias settling, code 6 to 28 | at most 1 us | 0.81 us at tt, 0.88 us worst | step |
 | Least state under the step tone * | at least 0.1 | 0.28 worst (slow_cold) | step |
-| Step disturbance, code 28 to 6 * | at most 5% | 2.1% worst | step |
+| Step disturbance, code 28 to 6 * | at most 5% | 2.6% worst | step |
 | Bias edge, code 28 to 6 * | at most 1.5 us | 1.19 us worst | step |
-| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 2.2% worst | fall |
+| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 3.2% worst (slow_cold) | fall |
 | Bias edge, code 31 to 1 * | at most 3 us | 2.57 us worst | fall |
-| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.015 at tt, 0.005 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 36.9 dB worst, 36.9 to 48.0 dB | cmrr, tt |
-| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.77 to +0.56 dB, -0.77 dB worst (sample 19) | cmrr, tt |
+| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.017 at tt, 0.006 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.6 dB worst, 35.6 to 46.4 dB | cmrr, tt |
+| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.84 to +0.82 dB, -0.84 dB worst (sample 20) | cmrr, tt |
 | Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim |
 | Largest trim step | at most 4% | 3.86% | trim |
-| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 53.4 deg at tt, 52.7 deg worst | loops |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 48.6 deg at tt, 47.9 deg worst (follower 1, slow_cold) | loops |
 | Reference start-up | at most 20 us | 14.8 us worst | startup |
-| Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.5 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 59.2 dB worst | im3 |
+| Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.6 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 58.3 dB worst | im3 |
 
 The full-scale headroom is not met and stands in the pending list with its figures. The model, the test-mode
-sequencer, its logic flow and the drawn core are not built yet, so their rows are not measured.
+sequencer and its logic flow are not built yet, so their rows are not measured.
 
 ## Bias edges
 
@@ -86,10 +89,13 @@ sequencer, its logic flow and the drawn core are not built yet, so their rows ar
 | 6 to 28, to 2% of final | 0.81 us | 0.88 us | 0.75 us |
 | 28 to 6 | 1.12 us | 1.19 us | 1.06 us |
 | 31 to 1 | 2.42 us | 2.57 us | 2.31 us |
-| Least state, 31 to 1 under 1 uA per half | 0.83 | 0.76 | 0.86 |
-| Follower currents through 6 to 28 and back | 3.67 to 3.79 uA | 3.03 to 3.14 uA | 4.89 to 5.02 uA |
+| Least state, 31 to 1 under 1 uA per half | 0.82 | 0.76 | 0.85 |
+| Output follower current through 6 to 28 and back | 3.67 to 3.79 uA | 3.02 to 3.14 uA | 4.89 to 5.02 uA |
 
-From the step and fall benches of the same run. At tt with the trims for 0.88 and 1.11 MHz (codes 5 and 11,
+From the step and fall benches of the same run (extracted core). The core's own followers are units of the
+extracted netlist without schematic names, so the step and fall benches print the output follower only; the
+dcgain bench finds the core's followers by their nets and reads 3.73 to 3.77 uA at tt, 3.08 to 3.11 uA at
+slow_cold and 4.95 to 5.01 uA at fast_hot, code 16. At tt with the trims for 0.88 and 1.11 MHz (codes 5 and 11,
 `make step-trims`, before the fall was made faster) the step from 6 to 28 read 3.0 and 2.8%, and the 31 to 1
 edge 3.18 and 2.50 us, which led to the faster fall.
 
@@ -97,13 +103,15 @@ edge 3.18 and 2.50 us, which led to the faster fall.
 
 The cmrr bench draws 20 fixed-seed mismatch samples at tt, searches bal and shape for each as the tester does (bal
 from the DC step between codes 6 and 28 with the input at zero, shape from a common-mode tone at 0.9 MHz), and then
-measures the rejection and the passband gain at codes 1, 16 and 31. In CI (tt, schematic) the trimmed gain stays
-within -0.77 dB (sample 19, code 1) and +0.56 dB (sample 12, code 31), inside the -1 to 1 dB of the function rows.
-The gain rises by 0.07 to 0.15 dB from code 1 to code 31 in every sample.
+measures the rejection and the passband gain at codes 1, 16 and 31. In CI (tt, extracted core) the trimmed gain
+stays within -0.84 dB (sample 20, code 1) and +0.82 dB (sample 2, code 31), inside the -1 to 1 dB of the function
+rows, with bal codes 26 to 45 and shape codes 21 to 41, no end code. The gain rises by 0.08 to 0.16 dB from code 1
+to code 31 in every sample. The samples draw mismatch on each extracted device, MOS fingers apart, so sample k of
+the extracted core is not the same draw as sample k of the schematic; compare ranges, not samples.
 
 With mismatch, part of the bias step leaks into the differential output at the common-mode rejection, so the
-step bench was run on each sample with its own trims (`make mismatch-step`, tt, schematic, 20 samples). The five
-samples of least rejection:
+step bench was run on each sample with its own trims (`make mismatch-step`, tt, 20 samples, on the schematic
+before the core was drawn; not rerun on the extracted core). The five samples of least rejection then:
 
 | Sample | Rejection | Step 6 to 28 | Step 28 to 6 | Least state |
 |---|---|---|---|---|
@@ -114,14 +122,16 @@ samples of least rejection:
 | 4 | 38.0 dB | 4.40% | 2.39% | 0.440 |
 
 Over all 20 samples the step from 6 to 28 reads 1.92 to 4.40% (sample 4 the largest), the step back 0.96 to 3.48%,
-and the least state 0.29 to 0.47, against 2.81%, 1.34% and 0.38 without mismatch (step bench, tt, schematic, CI).
+and the least state 0.29 to 0.47, against 2.81%, 1.34% and 0.38 without mismatch (step bench, tt, CI, schematic
+before the core was drawn).
 These figures are recorded and not gated.
 
 ## Crossings
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the
-three sign-off corners leave out (`make crossings`, schematic, trim searched per corner at 27 C and 2.5 V where
-the bench does so). slow_cold is the sign-off corner, repeated here for the block benches that CI does not run.
+three sign-off corners leave out (`make crossings`, trim searched per corner at 27 C and 2.5 V where the bench
+does so), on the schematic before the core was drawn; the crossings were not rerun on the extracted core.
+slow_cold is the sign-off corner, repeated here for the block benches that CI does not run.
 
 | Crossing | MOS | vdda | Temperature | res, cap, hbt | vddd |
 |---|---|---|---|---|---|
@@ -173,6 +183,70 @@ The largest trim step is one unit of the 26 that make I_tune at code 8, 3.85% by
 the switch drops. It reads 3.84 to 3.86% at every corner and crossing, so its margin of 0.14 points is held by
 the unit count and does not move with the rest of the circuit.
 
+## Drawn core
+
+core_pair, both halves' cores with their 24 capacitor units, is drawn by layout/core_pair.py (gdstk) from the
+kit's npn13G2 cells (sg13g2_pr.gds) and its MOS, tie and cap_cmim PCells. It measures 516 by 959 um (494,700
+um2, the layout script), of which the capacitor array with its ring of dummies takes 518 by 518 um. It holds 378
+devices: 268 npn13G2 units and 18 dummies at the row ends, 86 MOS in 138 fingers of at most 10 um, and 24
+cap_cmim of 70.8 um square, 120,303 um2 of MIM (68.8% of the kit's recommended chip total of 174,800 um2, MIM.gR;
+the whole macro holds 121,680 um2, `make sizing`).
+
+- Capacitors: a 5 by 5 array around a dummy at its centre, each of the six groups (C1, C2 and C3 of both halves)
+  centred on the array's centre, in a ring of 24 dummies of Metal5 and TopMetal1 strips without MIM, tied to vss.
+  Each top plate rises to a TopMetal2 strip over its column; every strip runs the whole array, and twin states
+  have as many strips as each other.
+- npn units: each matched group of 16 shares a row with its twin of the other half, interleaved p n n p.
+- MOS: in each row half n is the mirror image of half p; well and substrate ties along every row.
+- Wiring: Metal2 stubs into the channel beside each row, a Metal3 track a net in each channel, Metal4 trunks near
+  the middle of each net's stubs, half p left of the centre line and half n at the mirrored places.
+
+![Layout of core_pair](layout.png)
+
+In CI (signoff/core_pair.toml, clean clone) the drawing has no DRC violation in the kit's deck, its 378 devices
+and 17 ports match the schematic in LVS, and Magic extracts 4,628 fF of wiring capacitance in 848 capacitors. The
+netlist that every bench simulates is that extraction with the schematic's selft=0 on each npn13G2 and the
+shorted row-end dummies left out, as LVS leaves them out (layout/extracted.py). Its wiring on the nodes that
+set the filter's behaviour, in fF, total (to vss):
+
+| Node | Half p | Half n |
+|---|---|---|
+| state of section 1 (C1 22.5 pF) | 436 (176) | 453 (156) |
+| state of section 2 (C2 45 pF) | 717 (265) | 695 (250) |
+| state of section 3 (C3 22.5 pF) | 483 (182) | 465 (195) |
+| emitters of the followers, e1 / e2 / e3 | 104 / 148 / 103 | 97 / 138 / 94 |
+| follower collectors, sections 1 / 2 / 3 | 70 / 94 / 77 | 69 / 94 / 78 |
+| term mirror gates, sections 1 / 2 | 20 / 19 | 19 / 17 |
+| mirrored term collectors, sections 1 / 2 | 40 / 39 | 42 / 40 |
+
+The rows that move with the drawing, from the CI run above (extracted core) against the CI run of the same macro
+with the core's schematic and estimated wire loads, before it was drawn (tt / slow_cold / fast_hot where three
+figures stand):
+
+| Figure | Limit | Schematic core | Extracted core |
+|---|---|---|---|
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.10 / +0.08 / -0.22 dB | -0.13 / +0.05 / -0.24 dB |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 30.8 / 36.3 / 25.0 dB | 31.2 / 36.9 / 25.5 dB |
+| Output noise, code 1 | at most 20 nA | 11.1 / 10.7 / 11.4 nA | 11.1 / 10.6 / 11.3 nA |
+| Step disturbance, 6 to 28 | at most 5% | 2.81 / 2.99 / 2.21% | 2.44 / 2.94 / 1.76% |
+| Step disturbance, 28 to 6 * | at most 5% | 1.34 / 2.08 / 0.96% | 1.88 / 2.62 / 1.41% |
+| Step disturbance, 31 to 1 * | at most 5% | 1.63 / 2.24 / 1.10% | 2.32 / 3.15 / 1.75% |
+| Least state under the step tone * | at least 0.1 | 0.38 / 0.28 / 0.47 | 0.38 / 0.28 / 0.47 |
+| -3 dB frequency after trim | 0.9 to 1.1 MHz | 0.990 to 1.021 MHz | 0.981 to 1.016 MHz |
+| Passband flatness * | at most 0.5 dB | 0.026 dB | 0.037 dB |
+| THD, worst | at most 1% | 0.0085% | 0.012% |
+| Least phase margin | at least 45 deg | 52.7 deg | 47.9 deg (follower 1, slow_cold) |
+| CM to DM rejection, 20 samples | at least 30 dB | 36.9 to 48.0 dB | 35.6 to 46.4 dB |
+| Passband gain after trims, 20 samples * | -1 to 1 dB | -0.77 to +0.56 dB | -0.84 to +0.82 dB |
+| Least state, full-scale tone * | at least 0.1 | 0.015 / 0.005 / 0.24 (unmet) | 0.017 / 0.006 / 0.24 (unmet) |
+
+Every row met on the schematic stays met. The code edges and the state headroom do not move; the three step rows
+move by at most 0.9 points, the fall most, as the states of the two halves still differ by 12 to 20 fF to vss
+(the failures note on the fall). The core's follower loops lose about 5 degrees to the wiring on their collectors
+(70 to 94 fF) and sink bases (37 fF), and are now the least margins, 47.9 to 50.1 degrees at slow_cold (loops
+bench). The mismatch rows are over other draws (see Mismatch) and keep their margins. The core gain of the drawn
+core's own configuration reads -0.13, +0.05 and -0.24 dB (signoff/core_pair.toml, same CI run).
+
 ## Blocks
 
 | Block | Contents | Supply current at code 1, tt |
@@ -187,22 +261,24 @@ the unit count and does not move with the rest of the circuit.
 ## Capacitor area
 
 The macro holds 121,680 um2 of cap_cmim (`make sizing`, multiplied out from the subcircuits), 69.6% of the kit's
-recommended chip total. The core takes 120,300 um2 in 24 units of 7.5 pF.
+recommended chip total. The core takes 120,300 um2 in 24 units of 7.5 pF; the drawn core holds 120,303 um2 (the
+layout script), its dummies none.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the records of a signoff run.
+The plots are drawn by doc/plots.py from the records of a signoff run (the CI run above) and from the layout.
 
 ![Differential and common-mode-to-differential response](response.png)
 
 The differential response and the common-mode leak of one mismatch sample after its trims were searched (cmrr
-bench, tt, sample 9, bal 39 and shape 31, schematic).
+bench, tt, sample 9, bal 45 and shape 37, extracted core).
 
 ![Step test](step.png)
 
-The step test at tt (step bench, schematic): the bias steps from code 6 to 28 at 20 us under the 600 kHz tone.
+The step test at tt (step bench, extracted core): the bias steps from code 6 to 28 at 20 us under the 600 kHz
+tone.
 
 ![Fall from code 31 to 1](fall.png)
 
-The fall from code 31 to 1 at tt under a 1 uA tone per half (fall bench, schematic), with the DAC current of one
-half on a log scale.
+The fall from code 31 to 1 at tt under a 1 uA tone per half (fall bench, extracted core), with the DAC current
+of one half on a log scale.

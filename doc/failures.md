@@ -302,7 +302,7 @@ nodes of the term mirrors and followers, not the states, made most of it. Fix: e
 middle of its net's stubs and 2 um from any trunk it runs beside, channel tracks are 1.2 um apart, and the rows
 are ordered so that the mirror's nmos row sits beside its pmos row and the follower rows beside their MOS rows.
 The follower collectors then carry 70 to 110 fF, the mirror gates 18 fF and the mirrored terms 39 fF, and the step
-bench at tt reads 2.80% and 1.70% (`signoff sim`, tt, extracted).
+bench at tt reads 2.80% and 1.70% (`signoff sim`, tt, extracted); in CI, after the changes below, 2.44% and 1.88%.
 
 ## Drawn core: first DRC runs
 
@@ -333,7 +333,7 @@ capacitance. The loops bench at fast_hot then took 2 min 30 s (`signoff sim`).
 
 ## Drawn core: code fall disturbance up from 2.2 to 4.7% with unequal state wiring
 
-With the first balanced trunks the fall bench (code 31 to 1 under a 1 uA tone per half) read 4.41% at tt and
+With the trunks beside their stubs the fall bench (code 31 to 1 under a 1 uA tone per half) read 4.41% at tt and
 4.74% at fast_hot on the extracted core, against 1.63% and 1.10% on the schematic (`signoff sim`). Removing one
 group's extracted capacitance at a time on copies of the fast_hot deck: the six capacitors from the states to
 vss 1.51%, the states' couplings 3.68%, every other group 4.44 to 4.84%. Setting the states of half n to the
@@ -343,7 +343,8 @@ the section capacitors), and the 30-fold common-mode bias fall turned it into a 
 strips to the cap units ran only as high as each net's top unit, and C2 of half p had a strip in five columns
 where half n had four. Fix: every strip runs the whole array, each state gets as many strips as its twin (a plain
 strip in a free column), and the buses under the array alternate p and n. The fall bench then read 2.21% at tt
-and 1.74% at fast_hot (`signoff sim`, extracted). The states still differ by 12 to 20 fF to vss; strips over
+and 1.74% at fast_hot (`signoff sim`, extracted), and in CI, with the MOS in fingers of 10 um, 2.32, 3.15 and
+1.75% at tt, slow_cold and fast_hot. The states still differ by 12 to 20 fF to vss; strips over
 different plates see different neighbours, which the common-centroid map does not mirror.
 
 ## Drawn core: the output stage's start-up stopped again at slow_cold
