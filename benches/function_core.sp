@@ -1,4 +1,5 @@
 Function with the drawn core: whole macro at code 16, tones at 100 khz and 3 mhz
+* the drawn core's configuration lists core_pair alone, so the deck brings the other blocks' schematics
 .include spice/units.spice
 .include spice/ptat_ref.spice
 .include spice/bias_dac.spice
@@ -6,20 +7,5 @@ Function with the drawn core: whole macro at code 16, tones at 100 khz and 3 mhz
 .include spice/log_input.spice
 .include spice/log_output.spice
 .include spice/onevra.spice
-.include benches/macro.inc
-.param code=16
-.include benches/code.inc
-
-* 10 ua single-ended peak per tone, opposite on the two pins
-iinp_low 0 inp sin(0 10u 100k)
-iinp_high 0 inp sin(0 10u 3meg)
-iinn_low inn 0 sin(0 10u 100k)
-iinn_high inn 0 sin(0 10u 3meg)
-
-.option method=gear reltol=1e-4
-.save i(voutp) i(voutn)
-.control
-tran 10n 40u 20u 10n uic
-wrdata function.dat i(voutp) i(voutn)
-.endc
+.include benches/function.inc
 .end

@@ -139,9 +139,9 @@ def pcell(kind, params, name):
 
 
 def kit_npn():
+    """The kit's npn13G2 unit cell from sg13g2_pr.gds."""
     lib = gdstk.read_gds(str(KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
-    cells = {c.name: c for c in lib.cells}
-    return cells["npn13G2"], [c for c in cells["npn13G2"].dependencies(True)]
+    return {c.name: c for c in lib.cells}["npn13G2"]
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -231,13 +231,13 @@ def tap_device(kind, net, name):
 
 class Row:
     def __init__(self, name):
-        self.name, self.items = name, []     # (device, x, mirrored)
+        self.name, self.items = name, []     # (device, x, mirrored, PCell origin's x in its outline)
 
     def width(self):
         return max(x + d.width for d, x, _, _ in self.items) if self.items else 0.0
 
 
-def npn_row(name, units, npn, count):
+def npn_row(name, units, npn):
     """Units of a matched group, both halves interleaved p n n p, a dummy at each end.
     units: {'p': [nets...], 'n': [nets...]} in unit order."""
     pitch = 6.3        # Activ rings of neighbouring units abut
@@ -258,7 +258,6 @@ def npn_row(name, units, npn, count):
         terms = [(c, -0.5 + 3.15, 1.14, True), (b, -0.5 + 3.15, -1.13, False), (e, 0.5 + 3.15, 0.0, False)]
         dev = Device(cell, pitch, -3.33, 3.78, terms)
         row.items.append((dev, i * pitch, False, -3.15))
-        count[0] += 1
     return row
 
 
@@ -315,7 +314,7 @@ def mos_row(name, devices, tap_kind, tap_net):
 def build(out):
     subckts = read_subckts([ROOT / "spice" / "core_pair.spice", ROOT / "spice" / "units.spice"])
     devices = flatten(subckts, "core_pair")
-    npn, _ = kit_npn()
+    npn = kit_npn()
     top = gdstk.Cell("core_pair")
     lib = gdstk.Library("onevra", unit=1e-6, precision=1e-9)
 
@@ -327,7 +326,6 @@ def build(out):
         return by_path[path]
 
     # npn rows: each matched group with its twin; the follower sinks together
-    count = [0]
     rows = []
     for group in ["xt1a", "xt1b", "xt2a", "xt2b", "xt3a", "xf1.xq", "xf2.xq", "xf3.xq"]:
         units = {}
@@ -336,23 +334,24 @@ def build(out):
             for k in range(1, 17):
                 model, nets, params = take(f"x{half}.{group}.xq{k}")
                 units[half].append(nets[:3])
-        rows.append(npn_row(group.replace(".", "_"), units, npn, count))
+        rows.append(npn_row(group.replace(".", "_"), units, npn))
     sinks = {"p": [], "n": []}
     for f in ("xf1", "xf2", "xf3"):
         for half in "pn":
             for k in (1, 2):
                 sinks[half].append(take(f"x{half}.{f}.xqfb{k}")[1][:3])
-    rows.append(npn_row("qfb", sinks, npn, count))
+    rows.append(npn_row("qfb", sinks, npn))
 
     def mos(path_tail, label):
-        specs = []
+        """Both halves' copies of one MOS; the rows tie nmos bodies to vss and pmos bodies to vdda."""
+        halves = {}
         for half in "pn":
             model, nets, params = take(f"x{half}.{path_tail}")
             kind = "pmos" if "pmos" in model else "nmos"
-            specs.append((kind, um(params["w"]), um(params["l"]),
-                          dict(d=nets[0], g=nets[1], s=nets[2]), model))
-        (kind, w, l, pn, _), (_, _, _, nn, _) = specs
-        return (kind, w, l, pn, nn, label)
+            if nets[3] != {"pmos": "vdda", "nmos": "vss"}[kind]:
+                raise SystemExit(f"x{half}.{path_tail}: body on {nets[3]}, which its row does not tie")
+            halves[half] = dict(d=nets[0], g=nets[1], s=nets[2])
+        return (kind, um(params["w"]), um(params["l"]), halves["p"], halves["n"], label)
 
     pmos_a = [[mos("xm1.xd", "m1d"), mos("xm1.xo", "m1o")], [mos("xm2.xd", "m2d"), mos("xm2.xo", "m2o")],
               [mos("xtune1.xm", "tu1"), mos("xtune1.xmc", "tu1c")], [mos("xtune3.xm", "tu3"), mos("xtune3.xmc", "tu3c")]]
@@ -464,7 +463,8 @@ def build(out):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(out))
     (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"npn units {count[0]}, cap units {len(caps)}, nets on trunks {len(trunk_x)}")
+    units = sum(len(r.items) for r in rows if not r.name.startswith(("pmos", "nmos")))
+    print(f"npn units {units}, cap units {len(caps)}, nets on trunks {len(trunk_x)}")
     print(f"core_pair {x1 - x0:.1f} um by {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     print(f"MIM area {cap_area:.0f} um2")
 

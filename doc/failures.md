@@ -356,3 +356,13 @@ same place; a charge tolerance of 1e-15 C instead of the configuration's 1e-16 C
 and fullscale decks set 1e-15 for themselves, and every thd run completed (`signoff sim`, three corners). The
 cause is the one recorded above for the reference's start-up: the unit sources all turn on within a few ns, and
 which run stops depends on the step control; the start-up is still to be made gradual by design.
+
+## Drawn core: the shape search's operating point failed
+
+In the first whole run on the extracted core, 17 of the 20 cmrr samples stopped in the shape search: the .op of
+the first trial (shape 31, every leg switched the other way from the untrimmed 32 of the hints) failed through gmin
+and source stepping, while every bal .op converged. On a copy of sample 1's deck the .op converged at once at
+shape 32 and failed at shape 31 with the same hints; with the hints of the six leg drains of the shape trim left
+out it converged at once at shape 31. So the hints held those drains where a trial code does not put them. Fix:
+the shape search and the final responses leave the leg drains' hints out (cmrr.without_shape_legs); all 20
+samples then ran in CI.
