@@ -378,7 +378,6 @@ def build(out):
         raise SystemExit(f"devices not placed: {missing}")
 
     # rows centred on x = 0, stacked from the foot, a channel below each row and one on top
-    width = max(r.width() for r in rows)
     y = 0.0
     chan = []          # {"lo", "hi", "up": {net: [(x, y)]}, "down": {...}}
     placed_rows = []

@@ -1,8 +1,8 @@
 """The drawn core as it is simulated: Magic's extraction with the schematic's selft=0, shorted dummies dropped.
 
-    python3 layout/extracted.py [build/extracted/core_pair.spice] [build/extracted/core_pair.sim.spice]
+    python3 layout/extracted.py [build/magic/core_pair.spice] [build/extracted/core_pair.sim.spice]
 
-`signoff extract signoff/core_pair.toml core_pair` writes the extracted netlist of the drawing. Every npn13G2 of
+`make layout` has `signoff extract` write Magic's netlist of the drawing to build/magic, then runs this. Every npn13G2 of
 the schematic carries selft=0, which turns off the kit's self-heating network (at a few uA a unit it heats by
 millikelvins, and its thermal node makes the operating point fail: the kit's temperature limiter receives NaN
 and ngspice falls back on source stepping). An extracted device carries no such parameter, so this script
@@ -42,7 +42,7 @@ def with_selft(text):
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
-    source = Path(args[0]) if args else ROOT / "build" / "extracted" / "core_pair.spice"
+    source = Path(args[0]) if args else ROOT / "build" / "magic" / "core_pair.spice"
     target = Path(args[1]) if len(args) > 1 else ROOT / "build" / "extracted" / "core_pair.sim.spice"
     text, kept, dropped = with_selft(source.read_text())
     if kept == 0:
