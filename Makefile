@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
+EXTRACTED := build/extracted/core_pair.sim.spice
 
-.PHONY: all sizing sim test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step datasheet clean
+.PHONY: all sizing sim test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet clean
 
 all: test
 
@@ -12,7 +13,7 @@ sizing:
 	$(PYTHON) -m sizing.ptat_ref
 	$(PYTHON) -m sizing.mim
 
-sim:
+sim: $(EXTRACTED)
 	signoff sim $(CONFIG) function --corner tt
 	@cat build/signoff/onevra.sim.function/spec/table.md
 
@@ -21,6 +22,9 @@ unit:
 
 # the drawn core, build/gds/core_pair.gds, from the kit's cells and PCells, and its extraction
 # as simulated, with the schematic's selft=0 on every npn13G2
+$(EXTRACTED): layout/core_pair.py layout/pcell.py layout/extracted.py spice/core_pair.spice spice/units.spice
+	$(MAKE) layout
+
 layout:
 	$(PYTHON) layout/core_pair.py
 	signoff extract signoff/core_pair.toml core_pair -D extracted= --to build/magic --out build/magic/log
@@ -36,13 +40,13 @@ signoff-core:
 signoff-macro:
 	signoff run $(CONFIG)
 
-review:
+review: $(EXTRACTED)
 	$(PYTHON) -m onevra.review term_offset
 	$(PYTHON) -m onevra.review lift_offset
 
 # the step and the fall at the trims that put f3db near 0.9 and 1.1 mhz at tt
 # (codes 5 and 11 in the ftrim search at tt)
-step-trims:
+step-trims: $(EXTRACTED)
 	signoff sim $(CONFIG) step fall --corner tt --at trim=5,11
 
 # each block's shortest bench at the crossings of the supply, temperature,
@@ -50,15 +54,24 @@ step-trims:
 CROSSING_CORNERS := slow_cold,fast_hot_low,fast_hot_wcs,slow_cold_bcs
 CROSSING_BENCHES := startup trim ptat_levels dac_settle function ftrim loops vce step
 
-crossings:
+crossings: $(EXTRACTED)
 	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	@cat build/crossings/spec/table.md
 
 # the step bench on every mismatch sample after its trims, outside ci (about
 # 15 minutes on 8 cores); least.py lists the five of least rejection
-mismatch-step:
+mismatch-step: $(EXTRACTED)
 	signoff sim sweeps/mismatch.toml trimmed --corner tt --samples 20 --out build/mismatch
 	$(PYTHON) sweeps/least.py build/mismatch/spec/values.csv
+
+# the transistors' thd at code 31 at the single-ended peak where the model reads 1%, outside ci
+MODEL_LOG := build/model/spec/model/tt/command.log
+
+model-thd: $(EXTRACTED)
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	peak=$$(sed -n 's/^thd_peak_ua = //p' $(MODEL_LOG)); \
+	test -n "$$peak" || { echo "no thd_peak_ua in $(MODEL_LOG)"; exit 1; }; \
+	signoff sim sweeps/model_thd.toml thd_peak --corner tt --at peak=$${peak}u --out build/model_thd
 
 datasheet:
 	$(PYTHON) doc/plots.py

@@ -70,6 +70,21 @@ def fall(spec, out):
     figure.savefig(out / "fall.png")
 
 
+def noise(spec, out):
+    folder = spec / "model" / "tt"
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for name, label in (("transistors", "transistors, extracted core"), ("model", "model")):
+        freq, (density,) = measure.read_wrdata(folder / f"model_spectrum_{name}.dat", 1)
+        axis.loglog(freq, density * 1e12, label=label)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (pA/rtHz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("model bench, tt, code 1: differential output noise density", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "noise.png")
+
+
 # drawing layers of the layout plot: (layer, datatype), colour, opacity
 LAYOUT_LAYERS = [((67, 0), "0.75", 1.0, "Metal5: bottom plates, dummies"),
                  ((36, 0), "tab:blue", 0.8, "MIM"),
@@ -111,6 +126,7 @@ def main():
     response(spec, out)
     step(spec, out)
     fall(spec, out)
+    noise(spec, out)
     layout(build / "gds" / "core_pair.gds", out)
 
 

@@ -472,3 +472,49 @@ def read_wrdata(path, columns, complex_values=False):
     else:
         values = data[:, 1::2]
     return scale, values.T.copy()
+
+
+def node_capacitance(freqs, admittances):
+    """Capacitance of a node from its admittance at two or more frequencies.
+
+    w Im Y = C w^2 - b, where b is what an integrator loop left on the node feeds back as 1/w, so a
+    least-squares line of w Im Y against w^2 removes it.
+    """
+    freqs = _array("freqs", freqs)
+    try:
+        admittances = np.asarray(admittances, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError("admittances are not numeric") from error
+    if admittances.shape != freqs.shape:
+        raise MeasureError(f"{freqs.size} frequencies and {admittances.size} admittances")
+    if not np.all(np.isfinite(admittances)):
+        raise MeasureError("admittances hold non-finite values")
+    if np.any(freqs <= 0) or np.unique(freqs).size < 2:
+        raise MeasureError("at least two different positive frequencies are needed")
+    omega = 2 * np.pi * freqs
+    capacitance = float(np.polyfit(omega**2, admittances.imag * omega, 1)[0])
+    if capacitance <= 0:
+        raise MeasureError(f"node capacitance of {capacitance:g} F is not positive")
+    return capacitance
+
+
+def emission_voltage(vbe, ic, at):
+    """n Vt of a junction: d Vbe / d ln Ic at the current `at`, from a swept Ic-Vbe record."""
+    vbe = _array("vbe", vbe)
+    ic = _array("ic", ic)
+    at = _positive("at", at)
+    if vbe.size != ic.size:
+        raise MeasureError(f"vbe has {vbe.size} points and ic has {ic.size}")
+    if vbe.size < 5:
+        raise MeasureError("too few points for a slope")
+    if np.any(np.diff(vbe) <= 0):
+        raise MeasureError("vbe is not sorted ascending")
+    if np.any(ic <= 0) or np.any(np.diff(ic) <= 0):
+        raise MeasureError("ic must be positive and rise with vbe")
+    if not ic[0] < at < ic[-1]:
+        raise MeasureError(f"{at:g} A is outside the sweep {ic[0]:g} to {ic[-1]:g} A")
+    log_ic = np.log(ic)
+    k = int(np.searchsorted(ic, at))
+    window = slice(max(k - 2, 0), min(k + 2, ic.size))
+    slope = np.polyfit(vbe[window], log_ic[window], 1)[0]
+    return float(1 / slope)

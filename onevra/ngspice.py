@@ -242,6 +242,25 @@ def pin_name(group, k):
     return group if group == "zero" else f"{group}{k}"
 
 
+# norton sources at the input pins and the next stage at the outputs
+PIN_LOADS = [
+    "rsp inp nsp 1meg",
+    "csp nsp 0 1u",
+    "cpp inp 0 1p",
+    "rsn inn nsn 1meg",
+    "csn nsn 0 1u",
+    "cpn inn 0 1p",
+    "",
+    "voutp loadp 0 1.2",
+    "rloadp outp loadp 50",
+    "cloadp outp 0 2p",
+    "voutn loadn 0 1.2",
+    "rloadn outn loadn 50",
+    "cloadn outn 0 2p",
+    "",
+]
+
+
 def fixture(codes):
     """The bench fixture of benches/macro.inc with steady supplies, for .op and .ac.
 
@@ -254,20 +273,7 @@ def fixture(codes):
         "vddd vddd 0 dc {vddd}",
         f"xdut vdda vddd 0 inp inn outp outn {pins} onevra",
         "",
-        "rsp inp nsp 1meg",
-        "csp nsp 0 1u",
-        "cpp inp 0 1p",
-        "rsn inn nsn 1meg",
-        "csn nsn 0 1u",
-        "cpn inn 0 1p",
-        "",
-        "voutp loadp 0 1.2",
-        "rloadp outp loadp 50",
-        "cloadp outp 0 2p",
-        "voutn loadn 0 1.2",
-        "rloadn outn loadn 50",
-        "cloadn outn 0 2p",
-        "",
+        *PIN_LOADS,
     ]
     for group in WIDTHS:
         for k, level in enumerate(bits(group, codes[group])):
