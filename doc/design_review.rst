@@ -54,7 +54,10 @@ First review
      - medium
      - n V_t from the slope of ln Ic against Vbe of a unit npn at the corner.
      - model bench at fast_hot.
-     - not run yet, the model is not built
+     - n V_t of a unit npn13G2 at I_tune / 16 reads 26.48 mV at tt, 23.99 mV at slow_cold (n = 1.019 against
+       kT/q) and 31.90 mV at fast_hot; with it, the capacitances of the circuit and the term mirrors' gains the
+       model's f3db lies 2.33, 2.24 and 2.10% below the transistors' (model bench, ``signoff sim``, extracted
+       core). Met.
    * - R5
      - A 1 MOhm resistor to ground at the pin leaks 1.5 uA of the 4 uA bias at code 1.
      - medium
@@ -133,7 +136,10 @@ First review
      - medium
      - Plant section 2 made lossy by an I_tune leg instead.
      - the patch applied, function at every corner.
-     - not run yet, the planted faults come later
+     - The fault lossy_section2 (an I_tune unit on the cap node of section 2, schematic and drawing, rebuilt by
+       ``make layout``) reads -3.61, -3.45 and -3.70 dB at tt, slow_cold and fast_hot (function bench,
+       ``signoff sim`` on the faulted copy, its own extracted core), so function_gain fails at every corner. It
+       is a [[fault]] of the macro's configuration.
    * - R15
      - Trimming the cell's resistor gives a top step of 7.9%.
      - medium
@@ -259,3 +265,78 @@ put it at 169 MHz but cost up to 7 dB of CM rejection, and was dropped. The step
 bench: 2.9, 3.0 and 2.3% at tt, slow_cold and fast_hot), so the pole aim is recorded as missed, not the rows.
 Checked again on the extracted core: the mirror gates carry 17 to 20 fF of wiring and the mirrored term
 collectors 39 to 42 fF (layout/extracted.py's netlist), and the step rows read 2.4, 2.9 and 1.8% (CI).
+
+Review of the drawn core
+------------------------
+
+Held after the core was drawn, by reading the circuit as built, a clean-clone CI run and the plan for the model,
+the sequencer and the planted faults. Figures are from single-bench runs (``signoff sim``) with the extracted
+core unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R22
+     - CI took 47.5 minutes and 344 CPU-minutes on 8 cores, past the 240 CPU-minutes that fit two hours on two
+       cores, before the model, the sequencer and the faults.
+     - high
+     - Budget CI at 240 CPU-minutes; aim the logic fault at logic_bench alone; the transistors' THD at the
+       model's 1% point is a make target outside CI; a gradual start-up to bring chgtol back to its default.
+     - the CPU time of each group of a clean-clone ``.ci/run``.
+     - not measured yet with the model and the circuit faults in CI
+   * - R23
+     - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
+       aimed elsewhere is not caught; a fault inside core_pair that patches only the schematic changes nothing
+       that the benches simulate.
+     - medium
+     - The fault c2_units patches the schematic and the layout script alike and its build is ``make layout``;
+       it is aimed at f3db_trimmed.
+     - the fault in CI; ftrim at every corner on the faulted copy; the model bench on the faulted copy.
+     - ftrim on the faulted copy (``signoff sim``): trim code 0 and 1.043 / 1.036 MHz at tt, code 3 and 1.006 /
+       1.000 MHz at slow_cold, code 0 and 1.282 / 1.272 MHz at fast_hot (codes 1 / 31), so f3db_trimmed fails at
+       fast_hot only; flatness stays under 0.39 dB. DRC and LVS of the faulted drawing pass (372 devices). At
+       trim code 8 the model reads 1.471 MHz against the transistors' 1.517 MHz at tt, code 1, against 0.976
+       and 1.000 MHz without the fault.
+   * - R24
+     - A model that takes C from w times l is 10% off at slow_cold and fast_hot, where the kit scales cap_cmim per
+       area, and the junctions on each node add 1 to 2%.
+     - medium
+     - Each state node's capacitance from an .ac of the macro at the corner, with the other states of its half
+       held at AC ground.
+     - model bench, every corner.
+     - C_1 / C_2 / C_3 of half p at code 1: 22.80 / 46.54 / 23.05 pF at tt, 25.24 / 51.09 / 25.32 pF at
+       slow_cold, 20.26 / 42.01 / 20.77 pF at fast_hot, against 22.5 / 45 / 22.5 pF from w and l. model_f3db
+       is met at every corner (-2.33% worst).
+   * - R25
+     - Shot noise on the states alone reads the model's noise about 4 dB low, and the DAC's noise at one output
+       reads it high, since the shared mirror cancels in the differential output.
+     - medium
+     - State densities from the core_pair devices' noise in each state node held at AC ground; the input
+       density from the difference of the two DAC outputs and the input stage; an output density from the
+       output stage; project row model_noise at 1 dB.
+     - model bench, every corner.
+     - Model 10.53, 10.10 and 10.78 nA against the transistors' 11.07, 10.63 and 11.34 nA at tt, slow_cold and
+       fast_hot: 0.44, 0.45 and 0.44 dB. Met.
+   * - R26
+     - The platform's fill cells hold decaps that are not clean after detailed routing.
+     - medium
+     - FILL_CELLS without decaps, CTS_CLUSTER_SIZE at most 8 and a hold margin.
+     - flow bench, violations row.
+     - not run yet, the sequencer is not built
+   * - R27
+     - ``make sim``, the first command of the README, stops on a fresh clone, because the extracted core that
+       every bench simulates is written only by ``make layout``.
+     - low
+     - Every make target that simulates depends on the extracted netlist, which ``make layout`` writes when it
+       is missing or older than the layout script or the core's schematic.
+     - ``make sim`` on a fresh clone.
+     - On a fresh clone ``make sim`` ran ``make layout`` and then the function bench at tt, and printed the
+       results table (-0.129 dB and 31.2 dB) in 6 minutes on 8 cores. Fixed.
+

@@ -61,17 +61,25 @@ core was drawn.
 | Reference start-up | at most 20 us | 14.8 us worst | startup |
 | Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.6 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
 | S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 58.3 dB worst | im3 |
+| Model f3db against the transistors, codes 1 and 31 | at most 5% | -2.33% worst (tt, code 1) | model |
+| Model noise against the transistors, code 1 * | at most 1 dB | 0.45 dB worst (slow_cold) | model |
+| Input range on the model (stretch) | at least 75 dB | 89.2 dB worst (slow_cold) | model |
 
 The drawn core alone (signoff/core_pair.toml, same CI run) is clean in DRC, matches its schematic in LVS (378
 devices and 17 ports), and keeps the passband gain at 100 kHz, code 16, within -0.24 to +0.05 dB (tt, slow_cold,
 fast_hot) with the extracted core; its planted fault, a cap unit of half n on the C1 net of half p, is caught by
-LVS. Rows not met and parts not built yet stand in `signoff/pending`, with their figures and reasons. The model,
-the test-mode sequencer and its logic flow are not built yet.
+LVS. Two planted faults of the core, each in its schematic and its drawing and rebuilt by `make layout`, are
+[[fault]] entries of the macro's configuration: C2 on 3 of its 6 units (aimed at f3db_trimmed, which the trim
+search misses at fast_hot) and an I_tune unit on the cap node of section 2 (aimed at function_gain). The
+Verilog-A model (model/onevra.va) takes its parameters from block and macro simulations at each corner and is
+compared with the transistors in the model bench. Rows not met and parts not built yet stand in
+`signoff/pending`, with their figures and reasons. The test-mode sequencer and its logic flow are not built
+yet.
 
 ## Use
 
-`signoff` is the project's sign-off command and a tool the project needs, along with ngspice, KLayout (for the
-kit's PCells), the Python package gdstk and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is its verdict, and
+`signoff` is the project's sign-off command and a tool the project needs, along with ngspice, OpenVAF (for the
+model), KLayout (for the kit's PCells), the Python package gdstk and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are
 two configurations: signoff/core_pair.toml judges the drawn core alone (DRC, LVS, extraction, one row and its
 planted fault), and signoff/onevra.toml the whole macro with that core extracted.
@@ -84,7 +92,8 @@ Build everything from source, run the unit tests and the whole sign-off, as CI d
 
     make test
 
-`make layout` draws the core (build/gds/core_pair.gds, from layout/core_pair.py), extracts it with `signoff
+`make sim` and every other target that simulates first run `make layout` when the extracted core is missing or
+older than its sources. `make layout` draws the core (build/gds/core_pair.gds, from layout/core_pair.py), extracts it with `signoff
 extract` and writes the netlist that both configurations simulate (build/extracted/core_pair.sim.spice: Magic's
 extraction with the schematic's selft=0 on every npn13G2 and the shorted row-end dummies left out, as LVS leaves
 them out). The benches probe the core's inner nets by their flat extracted names (xp_n1 for xp.n1), so they run on
@@ -99,7 +108,8 @@ Two longer sweeps run outside CI, each in about 15 minutes on 8 cores, and their
 datasheet. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature, process
 and passive ranges that the sign-off corners leave out (sweeps/crossings.toml). `make mismatch-step` runs the cmrr
 searches and then the step bench with the chosen trims on each of the 20 mismatch samples (sweeps/mismatch.toml),
-and lists the five samples of least rejection.
+and lists the five samples of least rejection. `make model-thd` runs the model bench at tt and then the
+transistors' THD at code 31 at the single-ended peak where the model reads 1% (sweeps/model_thd.toml).
 
 ## Repository
 
@@ -109,8 +119,9 @@ and lists the five samples of least rejection.
 | sizing/ | the device tables (Ic-Vbe of npn13G2, gm/ID of sg13_hv MOS) and the sizing scripts |
 | layout/ | core_pair.py (gdstk), the kit's PCells one at a time (pcell.py), the simulated netlist (extracted.py) |
 | benches/ | ngspice decks and the fixture they share |
-| onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim) and the review runs |
+| onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim, model) and the review runs |
+| model/ | onevra.va, the Verilog-A model of one half |
 | signoff/ | the macro's configuration, the drawn core's configuration, the copied limits and the pending list |
-| sweeps/ | configurations of the sweeps outside CI (crossings, mismatch step) and their listing script |
+| sweeps/ | configurations of the runs outside CI (crossings, mismatch step, model THD) and a listing script |
 | tests/ | unit tests of the measurement and layout code, faults/ (planted patches) |
 | doc/ | datasheet, design review, design failures |

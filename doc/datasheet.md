@@ -78,9 +78,12 @@ section Drawn core compares them with the schematic figures of the core before i
 | Reference start-up | at most 20 us | 14.8 us worst | startup |
 | Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.6 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
 | S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 58.3 dB worst | im3 |
+| Model f3db against the transistors, codes 1 and 31 | at most 5% | -2.33% worst (tt, code 1) | model |
+| Model noise against the transistors, code 1 * | at most 1 dB | 0.45 dB worst (slow_cold) | model |
+| Input range on the model (stretch) | at least 75 dB | 89.2 dB worst (slow_cold) | model |
 
-The full-scale headroom is not met and stands in the pending list with its figures. The model, the test-mode
-sequencer and its logic flow are not built yet, so their rows are not measured.
+The full-scale headroom is not met and stands in the pending list with its figures. The test-mode sequencer and
+its logic flow are not built yet, so their rows are not measured.
 
 ## Bias edges
 
@@ -246,6 +249,127 @@ move by at most 0.9 points, the fall most, as the states of the two halves still
 (70 to 94 fF) and sink bases (37 fF), and are now the least margins, 47.9 to 50.1 degrees at slow_cold (loops
 bench). The mismatch rows are over other draws (see Mismatch) and keep their margins. The core gain of the drawn
 core's own configuration reads -0.13, +0.05 and -0.24 dB (signoff/core_pair.toml, same CI run).
+
+## Model
+
+model/onevra.va is one half of the filter in Verilog-A for OpenVAF, externally linear from the X current to
+the output current. Two instances with opposite inputs and one bias make the macro. Each half reads the current
+into its input pin and its bias pin, both held near 0 V through 1 Ohm, and sinks its output current from the out
+pin as Q_o does. With the bias I_b (4 uA times the code) and the input current i_in, the X current is
+
+    u = (1 + lambda) I_b + i_in
+
+Q_i and its feedback loop are one pole. Its collector current i_q = I_ref exp(v_q / n V_t) follows u through
+
+    C_x dv_q/dt = u - i_q
+
+so i_q tracks u with a bandwidth of i_q / (2 pi n V_t C_x) and can never fall below zero. This is the input's
+soft compression as the X current nears zero, which sets the 1% THD point. The three sections of the leapfrog
+follow "Noise and Power Reduction in Filters Through the Use of Adjustable Biasing", Section II.A, Eq. (5),
+with the state currents x1 to x3 and tau_k = C_k n V_t / I_tune:
+
+    tau_1 dx1/dt = i_q - m_1 k x2 - x1
+    tau_2 dx2/dt = x1 - m_2 x3
+    tau_3 dx3/dt = k x2 - x3
+    i_out = g_o x3
+
+k is the I_g of the section 2 follower over I_tune, m_1 and m_2 are the gains of the term mirrors that push
+the feedback of sections 2 and 3 back into sections 1 and 2, and g_o is Q_o's 32 units over Q_ef1's 16 times
+Q_ef1's I_g over I_tune. At DC x3 = u / 2 and the half's current gain is g_o / 2, about 1.
+
+The model holds five noise current sources. The state sources add x_k i_n,k / I_tune to section k, where i_n,k
+has the density S_k of the current into that state node when all three state nodes are held at AC ground, so
+each state's noise scales with the state as the shot noise of its terms does. The input source (S_in) adds to u,
+and the output source (S_out) adds to the output current. Every source is white, at the density that gives the
+transistors' integrated noise from 1 kHz to 3 MHz.
+
+### Parameters
+
+The model bench (onevra/model.py) takes every parameter from simulations at the corner, through the runner's
+header and netlist, with the trim at code 8:
+
+| Parameter | Taken from |
+|---|---|
+| I_tune, k | transient of ptat_ref loaded by a unit source at the cap-node level (1.3 V) and by an untrimmed follower source at 1.5 V |
+| n V_t | slope of ln Ic against Vbe of one npn13G2 unit at I_tune / 16 |
+| lambda | lift mirror over bias mirror of half p in bias_dac (156 over 208 um) |
+| DAC unit | bias_dac with ptat_ref and the level shifters, outputs held at 1.65 V, at codes 1 and 31 |
+| C_1, C_2, C_3 | .ac of the macro at its operating point, with an AC current into each state node while the other two of its half are held at AC ground: the slope of w Im Y against w^2 from 0.5 to 2 MHz, at each code |
+| m_1, m_2 | operating point of the macro: output over diode finger current of each term mirror, found by their nets in the extracted core |
+| C_x | bandwidth of the input loop at code 1, from the emitter voltage of Q_i against the input current, C_x = u / (2 pi n V_t f_3dB) |
+| S_1, S_2, S_3 | .noise of the macro at code 1 with the three state nodes of half p held at AC ground through 1 F: the core_pair devices' noise in each short |
+| S_out | the same run, the log_output devices' noise in the output current |
+| S_in | half the density of the difference of the two DAC outputs (bias_dac block, code 1), in which the shared mirror and the reference cancel, plus the log_input devices' noise in the short of state 1, referred to the X current |
+
+The cap-node capacitances are read from the circuit and not from w and l, because the kit scales cap_cmim per
+area by 0.9 and 1.1 at its cap corners, and the terms' junctions and the wiring add 2 to 6%. C_1 rises by about
+1 pF from code 1 to code 31, where the input loop, five times faster, holds the emitter of the input term
+stiffer.
+
+Values from the model bench (`signoff sim`, one corner each, extracted core, code 1, half p; half n within
+0.2%):
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| I_tune | 3.749 uA | 3.083 uA | 4.978 uA |
+| k | 0.9938 | 0.9983 | 0.9948 |
+| n V_t | 26.48 mV | 23.99 mV (n = 1.019) | 31.90 mV |
+| DAC unit, code 1 / 31 | 4.099 / 4.080 uA | 3.702 / 3.687 uA | 4.583 / 4.555 uA |
+| C_1 / C_2 / C_3 | 22.80 / 46.54 / 23.05 pF | 25.24 / 51.09 / 25.32 pF | 20.26 / 42.01 / 20.77 pF |
+| C_1 at code 31 | 23.77 pF | 26.09 pF | 21.47 pF |
+| m_1 / m_2 | 1.0147 / 1.0146 | 1.0047 / 1.0046 | 1.0250 / 1.0248 |
+| C_x | 1.450 pF | 1.413 pF | 1.646 pF |
+| sqrt S_1 / S_2 / S_3 | 2.68 / 2.68 / 1.84 pA/rtHz | 2.43 / 2.43 / 1.67 pA/rtHz | 3.08 / 3.11 / 2.11 pA/rtHz |
+| sqrt S_in / S_out | 2.04 / 2.94 pA/rtHz | 1.94 / 2.94 pA/rtHz | 2.16 / 2.88 pA/rtHz |
+
+### Agreement
+
+The model against the transistors with the extracted core, both at trim code 8 (model bench, `signoff sim`,
+extracted core):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| f3db, transistors, code 1 / 31 | 0.9997 / 0.9912 MHz | 0.8221 / 0.8171 MHz | 1.2300 / 1.2167 MHz |
+| f3db, model, code 1 / 31 | 0.9763 / 0.9714 MHz | 0.8037 / 0.8008 MHz | 1.2042 / 1.1958 MHz |
+| f3db error (model_f3db, at most 5%) | -2.33% | -2.24% | -2.10% |
+| Output noise, code 1, transistors / model | 11.07 / 10.53 nA | 10.63 / 10.10 nA | 11.34 / 10.78 nA |
+| Noise error (model_noise, at most 1 dB) | 0.44 dB | 0.45 dB | 0.44 dB |
+| Single-ended peak at 1% THD, code 31, 100 kHz | 228.9 uA | 207.3 uA | 255.3 uA |
+| Input range (input_range, stretch, at least 75 dB) | 89.6 dB | 89.2 dB | 90.2 dB |
+
+The model reads the corner about 2% low at every corner. The term mirrors' gains account for 1% at tt (the
+model gave 0.9669 MHz at code 1 with m_1 = m_2 = 1). The rest was not traced; the fast poles of the loops, which
+the model leaves out, add phase near the corner. The model's noise is 0.44 dB low. Its sources are independent,
+while the noise of a follower reaches both sections that it drives; that correlation was not measured.
+
+The input range runs from the input whose differential output equals the model's noise at code 1 (0 dB S/N) to
+the single-ended peak at which the model's THD at 100 kHz reaches 1% at code 31, both as differential rms. The
+1% point lies at 1.033 to 1.036 times the X current of the code, where the troughs of i_q begin to flatten.
+`make model-thd` runs the model bench at tt and then the thd bench's transistors at code 31 at that peak:
+
+| Run (tt, code 31, 100 kHz) | Single-ended peak | THD |
+|---|---|---|
+| model (model bench) | 228.9 uA | 1.0% |
+| transistors, extracted core (`make model-thd`) | 228.9 uA | 3.37% |
+| transistors, extracted core (thd_peak bench of sweeps/model_thd.toml, `signoff sim`) | 221.3 uA | 2.76% |
+| transistors, extracted core (the same) | 214.0 uA | 2.13% |
+
+The circuit compresses earlier than the model: its THD passes 1% below 214 uA, 0.967 of the X current, where
+the model still reads well under 1%. The model's 1% point is therefore at least 7% high in amplitude, and its
+input range at least 0.6 dB high. The circuit's own 1% point was not searched, and what distorts it before the
+X current reaches zero was not traced. The model's input pole is a small-signal figure, the bandwidth of the
+input loop at code 1.
+
+
+![Output noise of the model and the transistors](noise.png)
+
+The differential output noise density at code 1, tt (model bench, extracted core).
+
+With the fault c2_units planted (C2 on 3 of its 6 units in both halves, drawing and schematic), the model bench
+on the faulted copy reads, at trim code 8: transistors 1.517 / 1.503 MHz and model 1.471 / 1.460 MHz at tt
+(codes 1 / 31), 1.249 / 1.239 and 1.211 / 1.204 MHz at slow_cold, 1.869 / 1.843 and 1.811 / 1.793 MHz at
+fast_hot (`signoff sim`, extracted faulted core). The model's corner moves with the circuit's, by 1.5 times,
+and stays within 3.1% of it.
 
 ## Blocks
 

@@ -366,3 +366,25 @@ shape 32 and failed at shape 31 with the same hints; with the hints of the six l
 out it converged at once at shape 31. So the hints held those drains where a trial code does not put them. Fix:
 the shape search and the final responses leave the leg drains' hints out (cmrr.without_shape_legs); all 20
 samples then ran in CI.
+
+## Model: state capacitance read where the input loop still moves
+
+The first model bench read each state node's capacitance from its admittance between 5 and 20 MHz, where the
+ladder's own feedback falls as 1/w and a fit removes it. C1 then read 23.0 pF at code 1 and 23.9 pF at code 31,
+and the model's f3db lay 3.5% below the transistors' at tt. At those frequencies the input loop (30 MHz at code 1,
+160 MHz at code 31) no longer holds the emitter of the input term, and its phase enters Im Y at node 1. The X
+node's admittance read the same way gave a negative capacitance. Fix: each state node is read from 0.5 to 2 MHz
+with the other two states of its half held at AC ground through 1 F, so that no loop of the ladder closes through
+it, and C_x is taken from the input loop's bandwidth instead. With the term mirrors' gains (1.015 at tt) as
+parameters too, the model's f3db lies 2.0 to 2.3% below the transistors' at every corner (model bench, `signoff
+sim`, extracted core).
+
+## Model: per-device noise that ngspice did not keep
+
+The noise densities come from the integrated noise of each device in ngspice's noise2 plot. In the macro's noise
+run that plot held only the totals: ngspice keeps the devices' own figures only when the noise command is given a
+number of points per summary. Two further traps sat in the list that it then printed: the kit's OSDI devices print
+a total of their own beside their generators that does not add up (in a test circuit of one npn and one nmos,
+the nmos's own total read 1.0e-5 V where the whole run's total was 3.7e-6 V), and the r3_cmc resistors name their generators with spaces ("body thermal noise"). Fix: the
+noise commands end in 1, the devices' totals are left out and every generator is read, names with spaces too. The
+generators then add up to the run's total in each of the five runs (tt, code 1).
