@@ -139,7 +139,8 @@ First review
      - The fault lossy_section2 (an I_tune unit on the cap node of section 2, schematic and drawing, rebuilt by
        ``make layout``) reads -3.61, -3.45 and -3.70 dB at tt, slow_cold and fast_hot (function bench,
        ``signoff sim`` on the faulted copy, its own extracted core), so function_gain fails at every corner. It
-       is a [[fault]] of the macro's configuration.
+       is a [[fault]] of the macro's configuration, caught in CI by function_gain at every corner (-3.45 to
+       -3.70 dB).
    * - R15
      - Trimming the cell's resistor gives a top step of 7.9%.
      - medium
@@ -290,7 +291,11 @@ core unless the entry names another run.
      - Budget CI at 240 CPU-minutes; aim the logic fault at logic_bench alone; the transistors' THD at the
        model's 1% point is a make target outside CI; a gradual start-up to bring chgtol back to its default.
      - the CPU time of each group of a clean-clone ``.ci/run``.
-     - not measured yet with the model and the circuit faults in CI
+     - Clean-clone ``.ci/run`` with the model and both circuit faults, 8 cores: 60 minutes wall, 407
+       CPU-minutes of user time. By group (CPU time of the processes in each run folder): the macro's spec 355
+       minutes, its faults 31 (c2_units 20, lossy_section2 10), the drawn core's configuration 12, the build
+       and unit tests 4. The model bench takes 17, the cmrr samples 126 and macro_startup's 24 runs 53. Not met:
+       on two cores this run would take over two hours.
    * - R23
      - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
        aimed elsewhere is not caught; a fault inside core_pair that patches only the schematic changes nothing
@@ -303,7 +308,7 @@ core unless the entry names another run.
        1.000 MHz at slow_cold, code 0 and 1.282 / 1.272 MHz at fast_hot (codes 1 / 31), so f3db_trimmed fails at
        fast_hot only; flatness stays under 0.39 dB. DRC and LVS of the faulted drawing pass (372 devices). At
        trim code 8 the model reads 1.471 MHz against the transistors' 1.517 MHz at tt, code 1, against 0.976
-       and 1.000 MHz without the fault.
+       and 1.000 MHz without the fault. In CI the fault is caught by f3db_trimmed at fast_hot, 1.282 MHz.
    * - R24
      - A model that takes C from w times l is 10% off at slow_cold and fast_hot, where the kit scales cap_cmim per
        area, and the junctions on each node add 1 to 2%.

@@ -255,7 +255,8 @@ core's own configuration reads -0.13, +0.05 and -0.24 dB (signoff/core_pair.toml
 model/onevra.va is one half of the filter in Verilog-A for OpenVAF, externally linear from the X current to
 the output current. Two instances with opposite inputs and one bias make the macro. Each half reads the current
 into its input pin and its bias pin, both held near 0 V through 1 Ohm, and sinks its output current from the out
-pin as Q_o does. With the bias I_b (4 uA times the code) and the input current i_in, the X current is
+pin as Q_o does. With the bias I_b (the DAC unit, about 4 uA, times the code) and the input current i_in, the X
+current is
 
     u = (1 + lambda) I_b + i_in
 
@@ -275,7 +276,7 @@ with the state currents x1 to x3 and tau_k = C_k n V_t / I_tune:
 
 k is the I_g of the section 2 follower over I_tune, m_1 and m_2 are the gains of the term mirrors that push
 the feedback of sections 2 and 3 back into sections 1 and 2, and g_o is Q_o's 32 units over Q_ef1's 16 times
-Q_ef1's I_g over I_tune. At DC x3 = u / 2 and the half's current gain is g_o / 2, about 1.
+Q_ef1's I_g over I_tune. At DC x3 = u / (m_1 + m_2), so the half's current gain is g_o / (m_1 + m_2), about 1.
 
 The model holds five noise current sources. The state sources add x_k i_n,k / I_tune to section k, where i_n,k
 has the density S_k of the current into that state node when all three state nodes are held at AC ground, so
@@ -302,12 +303,13 @@ header and netlist, with the trim at code 8:
 | S_in | half the density of the difference of the two DAC outputs (bias_dac block, code 1), in which the shared mirror and the reference cancel, plus the log_input devices' noise in the short of state 1, referred to the X current |
 
 The cap-node capacitances are read from the circuit and not from w and l, because the kit scales cap_cmim per
-area by 0.9 and 1.1 at its cap corners, and the terms' junctions and the wiring add 2 to 6%. C_1 rises by about
-1 pF from code 1 to code 31, where the input loop, five times faster, holds the emitter of the input term
-stiffer.
+area by 0.9 and 1.1 at its cap corners. Against w and l at the corner's scale, C_2 and C_3 read 2.0 to 3.5% more
+(the terms' junctions and the wiring), and C_1 at code 1 reads -0.2 to +1.7%. C_1 reads about 1 pF more at code
+31 than at code 1. The emitter of its input term sits on the input loop, five times faster at code 31; the
+difference was not traced further.
 
-Values from the model bench (`signoff sim`, one corner each, extracted core, code 1, half p; half n within
-0.2%):
+Values from the model bench in the CI run of the Performance section (extracted core, code 1, half p; half n
+within 0.2%), the same as single runs of the bench at each corner:
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -324,8 +326,7 @@ Values from the model bench (`signoff sim`, one corner each, extracted core, cod
 
 ### Agreement
 
-The model against the transistors with the extracted core, both at trim code 8 (model bench, `signoff sim`,
-extracted core):
+The model against the transistors with the extracted core, both at trim code 8 (model bench, same CI run):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -363,7 +364,9 @@ input loop at code 1.
 
 ![Output noise of the model and the transistors](noise.png)
 
-The differential output noise density at code 1, tt (model bench, extracted core).
+The differential output noise density at code 1, tt (model bench, CI run, extracted core). The transistors'
+flicker noise below about 50 kHz is spread over the band by the model's white sources, whose densities give the
+same integrated noise from 1 kHz to 3 MHz, less the 0.44 dB above.
 
 With the fault c2_units planted (C2 on 3 of its 6 units in both halves, drawing and schematic), the model bench
 on the faulted copy reads, at trim code 8: transistors 1.517 / 1.503 MHz and model 1.471 / 1.460 MHz at tt
