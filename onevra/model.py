@@ -86,12 +86,9 @@ vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
 vddd vddd 0 dc {vddd} pwl(0 0 2u {vddd})
 xref vdda vddd 0 t0 t1 t2 t3 vbb vcol vtp vtpc vbn idac ptat_ref
 TRIMS
-xunit a vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
-xunitc unit vtpc a vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u
+UNIT
 vunit unit 0 1.3
-xg g vtp vdda vdda sg13_hv_pmos w=39.6u l=6u as=13.5p ad=13.5p ps=79.88u pd=79.88u
-xgc trimmed vtpc g vdda sg13_hv_pmos w=39.6u l=1u as=13.5p ad=13.5p ps=79.88u pd=79.88u
-xsink trimmed vbn 0 s0 s1 s2 s3 s4 s5 trim_sink
+FOLLOWER
 vtrimmed trimmed 0 1.5
 SHAPE
 
@@ -107,6 +104,26 @@ xpd idac idac vdda vdda sg13_hv_pmos w=10u l=2u as=3.1p ad=3.1p ps=20.62u pd=20.
 """
 
 
+def schematic_devices(path, subckt, names, nets, prefix):
+    """Device lines of a subcircuit of the schematic, nets renamed and instances prefixed.
+
+    The unit sources live inside the drawn core, whose flat extraction holds no subcircuit to
+    instantiate, so the reference's loads are taken from the schematic lines themselves."""
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt\s+{subckt}\b.*?$(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise SimulationError(f"no {subckt} in {Path(path).name}")
+    lines = {}
+    for line in body.group(1).splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].lower() in names:
+            words = [prefix + words[0]] + [nets.get(word, word) if "=" not in word else word for word in words[1:]]
+            lines[words[0]] = " ".join(words)
+    if len(lines) != len(names):
+        raise SimulationError(f"{subckt} does not hold {', '.join(names)}")
+    return "\n".join(lines.values())
+
+
 def logic_levels(prefix, pins, value):
     lines = []
     for k, pin in enumerate(pins):
@@ -117,7 +134,12 @@ def logic_levels(prefix, pins, value):
 
 def reference(setup, trim):
     """I_tune from a unit source and I_g of an untrimmed follower source, on the reference at the corner."""
-    block = REFERENCE_BLOCK.replace("TRIMS", logic_levels("trim", ["t0", "t1", "t2", "t3"], trim))
+    unit = schematic_devices(ROOT / "spice" / "units.spice", "unit_source", ("xm", "xmc"),
+                             {"g": "unit_g", "out": "unit"}, "xunit_")
+    follower = schematic_devices(ROOT / "spice" / "core_pair.spice", "follower_trim", ("xmg", "xmgc", "xtrim"),
+                                 {"g": "trimmed_g", "c": "trimmed", "vss": "0"}, "xfollower_")
+    block = REFERENCE_BLOCK.replace("UNIT", unit).replace("FOLLOWER", follower)
+    block = block.replace("TRIMS", logic_levels("trim", ["t0", "t1", "t2", "t3"], trim))
     block = block.replace("SHAPE", logic_levels("shape", [f"s{k}" for k in range(6)], UNTRIMMED["shape"]))
     text = "\n".join([
         "model: reference currents at the corner",
@@ -192,7 +214,7 @@ def dac(setup, code):
         f"model: dac at code {code}, outputs and the noise of their difference",
         f".include {header}",
         f".include {setup.netlist}",
-        block.replace(" pwl(0 0 2u {vdd})", "").replace(" pwl(0 0 2u {vddd})", "").replace(" pwl(0 0 2u 0)", ""),
+        block,
         hints,
         ".control",
         "set num_threads=1",

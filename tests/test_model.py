@@ -11,6 +11,7 @@ from onevra.model import (
     mirror_devices,
     mirror_lines,
     noise_entries,
+    schematic_devices,
     tagged_rows,
     worst_error,
 )
@@ -202,3 +203,28 @@ def test_mirror_devices_fail_on_a_missing_finger(tmp_path, text):
     netlist.write_text(text)
     with pytest.raises(SimulationError):
         mirror_devices(netlist)
+
+
+UNITS = """.subckt unit_source vdda out vtp vtpc
+xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u ; a comment
+xmc out vtpc g vdda sg13_hv_pmos w=30u l=1u
+.ends
+"""
+
+
+def test_schematic_devices_renamed(tmp_path):
+    path = tmp_path / "units.spice"
+    path.write_text(UNITS)
+    lines = schematic_devices(path, "unit_source", ("xm", "xmc"), {"g": "unit_g", "out": "unit"}, "xunit_")
+    assert lines.splitlines() == [
+        "xunit_xm unit_g vtp vdda vdda sg13_hv_pmos w=30u l=6u",
+        "xunit_xmc unit vtpc unit_g vdda sg13_hv_pmos w=30u l=1u",
+    ]
+
+
+@pytest.mark.parametrize("subckt, names", [("unit_source", ("xm", "xmd")), ("other", ("xm",))])
+def test_schematic_devices_fail_on_a_missing_device(tmp_path, subckt, names):
+    path = tmp_path / "units.spice"
+    path.write_text(UNITS)
+    with pytest.raises(SimulationError):
+        schematic_devices(path, subckt, names, {}, "x_")
