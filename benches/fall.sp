@@ -9,6 +9,7 @@ xdc1 code1 code_pin start={bit(first, 1)} stepped={bit(second, 1)}
 xdc2 code2 code_pin start={bit(first, 2)} stepped={bit(second, 2)}
 xdc3 code3 code_pin start={bit(first, 3)} stepped={bit(second, 3)}
 xdc4 code4 code_pin start={bit(first, 4)} stepped={bit(second, 4)}
+xdz zero logic_pin level=0
 
 .subckt code_pin pin start=0 stepped=0
 vlevel drive 0 pwl(0 0 2u {vddd*start} {edge} {vddd*start} {edge+1n} {vddd*stepped})

@@ -49,7 +49,6 @@ xds2 shape2 logic_pin level={vddd*bit(shape, 2)}
 xds3 shape3 logic_pin level={vddd*bit(shape, 3)}
 xds4 shape4 logic_pin level={vddd*bit(shape, 4)}
 xds5 shape5 logic_pin level={vddd*bit(shape, 5)}
-xdz zero logic_pin level={vddd*zero}
 
 .subckt logic_pin pin level=0
 vlevel drive 0 dc {level} pwl(0 0 2u {level})

@@ -127,6 +127,7 @@ def code_pins(codes, start=START, plateau=PLATEAU):
             points.append(f"{edge:.9g} {{vddd*{before}}} {edge + 1e-9:.9g} {{vddd*{after}}}")
         lines.append(f"vcode{k} drive{k} 0 pwl({' '.join(points)})")
         lines.append(f"rcode{k} drive{k} code{k} 100")
+    lines.append("xdz zero logic_pin level=0")
     return "\n".join(lines) + "\n"
 
 
