@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 EXTRACTED := build/extracted/core_pair.sim.spice
 
-.PHONY: all sizing sim test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet clean
+.PHONY: all sizing sim logic test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet clean
 
 all: test
 
@@ -16,6 +16,11 @@ sizing:
 sim: $(EXTRACTED)
 	signoff sim $(CONFIG) function --corner tt
 	@cat build/signoff/onevra.sim.function/spec/table.md
+
+# the sequencer's verilator and icarus benches, which need no extraction
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+	@cat build/signoff/onevra.sim.logic/spec/table.md
 
 unit:
 	$(PYTHON) -m pytest -q tests
