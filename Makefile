@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 EXTRACTED := build/extracted/core_pair.sim.spice
+COSIM := build/rtl/seq_cosim.so
 
-.PHONY: all sizing sim logic test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet clean
+.PHONY: all sizing sim logic test unit layout rtl signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet clean
 
 all: test
 
@@ -35,8 +36,18 @@ layout:
 	signoff extract signoff/core_pair.toml core_pair -D extracted= --to build/magic --out build/magic/log
 	$(PYTHON) layout/extracted.py build/magic/core_pair.spice build/extracted/core_pair.sim.spice
 
+# the sequencer compiled by verilator for ngspice's d_cosim; vlnggen exits 0 on a
+# failed compile, so the library's presence is the test
+$(COSIM): rtl/seq.sv rtl/seq_cosim.v
+	rm -rf build/rtl
+	mkdir -p build/rtl
+	cd build/rtl && ngspice vlnggen -- --top-module seq_cosim ../../rtl/seq_cosim.v ../../rtl/seq.sv
+	test -f $(COSIM)
+
+rtl: $(COSIM)
+
 # the drawn core alone (DRC, LVS, extraction, its row and fault) beside the macro, each whole
-signoff: layout
+signoff: layout rtl
 	$(MAKE) -j2 --output-sync=target signoff-core signoff-macro
 
 signoff-core:
@@ -85,7 +96,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-test: sizing unit layout signoff pending
+test: sizing unit layout rtl signoff pending
 
 clean:
 	rm -rf build

@@ -366,17 +366,14 @@ def _plateaus(t, i, tolerance, min_duration):
     return np.array(levels), np.array(ends)
 
 
-def plateau_count(t, i, tolerance=None, min_duration=None):
-    """Length of the longest run of plateaus that each rise by 0.5 to 1.5 of the run's first step.
+def plateaus(t, i, tolerance=None, min_duration=None):
+    """Level and end time of each plateau of the record, in time order.
 
     Plateaus are flat stretches of the record, at least min_duration long,
     in which i stays within tolerance of its level. tolerance defaults to 1.5%
     of the range that i spends its time in, so a short spike does not widen
     it, and min_duration to a quarter of the typical plateau. The end of a
-    plateau marks the next code edge. A plateau inside a run must end 0.75 to
-    1.25 dwells after the one before it, the dwell being that of the run's
-    second plateau, so a repeated code ends the run. A repeat of the first or
-    last code of a run cannot be told from a longer dwell.
+    plateau marks the next code edge.
     """
     t, i = _waveform(t, i)
     if tolerance is None:
@@ -393,6 +390,18 @@ def plateau_count(t, i, tolerance=None, min_duration=None):
     levels, ends = _plateaus(t, i, tolerance, min_duration)
     if levels.size == 0:
         raise MeasureError("record has no plateau")
+    return levels, ends
+
+
+def plateau_count(t, i, tolerance=None, min_duration=None):
+    """Length of the longest run of plateaus that each rise by 0.5 to 1.5 of the run's first step.
+
+    The plateaus are those of plateaus(). A plateau inside a run must end 0.75
+    to 1.25 dwells after the one before it, the dwell being that of the run's
+    second plateau, so a repeated code ends the run. A repeat of the first or
+    last code of a run cannot be told from a longer dwell.
+    """
+    levels, ends = plateaus(t, i, tolerance, min_duration)
 
     longest = 1
     for first in range(levels.size - 1):

@@ -25,6 +25,9 @@ IM3_LOW = 0.98e6
 IM3_HIGH = 1.02e6
 IM3_START = 20e-6
 
+# the walk of benches/testmode.sp begins once its alternation has ended
+TEST_ENTRY = 10e-6
+
 
 def wrapped_degrees(angle):
     """An angle in radians as degrees in (-180, 180]."""
@@ -167,7 +170,18 @@ def im3(where):
     }
 
 
-BENCHES = {"step": step, "fall": fall, "thd": thd, "im3": im3}
+def testmode(where):
+    t, (supply,) = measure.read_wrdata(where / "testmode.dat", 1)
+    drawn = -supply
+    keep = t >= TEST_ENTRY
+    levels, ends = measure.plateaus(t[keep], drawn[keep])
+    for k, (level, end) in enumerate(zip(levels, ends)):
+        start = ends[k - 1] if k else t[keep][0]
+        print(f"plateau {k + 1}: {1e6 * level:.1f} ua from {1e6 * start:.2f} us for {1e6 * (end - start):.2f} us")
+    return {"codes_walked": measure.plateau_count(t[keep], drawn[keep])}
+
+
+BENCHES = {"step": step, "fall": fall, "thd": thd, "im3": im3, "testmode": testmode}
 
 
 def main():

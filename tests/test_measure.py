@@ -10,6 +10,7 @@ from onevra.measure import (
     flatness,
     level_at,
     plateau_count,
+    plateaus,
     read_wrdata,
     resample,
     settle_time,
@@ -358,6 +359,16 @@ def test_plateaus_longest_run_in_either_order():
     short, long = list(range(3, 8)), list(range(1, 13))
     assert plateau_count(*staircase(short + long)) == 12
     assert plateau_count(*staircase(long + short)) == 12
+
+
+def test_plateau_levels_and_ends():
+    codes = [3, 9, 4]
+    levels, ends = plateaus(*staircase(codes, ripple=0))
+    expected = [300e-6 + 24e-6 * code * (1 + 0.002 * code) for code in codes]
+    assert levels == pytest.approx(expected, rel=1e-3)
+    # each plateau ends on the last sample before the next edge, every 2 us
+    assert ends[:2] == pytest.approx([2e-6, 4e-6], abs=0.1e-6)
+    assert np.all(np.diff(ends) > 0)
 
 
 def test_plateaus_rejects():

@@ -216,3 +216,38 @@ def test_main_fails_on_a_missing_record(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as error:
         transient.main()
     assert error.value.code != 0
+
+
+def supply_walk(codes, entry=10e-6, dwell=2e-6):
+    """vdda current as ngspice writes it, negative, with 19.4 ua a code on 258 ua."""
+    t = np.concatenate([entry + k * dwell + np.linspace(0, dwell, 80, endpoint=False) for k in range(len(codes))])
+    level = np.repeat([258e-6 + 19.4e-6 * (code - 6) for code in codes], 80)
+    settle = np.tile(np.exp(-np.linspace(0, dwell, 80, endpoint=False) / 0.2e-6), len(codes))
+    previous = np.repeat([258e-6 + 19.4e-6 * (code - 6) for code in [codes[0]] + codes[:-1]], 80)
+    drawn = level + (previous - level) * settle
+    return np.concatenate(([0.0], t)), -np.concatenate(([4e-3], drawn))
+
+
+def test_testmode_counts_the_walk(tmp_path, capsys):
+    t, supply = supply_walk([6, 28] * 4 + list(range(1, 32)) + [31, 31])
+    write_wrdata(tmp_path / "testmode.dat", t, supply)
+    assert transient.testmode(tmp_path) == {"codes_walked": 31}
+    assert "plateau 1: 258.0 ua from 10.00 us" in capsys.readouterr().out
+
+
+def test_testmode_walk_to_30_and_sign(tmp_path):
+    t, supply = supply_walk([6, 28] * 4 + list(range(1, 31)) + [30, 30])
+    write_wrdata(tmp_path / "testmode.dat", t, supply)
+    assert transient.testmode(tmp_path) == {"codes_walked": 30}
+
+    # a current read with the wrong sign falls through the walk
+    write_wrdata(tmp_path / "testmode.dat", t, -supply)
+    assert transient.testmode(tmp_path)["codes_walked"] < 30
+
+
+def test_testmode_needs_its_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        transient.testmode(tmp_path)
+    (tmp_path / "testmode.dat").write_text("1e-6 2e-6 3e-6\n")
+    with pytest.raises(measure.MeasureError):
+        transient.testmode(tmp_path)
