@@ -388,3 +388,19 @@ a total of their own beside their generators that does not add up (in a test cir
 the nmos's own total read 1.0e-5 V where the whole run's total was 3.7e-6 V), and the r3_cmc resistors name their generators with spaces ("body thermal noise"). Fix: the
 noise commands end in 1, the devices' totals are left out and every generator is read, names with spaces too. The
 generators then add up to the run's total in each of the five runs (tt, code 1).
+
+## Sequencer: the testmode deck stopped in the reference's start-up
+
+The first testmode run, the macro with the sequencer in d_cosim, stopped at 2.3 us with a time step too small in
+the reference's npn xq2, where the same fixture starts in every other bench. ngspice's log gave the cause: with any
+XSPICE device in the circuit it lowers trtol from 7 to 1 for the whole circuit, so the macro ran under a much
+tighter step control than the benches it was tested with. Fix: the deck sets xtrtol to 7, which keeps the
+default for the analog devices. The run then reached the end (tt, 30 us, extracted core).
+
+The first clock was a pulse source. Each of its corners is a breakpoint, after which ngspice restarts from a step
+of a fraction of a nanosecond, so the 30 us trial took 7,786 steps and 123 CPU-s (tt, `signoff sim`). The clock
+feeds only the sequencer, so its edges are drawn by a behavioural source that sets no breakpoints, and a step of
+at most 40 ns keeps at least one analog point inside each 62.5 ns half period, which the bridge needs to see every
+edge. The same trial then took 3,693 steps. Most of the rest sit within 50 ns of each code edge, where the level
+shifters switch (about 230 steps an edge), and neither a 5 ns bridge edge nor a 20 ns bridge delay changed them.
+The whole walk at tt took 233 CPU-s.
