@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/onevra.toml
 EXTRACTED := build/extracted/core_pair.sim.spice
 
-.PHONY: all sizing sim test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet clean
+.PHONY: all sizing sim test unit layout signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet flow seq-layout clean
 
 all: test
 
@@ -75,6 +75,19 @@ model-thd: $(EXTRACTED)
 
 datasheet:
 	$(PYTHON) doc/plots.py
+
+# the sequencer from rtl/seq.sv to GDS, its DRC and its timing at the slow and fast corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# doc/seq_layout.png from the flow's GDS, drawn layers only
+SEQ_GDS := build/flow/results/ihp-sg13g2/seq/base/6_final.gds
+
+$(SEQ_GDS):
+	$(MAKE) flow
+
+seq-layout: $(SEQ_GDS)
+	klayout -zz -r flow/picture.py
 
 pending:
 	@echo "open items (signoff/pending):"
