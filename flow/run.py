@@ -231,8 +231,8 @@ def main():
     route = route_violations(reports / "5_route_drc.rpt", logs / "5_2_route.log")
     antenna = antenna_violations(logs / "5_2_route.log")
 
-    # the global density minimums (M1.j to M5.j, AFil.g, GFil.g) are left out: they hold for
-    # the whole chip, whose fill the kit adds only inside the seal ring
+    # The global density minimums (M1.j to M5.j, AFil.g and GFil.g) are left out, because they
+    # hold for the whole chip and the kit's filler fills only inside a seal ring.
     gds = results / "6_final.gds"
     layout = drc(gds, WORK / "drc", ["--mp=1", "--no_density"], LEAST_DRC_RULES, "full")
     kit_antenna = drc(gds, WORK / "antenna", ["--antenna_only"], LEAST_ANTENNA_RULES, "antenna")
