@@ -112,8 +112,9 @@ First review
      - high
      - Count plateaus that each rise by 0.5 to 1.5 of the first step.
      - measurement tests on synthetic walks (done); testmode bench.
-     - tests pass (full walk 31, stop at 30 reads 30, entry by a fall from 28 reads 31); testmode bench not run
-       yet, the sequencer is not built
+     - tests pass (full walk 31, stop at 30 reads 30, entry by a fall from 28 reads 31). testmode bench
+       (``signoff sim``, sequencer in d_cosim, extracted core): 31 codes at tt, slow_cold and fast_hot, steps of
+       19.4 to 19.6 uA a code at tt. Met.
    * - R12
      - Body effect on M_f puts X 0.3 V above the plan at slow_cold, code 31 peak.
      - medium
@@ -129,8 +130,8 @@ First review
      - The bal search now runs from Python with one .op a code and trial, after one transient that walks the
        codes (the .op at a new code no longer converged from hints of another). One sample takes 195 to 288 s
        with the extracted core and eight running at once (132 to 176 s on the schematic core); the shape search
-       leaves the hints of the shape legs' drains out, which the extracted core's .op needs. The testmode deck is
-       not built yet.
+       leaves the hints of the shape legs' drains out, which the extracted core's .op needs. The testmode deck
+       takes 226 to 244 CPU-s a corner (``signoff sim``, one at a time), under the 4 minutes a deck.
    * - R14
      - The planted fault "followers merged" moves no row.
      - medium
@@ -248,7 +249,9 @@ entry says.
      - high
      - The first walk code is held 48 cycles and the alternation codes 32.
      - testmode at slow_cold; the logic bench's dwell counts.
-     - not run yet, the sequencer is not built
+     - testmode at slow_cold (``signoff sim``): code 1 holds a plateau from 42.07 us to 48.32 us, the 28 to 1
+       fall inside it, then 30 plateaus of 1.93 to 2.04 us rising 16.2 to 19.1 uA each; 31 codes. The logic
+       bench checks all 39 dwells of three whole sequences (351 checks, no failure). Met.
    * - R21
      - A lift sized on the step tone misses full scale, and the output bias moves with lambda.
      - medium
@@ -334,7 +337,8 @@ core unless the entry names another run.
      - medium
      - FILL_CELLS without decaps, CTS_CLUSTER_SIZE at most 8 and a hold margin.
      - flow bench, violations row.
-     - not run yet, the sequencer is not built
+     - flow bench (``signoff sim``): 0 routing, 0 DRC (the kit's deck with its extra rules, without the
+       chip-level density rules) and 0 antenna violations; worst setup slack 8.82 ns, hold 0.150 ns. Met.
    * - R27
      - ``make sim``, the first command of the README, stops on a fresh clone, because the extracted core that
        every bench simulates is written only by ``make layout``.

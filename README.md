@@ -72,14 +72,18 @@ LVS. Two planted faults of the core, each in its schematic and its drawing and r
 [[fault]] entries of the macro's configuration: C2 on 3 of its 6 units (aimed at f3db_trimmed, which the trim
 search misses at fast_hot) and an I_tune unit on the cap node of section 2 (aimed at function_gain). The
 Verilog-A model (model/onevra.va) takes its parameters from block and macro simulations at each corner and is
-compared with the transistors in the model bench. Rows not met and parts not built yet stand in
-`signoff/pending`, with their figures and reasons. The test-mode sequencer and its logic flow are not built
-yet.
+compared with the transistors in the model bench. The test-mode sequencer (rtl/seq.sv) runs on the whole macro
+in ngspice's d_cosim through Verilator (testmode bench), has a self-checking Verilator bench and an Icarus reset
+bench (logic bench), and goes through the kit's stock OpenROAD flow on sg13g2_stdcell (flow bench); its planted
+fault, a walk that ends at code 30, is aimed at the logic bench. Rows not met stand in `signoff/pending`, with
+their figures and reasons.
 
 ## Use
 
 `signoff` is the project's sign-off command and a tool the project needs, along with ngspice, OpenVAF (for the
-model), KLayout (for the kit's PCells), the Python package gdstk and the IHP SG13G2 kit under `PDK_ROOT`. Its last line is its verdict, and
+model), KLayout (for the kit's PCells and DRC), the Python package gdstk, Verilator and Icarus Verilog (for the
+sequencer), Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` (for its flow) and the IHP SG13G2 kit
+under `PDK_ROOT`. Its last line is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. There are
 two configurations: signoff/core_pair.toml judges the drawn core alone (DRC, LVS, extraction, one row and its
 planted fault), and signoff/onevra.toml the whole macro with that core extracted.
@@ -104,6 +108,11 @@ step-trims` runs the step and fall benches at tt with the trims for 0.88 and 1.1
 plots in doc/ from the records of the last `make signoff` and the layout. The sizes are carried by the subcircuits
 in `spice/`, one block a file.
 
+`make rtl` compiles the sequencer with Verilator into the library that the testmode bench loads in d_cosim
+(build/rtl/seq_cosim.so). `make logic` runs the sequencer's Verilator and Icarus benches, `make flow` its
+OpenROAD flow with the kit's DRC and antenna decks and the timing of each corner (build/flow), and `make
+seq-layout` draws doc/seq_layout.png from the flow's GDS.
+
 Two longer sweeps run outside CI, each in about 15 minutes on 8 cores, and their results are recorded in the
 datasheet. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature, process
 and passive ranges that the sign-off corners leave out (sweeps/crossings.toml). `make mismatch-step` runs the cmrr
@@ -119,9 +128,11 @@ transistors' THD at code 31 at the single-ended peak where the model reads 1% (s
 | sizing/ | the device tables (Ic-Vbe of npn13G2, gm/ID of sg13_hv MOS) and the sizing scripts |
 | layout/ | core_pair.py (gdstk), the kit's PCells one at a time (pcell.py), the simulated netlist (extracted.py) |
 | benches/ | ngspice decks and the fixture they share |
-| onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim, model) and the review runs |
+| onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim, model, logic) and the review runs |
 | model/ | onevra.va, the Verilog-A model of one half |
 | signoff/ | the macro's configuration, the drawn core's configuration, the copied limits and the pending list |
 | sweeps/ | configurations of the runs outside CI (crossings, mismatch step, model THD) and a listing script |
-| tests/ | unit tests of the measurement and layout code, faults/ (planted patches) |
+| rtl/ | the test-mode sequencer (seq.sv), its d_cosim wrapper and its Verilator and Icarus benches |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and the script that runs and reads it |
+| tests/ | unit tests of the measurement, layout, logic and flow code, faults/ (planted patches) |
 | doc/ | datasheet, design review, design failures |

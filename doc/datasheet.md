@@ -24,14 +24,15 @@ rates follow I_tune, and so the trim and the filter's corner. A step from 6 to 2
 The corner follows I_tune and the core capacitors, not the bias. I_tune comes from a PTAT reference with a 4-bit
 trim, code 8 untrimmed, which is set once per part at 27 C and 2.5 V. Two 6-bit trims of half p, bal (DC gain)
 and shape (band edge), remove the mismatch between the halves; code 32 is untrimmed for both, and a higher code
-lowers the trimmed current. The zero input disconnects both pins and ties them to vss.
+lowers the trimmed current. A test-mode sequencer between the code pins and the DAC lets the production tester
+set bal and check every code from its own clock (section Test mode).
 
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdda | supply | 2.3 to 2.7 V | analog supply |
-| vddd | supply | 1.08 to 1.32 V | logic supply of the code and trim inputs |
+| vddd | supply | 1.08 to 1.32 V | supply of the sequencer and the logic inputs |
 | vss | ground | 0 V | ground and substrate |
 | inp, inn | in | about 1.5 V | signal currents, single-ended peak at most I_bias |
 | outp, outn | out | 1.0 to 1.6 V | output currents, 7 uA x code plus signal |
@@ -39,9 +40,72 @@ lowers the trimmed current. The zero input disconnects both pins and ties them t
 | trim[3:0] | in | vddd | corner trim, I_tune = I_8 (18 + code) / 26 |
 | bal[5:0] | in | vddd | DC gain trim of half p, 1% of its gain a code |
 | shape[5:0] | in | vddd | I_g trim of the section 2 follower of half p, 1% of I_g a code |
-| zero | in | vddd | high: pins off and tied to vss |
+| test_mode | in | vddd | high: production test sequence |
+| tclk | in | vddd | tester clock, at most 12 MHz |
+| rst_n | in | vddd | asynchronous reset of the sequencer, low active |
 
-The test-mode sequencer ports (test_mode, tclk, rst_n) are not part of this release.
+The code pins reach the DAC through the test-mode sequencer, which also drives the zero line. Outside test mode
+the sequencer passes code[4:0] straight through and holds zero low. The analog top level (spice/onevra.spice)
+takes the sequencer's outputs, code[4:0] and zero, as its pins, and every bench but testmode drives them there
+as the sequencer does with test_mode low. When zero is high, both input pins are disconnected and tied to vss.
+
+## Test mode
+
+With test_mode high, the sequencer asserts zero and then steps the code on the rising edges of tclk:
+
+| Phase | Code | Dwell in tclk cycles | At 8 MHz |
+|---|---|---|---|
+| alternation, four pairs | 6, 28, 6, 28, 6, 28, 6, 28 | 32 each | 4 us each, 32 us in all |
+| first walk code | 1 | 48 | 6 us |
+| walk | 2 to 31 | 16 each | 2 us each, 60 us in all |
+| finished | 31, done high | until test_mode falls | |
+
+The first code appears on the first rising edge of tclk after test_mode rises, and the whole sequence takes 784
+cycles. The first walk code is held three times as long as the others, because it follows the deepest fall of
+the bias (28 to 1), which takes up to 2.81 us. test_mode low at a rising edge of tclk returns the sequencer to
+its idle state, and raising it again restarts the sequence from the first pair. rst_n low clears every register
+at once, so code follows code[4:0] and zero is low with or without a clock. done is an internal status bit of
+the sequencer and is not a port of the macro.
+
+| Register | Bits | Contents |
+|---|---|---|
+| state | 2 | idle, alternation, walk or finished |
+| level | 5 | the code put out in test mode |
+| remaining | 6 | tclk cycles left in the present dwell |
+| dwells | 3 | alternation dwells completed |
+
+The dwells set the tester's clock range. The first walk code binds: it must outlast the 28 to 1 fall, 2.81 us
+at the worst crossing, and still hold a settled plateau, which ends near 17 MHz. At 12 MHz it lasts 4.0 us and
+keeps 1.2 us settled, each alternation code lasts 2.7 us against 1.30 us for 28 to 6, and each walk code 1.33 us
+against about 0.4 us for a rise of one code, so the tester's clock must stay at or below 12 MHz. The sequencer's
+logic is static, so there is no lower limit, and a slower clock only lengthens the test.
+
+### Trim procedure
+
+The trims are set once per part at 27 C and 2.5 V, in this order:
+
+1. Hold rst_n low while the supplies come up, then release it with test_mode low.
+2. trim: sweep a tone into the inputs at code 16 and choose the trim code whose -3 dB frequency lies closest to
+   1 MHz (the search of the ftrim bench).
+3. bal: raise test_mode. Each pair of the alternation gives one comparison of the DC differential output current
+   at codes 6 and 28 with the inputs released. bal is found by successive approximation on the sign of that step,
+   one trial for each pair, with the next trial code set before the next pair starts. The six bits and the
+   final choice between the two nearest codes take a second entry into test mode (test_mode low for one tclk
+   edge and high again). This is the search of the cmrr bench.
+4. The walk that follows the alternation checks every code. The tester counts the plateaus of the vdda current
+   that each rise by 0.5 to 1.5 of the first step (about 19 uA at tt); a working part gives 31.
+5. shape: with test_mode low, drive both inputs with the same 0.9 MHz tone and choose the shape code of least
+   differential output, by bisection on the slope of the residue (the search of the cmrr bench).
+
+### Logic and flow
+
+rtl/seq.sv is synthesisable SystemVerilog. Through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/run.py)
+it takes 130 cells and 1,910 um2, 16 of the cells registers, on a die of 140 by 140 um that the platform's power
+ring sets. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate against a
+20 ns tclk, far above the tester's clock. The logic bench checks the sequencer in Verilator against a behavioural
+stand-in of the supply current (351 checks, every dwell count among them) and in Icarus from reset (5,166 output
+samples, none unknown). The testmode bench runs the sequencer in ngspice's d_cosim on the whole macro at 8 MHz
+and counts the walk from the simulated vdda current.
 
 ## Performance
 
@@ -384,6 +448,7 @@ and stays within 3.1% of it.
 | log_input | Q_i (16 units), feedback source M_f and Q_f, zero switches | |
 | core_pair | both halves' three sections, 16-unit terms and followers, 22.5, 45 and 22.5 pF, term mirrors of 10u/0.65u | |
 | log_output | Q_ef1 (16 units) with its feedback sink and bal trim, Q_o (32 units) | |
+| seq | test-mode sequencer, 130 sg13g2_stdcell cells with 16 registers, on vddd | leakage only, from vddd |
 
 ## Capacitor area
 
@@ -409,3 +474,8 @@ tone.
 
 The fall from code 31 to 1 at tt under a 1 uA tone per half (fall bench, extracted core), with the DAC current
 of one half on a log scale.
+
+![The sequencer as routed](seq_layout.png)
+
+The sequencer as routed by the stock flow on sg13g2_stdcell (flow bench), 140 by 140 um with the platform's power
+ring, the rows filled with fill cells; drawn by flow/picture.py from the flow's GDS (`make seq-layout`).
