@@ -28,8 +28,9 @@ both halves share.
 
 ## Results
 
-Figures from one CI run on a clean clone (`make test`), at tt, slow_cold and fast_hot, of the macro with its
-drawn core extracted (Magic, capacitance only) and the other blocks' schematic netlists with estimated wire loads.
+Figures from one `signoff run --release` of each configuration in a fresh clone, at tt, slow_cold and fast_hot, of
+the macro with its drawn core extracted (Magic, capacitance only) and the other blocks' schematic netlists with
+estimated wire loads.
 Every row that holds core_pair, noise and step among them, simulates the extracted core. Rows marked with an
 asterisk are the project's own; the datasheet gives the edges, the notes and the schematic figures before the
 core was drawn.
@@ -64,8 +65,12 @@ core was drawn.
 | Model f3db against the transistors, codes 1 and 31 | at most 5% | -2.33% worst (tt, code 1) | model |
 | Model noise against the transistors, code 1 * | at most 1 dB | 0.45 dB worst (slow_cold) | model |
 | Input range on the model (stretch) | at least 75 dB | 89.2 dB worst (slow_cold) | model |
+| Codes walked in test mode, supply-current plateaus | at least 31 | 31 at every corner | testmode |
+| Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 (351 checks) and 0 (5,166 samples) | logic |
+| Flow violations (routing, DRC, antenna) | 0 | 0 | flow |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.82 ns (slow) and 0.150 ns (fast) | flow |
 
-The drawn core alone (signoff/core_pair.toml, same CI run) is clean in DRC, matches its schematic in LVS (378
+The drawn core alone (signoff/core_pair.toml, same release run) is clean in DRC, matches its schematic in LVS (378
 devices and 17 ports), and keeps the passband gain at 100 kHz, code 16, within -0.24 to +0.05 dB (tt, slow_cold,
 fast_hot) with the extracted core; its planted fault, a cap unit of half n on the C1 net of half p, is caught by
 LVS. Two planted faults of the core, each in its schematic and its drawing and rebuilt by `make layout`, are

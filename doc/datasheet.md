@@ -109,45 +109,68 @@ and counts the walk from the simulated vdda current.
 
 ## Performance
 
-Every figure below is from one CI run on a clean clone (`make test`: tt, slow_cold and fast_hot), of the macro
-with its drawn core extracted (Magic, capacitance only) and the other blocks' schematic netlists with estimated
-wire loads. signoff's own table labels these runs "schematic", since five of the six blocks are; each run's
-netlist holds "core_pair, extracted by the project". Rows marked with an asterisk are the project's own. The
-section Drawn core compares them with the schematic figures of the core before it was drawn.
+Every figure below is from one run of `signoff run --release` on each configuration, of commit adcc51b in a fresh
+clone on 8 cores, at tt, slow_cold and fast_hot. The column Netlist names what was simulated. "Extracted core"
+is the macro with its drawn core extracted (Magic, capacitance only) and the other five blocks as schematic
+netlists with estimated wire loads; signoff's own table labels these runs "schematic", since five of the six
+blocks are, and each run's netlist holds "core_pair, extracted by the project". "Reference" is ptat_ref alone as
+schematic. Rows marked with an asterisk are the project's own, and a range is given where the row has more than
+one figure. The section Drawn core compares these with the schematic figures of the core before it was drawn.
 
-| Figure | Limit | Result | Bench |
-|---|---|---|---|
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.13 dB at tt, -0.24 to 0.05 dB over all | function |
-| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 31.2 dB at tt, 25.5 dB worst (fast_hot) | function |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.981 to 1.016 MHz, trim codes 8, 14, 3 | ftrim |
-| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.037 dB worst | ftrim |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.1 nA at tt, 11.3 nA worst | noise |
-| DC gain change over codes 1 to 31 | at most 1 dB | 0.11 dB at tt, 0.16 dB worst | dcgain |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0055% at tt, 0.012% worst (fast_hot, code 31) | thd |
-| Quiescent power, code 1 | at most 600 uW | 402 uW | power, tt |
-| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.13 V at tt, 1.25 V worst (slow_cold) | vce |
-| Step disturbance, code 6 to 28 | at most 5% | 2.4% at tt, 2.9% worst (slow_cold) | step |
-| Bias settling, code 6 to 28 | at most 1 us | 0.81 us at tt, 0.88 us worst | step |
-| Least state under the step tone * | at least 0.1 | 0.28 worst (slow_cold) | step |
-| Step disturbance, code 28 to 6 * | at most 5% | 2.6% worst | step |
-| Bias edge, code 28 to 6 * | at most 1.5 us | 1.19 us worst | step |
-| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 3.2% worst (slow_cold) | fall |
-| Bias edge, code 31 to 1 * | at most 3 us | 2.57 us worst | fall |
-| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.017 at tt, 0.006 at slow_cold, 0.24 at fast_hot (unmet) | fullscale |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.6 dB worst, 35.6 to 46.4 dB | cmrr, tt |
-| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.84 to +0.82 dB, -0.84 dB worst (sample 20) | cmrr, tt |
-| Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim |
-| Largest trim step | at most 4% | 3.86% | trim |
-| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 48.6 deg at tt, 47.9 deg worst (follower 1, slow_cold) | loops |
-| Reference start-up | at most 20 us | 14.8 us worst | startup |
-| Macro start-up from 1 and 100 us ramps * | at most 20 us | 10.6 us at tt, 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 58.3 dB worst | im3 |
-| Model f3db against the transistors, codes 1 and 31 | at most 5% | -2.33% worst (tt, code 1) | model |
-| Model noise against the transistors, code 1 * | at most 1 dB | 0.45 dB worst (slow_cold) | model |
-| Input range on the model (stretch) | at least 75 dB | 89.2 dB worst (slow_cold) | model |
+| Row | Limit | Worst | Corner | Netlist | Bench |
+|---|---|---|---|---|---|
+| Passband gain at 100 kHz, code 16, typical | -1 to 1 dB | -0.13 dB | tt | extracted core | function |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.24 dB (-0.24 to +0.05) | fast_hot | extracted core | function |
+| Gain at 100 kHz over gain at 3 MHz, typical | at least 20 dB | 31.2 dB | tt | extracted core | function |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 25.5 dB (25.5 to 36.9) | fast_hot | extracted core | function |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.3 nA (10.6 to 11.3) | fast_hot | extracted core | noise |
+| Step disturbance, code 6 to 28 | at most 5% | 2.94% (1.76 to 2.94) | slow_cold | extracted core | step |
+| Bias settling, code 6 to 28 | at most 1 us | 0.88 us (0.75 to 0.88) | slow_cold | extracted core | step |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.6 dB (35.6 to 46.4) | tt, sample 1 | extracted core | cmrr |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.981 MHz (0.981 to 1.016) | fast_hot | extracted core | ftrim |
+| DC gain change over codes 1 to 31 | at most 1 dB | 0.16 dB (0.07 to 0.16) | slow_cold | extracted core | dcgain |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.012% (0.0047 to 0.012) | fast_hot, code 31 | extracted core | thd |
+| Quiescent power, code 1 | at most 600 uW | 402 uW | tt | extracted core | power |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.25 V (0.96 to 1.25) | slow_cold | extracted core | vce |
+| Trim range, code 0 over code 8 | at most -25% | -30.7% | slow_cold | reference | trim |
+| Trim range, code 15 over code 8 | at least 25% | +26.9% | slow_cold | reference | trim |
+| Largest trim step | at most 4% | 3.86% (3.84 to 3.86) | fast_hot | reference | trim |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 47.9 deg (47.9 to 94.2) | slow_cold | extracted core | loops |
+| Reference start-up | at most 20 us | 14.8 us (12.7 to 14.8) | slow_cold | reference | startup |
+| Model f3db against the transistors, codes 1 and 31 | at most 5% | 2.33% (1.72 to 2.33) | tt | model and extracted core | model |
+| Codes walked in test mode | at least 31 | 31 at every corner | all | extracted core, sequencer RTL in d_cosim | testmode |
+| Sequencer bench failures | 0 | 0 (351 checks) | none | RTL in Verilator | logic |
+| Unknown outputs after reset | 0 | 0 (5,166 samples) | none | RTL in Icarus | logic |
+| Flow violations (routing, DRC, antenna) | 0 | 0 | none | routed layout | flow |
+| Worst setup slack, slow and fast, 5% derate | at least 0 ns | 8.82 ns | slow | routed netlist with SPEF | flow |
+| Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.150 ns | fast | routed netlist with SPEF | flow |
+| Least state under the step tone * | at least 0.1 | 0.28 (0.28 to 0.47) | slow_cold | extracted core | step |
+| Step disturbance, code 28 to 6 * | at most 5% | 2.62% (1.41 to 2.62) | slow_cold | extracted core | step |
+| Bias edge, code 28 to 6 * | at most 1.5 us | 1.19 us (1.06 to 1.19) | slow_cold | extracted core | step |
+| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 3.15% (1.75 to 3.15) | slow_cold | extracted core | fall |
+| Bias edge, code 31 to 1 * | at most 3 us | 2.57 us (2.31 to 2.57) | slow_cold | extracted core | fall |
+| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.006 (0.006 to 0.24), unmet | slow_cold | extracted core | fullscale |
+| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.037 dB (0.031 to 0.037) | slow_cold | extracted core | ftrim |
+| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.84 dB (-0.84 to +0.82) | tt, sample 20 | extracted core | cmrr |
+| Model noise against the transistors, code 1 * | at most 1 dB | 0.45 dB (0.44 to 0.45) | slow_cold | model and extracted core | model |
+| Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.5 us (24 cases) | slow_cold, code 1, 1 us ramp | extracted core | macro_startup |
+| Input range on the model (stretch) | at least 75 dB | 89.2 dB (89.2 to 90.2) | slow_cold | model | model |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 58.3 dB (58.3 to 68.5) | slow_cold | extracted core | im3 |
+| Passband gain of the drawn core alone, code 16 | -1 to 1 dB | -0.24 dB (-0.24 to +0.05) | fast_hot | extracted core | function (signoff/core_pair.toml) |
 
-The full-scale headroom is not met and stands in the pending list with its figures. The test-mode sequencer and
-its logic flow are not built yet, so their rows are not measured.
+In these runs every planted fault is caught. The walk that ends at code 30 fails logic_bench (16 failures), the
+lossy section 2 fails function_gain (-3.70 dB at fast_hot) and C2 on half its units fails f3db_trimmed (1.282 MHz
+at fast_hot); the drawn core's configuration catches its own fault by LVS. The drawn core's configuration reads
+SIGNOFF PASS. The macro's reads SIGNOFF FAIL, as a release run must while a row is open, and its only failed item
+is the full-scale headroom below.
+
+### Not met
+
+| Item | Figure | Reason |
+|---|---|---|
+| Least state under a full-scale 1 MHz tone * | 0.006 at slow_cold against at least 0.1 (fullscale bench, extracted core) | a lift of 0.75 keeps the states up under the step tone but not under a full-scale tone near the corner, where the mirrored terms saturate; one attempt so far, and the row stands in the pending list |
+| CI time | about 420 CPU-minutes against 240 | the cmrr samples, macro_startup's 24 runs, the model bench and the testmode walk dominate, and chgtol is held at 1e-16 C for the reference's start-up |
+| Kit density rules on the sequencer | not checked | the rules M1.j to M5.j, AFil.g and GFil.g apply to a whole chip, and the block alone cannot meet them, so the flow bench runs the kit's deck without them |
 
 ## Bias edges
 
@@ -286,7 +309,7 @@ set the filter's behaviour, in fF, total (to vss):
 | term mirror gates, sections 1 / 2 | 20 / 19 | 19 / 17 |
 | mirrored term collectors, sections 1 / 2 | 40 / 39 | 42 / 40 |
 
-The rows that move with the drawing, from the CI run above (extracted core) against the CI run of the same macro
+The rows that move with the drawing, from the release run above (extracted core) against the CI run of the same macro
 with the core's schematic and estimated wire loads, before it was drawn (tt / slow_cold / fast_hot where three
 figures stand):
 
@@ -312,7 +335,7 @@ move by at most 0.9 points, the fall most, as the states of the two halves still
 (the failures note on the fall). The core's follower loops lose about 5 degrees to the wiring on their collectors
 (70 to 94 fF) and sink bases (37 fF), and are now the least margins, 47.9 to 50.1 degrees at slow_cold (loops
 bench). The mismatch rows are over other draws (see Mismatch) and keep their margins. The core gain of the drawn
-core's own configuration reads -0.13, +0.05 and -0.24 dB (signoff/core_pair.toml, same CI run).
+core's own configuration reads -0.13, +0.05 and -0.24 dB (signoff/core_pair.toml, same release run).
 
 ## Model
 
@@ -372,7 +395,7 @@ area by 0.9 and 1.1 at its cap corners. Against w and l at the corner's scale, C
 31 than at code 1. The emitter of its input term sits on the input loop, five times faster at code 31; the
 difference was not traced further.
 
-Values from the model bench in the CI run of the Performance section (extracted core, code 1, half p; half n
+Values from the model bench in the release run of the Performance section (extracted core, code 1, half p; half n
 within 0.2%), the same as single runs of the bench at each corner:
 
 | Parameter | tt | slow_cold | fast_hot |
@@ -390,7 +413,7 @@ within 0.2%), the same as single runs of the bench at each corner:
 
 ### Agreement
 
-The model against the transistors with the extracted core, both at trim code 8 (model bench, same CI run):
+The model against the transistors with the extracted core, both at trim code 8 (model bench, same release run):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -428,7 +451,7 @@ input loop at code 1.
 
 ![Output noise of the model and the transistors](noise.png)
 
-The differential output noise density at code 1, tt (model bench, CI run, extracted core). The transistors'
+The differential output noise density at code 1, tt (model bench, release run, extracted core). The transistors'
 flicker noise below about 50 kHz is spread over the band by the model's white sources, whose densities give the
 same integrated noise from 1 kHz to 3 MHz, less the 0.44 dB above.
 
@@ -458,7 +481,7 @@ layout script), its dummies none.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the records of a signoff run (the CI run above) and from the layout.
+The plots are drawn by doc/plots.py from the records of a signoff run (the release run above) and from the layout.
 
 ![Differential and common-mode-to-differential response](response.png)
 
