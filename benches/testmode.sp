@@ -7,15 +7,17 @@ testmode: the sequencer in d_cosim walks the codes of the whole macro in test mo
 .param stop=112u
 .csparam stop={stop}
 
-* tester's pins on vddd levels through 100 ohm, 1 ns edges
+* tester's clock, vddd levels through 100 ohm, 1 ns edges
 * the clock feeds only the sequencer, whose bridge samples it at every analog step, so its
 * edges are drawn by a behavioural source that sets no breakpoints: a pulse source's corners
-* cut the macro's step to a fraction of a nanosecond at each of the walk's 1,570 edges
+* cut the macro's step to a fraction of a nanosecond at each of the sequence's 1,568 edges
 .param first_edge={enter - period/2}
 .func clock_phase(t) {t/period - floor(t/period)}
 btclk tclk_drive 0 v={vddd}*(time < first_edge ? 0 :
 + min(1, max(0, min(clock_phase(time - first_edge)*period/edge, 1 - (clock_phase(time - first_edge) - 0.5)*period/edge))))
 rtclk tclk_drive tclk 100
+
+* tester's other pins
 vrst rst_drive 0 pwl(0 0 {release} 0 {release + edge} {vddd})
 rrst rst_drive rst_n 100
 vtest test_drive 0 pwl(0 0 {enter - period/4} 0 {enter - period/4 + edge} {vddd})
