@@ -213,6 +213,11 @@ def main():
     # yosys-abc can hang with a long TMPDIR
     env = dict(os.environ, TMPDIR="/tmp")
 
+    # Under `make -j` the flow's make would join the caller's job server and build its steps in
+    # parallel, and the flow's own rules then miss a file (2_1_floorplan.sdc), so it runs alone.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(name, None)
+
     if WORK.exists():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)

@@ -404,3 +404,12 @@ at most 40 ns keeps at least one analog point inside each 62.5 ns half period, w
 edge. The same trial then took 3,693 steps. Most of the rest sit within 50 ns of each code edge, where the level
 shifters switch (about 230 steps an edge), and neither a 5 ns bridge edge nor a 20 ns bridge delay changed them.
 The whole walk at tt took 233 CPU-s.
+
+## Sequencer: the flow failed under make -j
+
+The flow bench passed when signoff ran by hand and failed in the first clean-clone CI run, where `make test`
+starts both configurations with `make -j2`. The flow's make then joined the caller's job server through
+MAKEFLAGS, built its steps in parallel and stopped on a missing 2_1_floorplan.sdc. The same bench with
+MAKEFLAGS="-j2 --output-sync=target" set by hand failed the same way. Fix: flow/run.py clears the make variables
+of its caller before it starts the flow, so the flow runs its steps in order; with the same MAKEFLAGS the bench
+then met its three rows (`signoff sim`).
