@@ -25,7 +25,7 @@ IM3_LOW = 0.98e6
 IM3_HIGH = 1.02e6
 IM3_START = 20e-6
 
-# the walk of benches/testmode.sp begins once its alternation has ended
+# test mode entry in benches/testmode.sp, once the macro has started
 TEST_ENTRY = 10e-6
 
 
