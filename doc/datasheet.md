@@ -61,11 +61,11 @@ With test_mode high, the sequencer asserts zero and then steps the code on the r
 | finished | 31, done high | until test_mode falls | |
 
 The first code appears on the first rising edge of tclk after test_mode rises, and the whole sequence takes 784
-cycles. The first walk code is held three times as long as the others, because it follows the deepest fall of
-the bias (28 to 1), which takes up to 2.81 us. test_mode low at a rising edge of tclk returns the sequencer to
-its idle state, and raising it again restarts the sequence from the first pair. rst_n low clears every register
-at once, so code follows code[4:0] and zero is low with or without a clock. done is an internal status bit of
-the sequencer and is not a port of the macro.
+cycles. The first walk code is held three times as long as the others, because it follows the deepest fall of the
+bias (28 to 1), which takes up to 2.81 us (dac_settle bench at the crossing fast_hot_wcs, schematic). test_mode low
+at a rising edge of tclk returns the sequencer to its idle state, and raising it again restarts the sequence from
+the first pair. rst_n low clears every register at once, so code follows code[4:0] and zero is low with or without
+a clock. done is an internal status bit of the sequencer and is not a port of the macro.
 
 | Register | Bits | Contents |
 |---|---|---|
@@ -74,11 +74,12 @@ the sequencer and is not a port of the macro.
 | remaining | 6 | tclk cycles left in the present dwell |
 | dwells | 3 | alternation dwells completed |
 
-The dwells set the tester's clock range. The first walk code binds: it must outlast the 28 to 1 fall, 2.81 us
-at the worst crossing, and still hold a settled plateau, which ends near 17 MHz. At 12 MHz it lasts 4.0 us and
-keeps 1.2 us settled, each alternation code lasts 2.7 us against 1.30 us for 28 to 6, and each walk code 1.33 us
-against about 0.4 us for a rise of one code, so the tester's clock must stay at or below 12 MHz. The sequencer's
-logic is static, so there is no lower limit, and a slower clock only lengthens the test.
+The dwells set the tester's clock range. The first walk code binds: it must outlast the 28 to 1 fall, 2.81 us at
+the worst crossing, and still hold a settled plateau, which ends near 17 MHz. At 12 MHz it lasts 4.0 us and keeps
+1.2 us settled, each alternation code lasts 2.7 us against 1.30 us for 28 to 6, and each walk code 1.33 us against
+about 0.4 us for a rise of one code (design review, section Review of the drawn core), so the tester's clock must
+stay at or below 12 MHz. The sequencer's logic is static, so there is no lower limit, and a slower clock only
+lengthens the test.
 
 ### Trim procedure
 
@@ -93,18 +94,18 @@ The trims are set once per part at 27 C and 2.5 V, in this order:
    final choice between the two nearest codes take a second entry into test mode (test_mode low for one tclk
    edge and high again). This is the search of the cmrr bench.
 4. The walk that follows the alternation checks every code. The tester counts the plateaus of the vdda current
-   that each rise by 0.5 to 1.5 of the first step (about 19 uA at tt); a working part gives 31.
+   that each rise by 0.5 to 1.5 of the first step (about 19 uA, testmode bench, tt); a working part gives 31.
 5. shape: with test_mode low, drive both inputs with the same 0.9 MHz tone and choose the shape code of least
    differential output, by bisection on the slope of the residue (the search of the cmrr bench).
 
 ### Logic and flow
 
 rtl/seq.sv is synthesisable SystemVerilog. Through the kit's stock OpenROAD flow on sg13g2_stdcell (flow/run.py)
-it takes 130 cells and 1,910 um2, 16 of the cells registers, on a die of 140 by 140 um that the platform's power
-ring sets. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate against a
+it takes 130 cells and 1,910 um2, 16 of the cells registers (flow bench, synthesis statistics), on a die of 140
+by 140 um that the platform's power ring sets. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate against a
 20 ns tclk, far above the tester's clock. The logic bench checks the sequencer in Verilator against a behavioural
 stand-in of the supply current (351 checks, every dwell count among them) and in Icarus from reset (5,166 output
-samples, none unknown). The testmode bench runs the sequencer in ngspice's d_cosim on the whole macro at 8 MHz
+samples, none unknown), both in the release run of the Performance section. The testmode bench runs the sequencer in ngspice's d_cosim on the whole macro at 8 MHz
 and counts the walk from the simulated vdda current.
 
 ## Performance
