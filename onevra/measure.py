@@ -401,7 +401,14 @@ def plateau_count(t, i, tolerance=None, min_duration=None):
     second plateau, so a repeated code ends the run. A repeat of the first or
     last code of a run cannot be told from a longer dwell.
     """
-    levels, ends = plateaus(t, i, tolerance, min_duration)
+    return rising_run(*plateaus(t, i, tolerance, min_duration))
+
+
+def rising_run(levels, ends):
+    """plateau_count's run length, from the levels and ends that plateaus() gives."""
+    levels, ends = np.asarray(levels, dtype=float), np.asarray(ends, dtype=float)
+    if levels.size == 0 or levels.shape != ends.shape:
+        raise MeasureError("plateau levels and ends do not match")
 
     longest = 1
     for first in range(levels.size - 1):

@@ -178,7 +178,7 @@ def testmode(where):
     for k, (level, end) in enumerate(zip(levels, ends)):
         start = ends[k - 1] if k else t[keep][0]
         print(f"plateau {k + 1}: {1e6 * level:.1f} ua from {1e6 * start:.2f} us for {1e6 * (end - start):.2f} us")
-    return {"codes_walked": measure.plateau_count(t[keep], drawn[keep])}
+    return {"codes_walked": measure.rising_run(levels, ends)}
 
 
 BENCHES = {"step": step, "fall": fall, "thd": thd, "im3": im3, "testmode": testmode}

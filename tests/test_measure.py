@@ -11,6 +11,7 @@ from onevra.measure import (
     level_at,
     plateau_count,
     plateaus,
+    rising_run,
     read_wrdata,
     resample,
     settle_time,
@@ -369,6 +370,14 @@ def test_plateau_levels_and_ends():
     # each plateau ends on the last sample before the next edge, every 2 us
     assert ends[:2] == pytest.approx([2e-6, 4e-6], abs=0.1e-6)
     assert np.all(np.diff(ends) > 0)
+
+
+def test_rising_run_needs_matching_plateaus():
+    assert rising_run([1.0, 2.0, 3.0], [1.0, 2.0, 3.0]) == 3
+    with pytest.raises(MeasureError):
+        rising_run([1.0, 2.0], [1.0])
+    with pytest.raises(MeasureError):
+        rising_run([], [])
 
 
 def test_plateaus_rejects():
