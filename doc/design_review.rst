@@ -300,13 +300,16 @@ core unless the entry names another run.
        and unit tests 4. The model bench takes 17, the cmrr samples 126 and macro_startup's 24 runs 53. Not met:
        on two cores this run would take over two hours.
        With the sequencer, its logic and flow benches and the logic fault, on a later machine of 8 cores:
-       clean-clone ``.ci/run`` in 36 minutes wall and 236.6 CPU-minutes of user time (1.4 of system), under
-       the 240 by 3 minutes. By group (sampled CPU time of each run folder): the macro's spec 208 (cmrr 63,
+       clean-clone ``.ci/run`` of 2fb96fe in 36 minutes wall and 236.6 CPU-minutes of user time (1.4 of
+       system), under the 240 by 3 minutes; the same run of 8b9fdc7, which changes only how the testmode
+       post counts, took 39.7 minutes and 253.0 CPU-minutes, over the 240. By group in the first of the two
+       (sampled CPU time of each run folder): the macro's spec 208 (cmrr 63,
        macro_startup 38, testmode 17, fullscale 11, dcgain 11, thd 9.5, ftrim 9.2, loops 9.0, model 7.9, the
        rest under 7 each, logic 0.3), its faults 15 (c2_units 9.6, lossy_section2 4.8, logic_walk 0.4), the
        flow 1.8, the drawn core's configuration 5.3, the build and unit tests 2. The same benches take less CPU
        with fewer processes at once (``signoff run --release`` of the macro alone: 174 CPU-minutes), so the
-       margin depends on the machine's load. chgtol is still 1e-16 C.
+       figure moves with the machine's load by more than the margin. Not met reliably. chgtol is still 1e-16
+       C.
    * - R23
      - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
        aimed elsewhere is not caught; a fault inside core_pair that patches only the schematic changes nothing
