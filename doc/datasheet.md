@@ -170,6 +170,7 @@ is the full-scale headroom below.
 | Item | Figure | Reason |
 |---|---|---|
 | Least state under a full-scale 1 MHz tone * | 0.006 at slow_cold against at least 0.1 (fullscale bench, extracted core) | a lift of 0.75 keeps the states up under the step tone but not under a full-scale tone near the corner, where the mirrored terms saturate; one attempt so far, and the row stands in the pending list |
+| CI time | 236.6 and 253.0 CPU-minutes of user time in two clean-clone runs of `.ci/run` on 8 cores, against at most 240 | the cmrr samples, macro_startup's 24 runs and the testmode walk dominate, chgtol is held at 1e-16 C for the reference's start-up, and the figure moves with the machine's load |
 | Kit density rules on the sequencer | not checked | the rules M1.j to M5.j, AFil.g and GFil.g apply to a whole chip, and the block alone cannot meet them, so the flow bench runs the kit's deck without them |
 
 ## Bias edges
