@@ -3,7 +3,7 @@ CONFIG := signoff/onevra.toml
 EXTRACTED := build/extracted/core_pair.sim.spice
 COSIM := build/rtl/seq_cosim.so
 
-.PHONY: all sizing sim logic test unit layout rtl signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd datasheet flow seq-layout clean
+.PHONY: all sizing sim logic test unit layout rtl signoff signoff-core signoff-macro pending review step-trims crossings mismatch-step model-thd noise-budget datasheet flow seq-layout clean
 
 all: test
 
@@ -88,6 +88,11 @@ model-thd: $(EXTRACTED)
 	peak=$$(sed -n 's/^thd_peak_ua = //p' $(MODEL_LOG)); \
 	test -n "$$peak" || { echo "no thd_peak_ua in $(MODEL_LOG)"; exit 1; }; \
 	signoff sim sweeps/model_thd.toml thd_peak --corner tt --at peak=$${peak}u --out build/model_thd
+
+# the output noise at code 1, tt, by device group, outside ci
+noise-budget: $(EXTRACTED)
+	signoff sim sweeps/noise_budget.toml budget --corner tt --out build/noise_budget
+	@cat build/noise_budget/spec/budget/tt/budget.md
 
 datasheet:
 	$(PYTHON) doc/plots.py

@@ -81,13 +81,21 @@ def untrimmed(code):
     return {"code": code, **ngspice.UNTRIMMED}
 
 
-def noise(setup):
-    start = hints(setup, "noise_settle", 1)
-    body = ngspice.fixture(untrimmed(1)) + start + """
+NOISE_SENSE = """
 * noiseless sense of the differential output current, 1 v per a
 bsense sense 0 v=i(voutn)-i(voutp)
 iinp 0 inp dc 0 ac 1
+"""
+NOISE_SWEEP = "noise v(sense) iinp dec 20 1k 3meg"
 
+
+def noise_fixture(setup):
+    """The macro at code 1, untrimmed, seeded where it settled, with its output current sensed for .noise."""
+    return ngspice.fixture(untrimmed(1)) + hints(setup, "noise_settle", 1) + NOISE_SENSE
+
+
+def noise(setup):
+    body = noise_fixture(setup) + """
 .control
 op
 let bias_p = -i(voutp)
@@ -95,7 +103,7 @@ let bias_n = -i(voutn)
 echo "bias $&bias_p $&bias_n"
 """ + unit_sum(group_units("xdut.xinp.xqi"), "q_i") + """
 echo "q_i $&q_i"
-noise v(sense) iinp dec 20 1k 3meg
+""" + NOISE_SWEEP + """
 setplot noise2
 echo "noise $&onoise_total"
 .endc

@@ -123,7 +123,9 @@ datasheet. `make crossings` runs each block's shortest bench at the crossings of
 and passive ranges that the sign-off corners leave out (sweeps/crossings.toml). `make mismatch-step` runs the cmrr
 searches and then the step bench with the chosen trims on each of the 20 mismatch samples (sweeps/mismatch.toml),
 and lists the five samples of least rejection. `make model-thd` runs the model bench at tt and then the
-transistors' THD at code 31 at the single-ended peak where the model reads 1% (sweeps/model_thd.toml).
+transistors' THD at code 31 at the single-ended peak where the model reads 1% (sweeps/model_thd.toml). `make
+noise-budget` splits the output noise at code 1, tt, into device groups from the noise bench's .noise
+(sweeps/noise_budget.toml) and prints the table, in about a minute.
 
 ## Repository
 
@@ -133,7 +135,7 @@ transistors' THD at code 31 at the single-ended peak where the model reads 1% (s
 | sizing/ | the device tables (Ic-Vbe of npn13G2, gm/ID of sg13_hv MOS) and the sizing scripts |
 | layout/ | core_pair.py (gdstk), the kit's PCells one at a time (pcell.py), the simulated netlist (extracted.py) |
 | benches/ | ngspice decks and the fixture they share |
-| onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim, model, logic) and the review runs |
+| onevra/ | measurement code, the command benches (noise, dcgain, loops, cmrr, ftrim, model, logic, budget) and the review runs |
 | model/ | onevra.va, the Verilog-A model of one half |
 | signoff/ | the macro's configuration, the drawn core's configuration, the copied limits and the pending list |
 | sweeps/ | configurations of the runs outside CI (crossings, mismatch step, model THD) and a listing script |

@@ -462,6 +462,52 @@ on the faulted copy reads, at trim code 8: transistors 1.517 / 1.503 MHz and mod
 fast_hot (`signoff sim`, extracted faulted core). The model's corner moves with the circuit's, by 1.5 times,
 and stays within 3.1% of it.
 
+### Noise budget
+
+The differential output noise at code 1 is divided below among groups of devices (`make noise-budget`, tt, 2.5 V,
+27 C, code 1 with the other trims untrimmed, extracted core). The run takes the noise bench's settled macro and
+its .noise with every generator's integrated noise kept, and each group adds up the generators of its devices as
+ngspice names them. The extracted core's devices are placed by their nets. Every group holds both halves. The
+core's other devices are the tune unit sources, the start-up devices xsu1 to xsu3, the term mirrors and the series
+resistance of the cap_cmim model, and its followers include their feedback sinks, their current sources and the
+trim sink of section 2. The groups add up to the total within 0.01% in both bands (row Rest).
+
+ngspice integrates noise only up to the last point of its sweep. The noise bench's sweep of 20 points a decade
+ends at 2.818 MHz and reads 11.067 nA in this run. The budget therefore sweeps each band in 1 kHz steps to its
+exact end.
+
+| Group | 1 kHz to 3 MHz (nA rms) | Share | 1 kHz to 2 MHz (nA rms) | Share |
+|---|---:|---:|---:|---:|
+| Q_i of both halves | 2.165 | 3.70% | 2.161 | 4.53% |
+| log_input, other devices | 0.186 | 0.03% | 0.182 | 0.03% |
+| DAC bias outputs (xbp, xbn) | 1.549 | 1.89% | 1.546 | 2.32% |
+| DAC lift outputs (xlp, xln) | 1.331 | 1.40% | 1.329 | 1.71% |
+| DAC shared devices | 0.009 | 0.00% | 0.009 | 0.00% |
+| Reference and level shifters | 0.018 | 0.00% | 0.018 | 0.00% |
+| Core terms | 4.678 | 17.27% | 4.512 | 19.77% |
+| Core followers, sinks and unit sources | 5.167 | 21.06% | 4.893 | 23.25% |
+| Core, other devices | 3.678 | 10.68% | 3.593 | 12.54% |
+| Output stage (log_output) | 7.463 | 43.95% | 6.073 | 35.81% |
+| Bench source, load and pin resistors | 0.190 | 0.03% | 0.184 | 0.03% |
+| Rest (total less the groups) | 0.001 | 0.00% | -0.009 | -0.00% |
+| Total | 11.257 | 100.00% | 10.148 | 100.00% |
+
+The output stage is the largest group. Its noise enters after the filter and stays white, and its power in the
+2 MHz band is 66% of that in the 3 MHz band, the ratio of the bands. Q_ef1 gives 5.09 nA of it and its current
+source xmg 3.62 nA, because both set the emitter voltage of Q_o, and Q_o's own noise at 7.06 uA gives 3.68 nA
+(both halves, 1 kHz to 3 MHz, from the run's list of largest instances). The core gives half of the power. Its
+terms, followers and unit sources each carry a few uA at code 1, and their noise is shaped by the loops. 92% of
+the core's power to 3 MHz lies below 2 MHz.
+
+Q_i and the DAC outputs give 7.0% of the power to 3 MHz and 8.6% (2.97 nA) to 2 MHz. Q_i carries the X current
+of 7.18 uA at code 1 (noise bench, tt), and each half's DAC outputs carry the 4 uA bias and the 3 uA lift. Their
+shot noise enters at the input and is low-passed like the signal, so it hardly changes between the two bands.
+
+The source chip of "Noise and Power Reduction in Filters Through the Use of Adjustable Biasing"
+(N. Krishnapura and Y. P. Tsividis) is reported with 4.4 nA of output noise to 2 MHz at 3 uA of bias. The macro
+gives 10.15 nA from 1 kHz to 2 MHz at code 1, with 7.06 uA in each of its two halves. Its Q_i and DAC outputs
+alone give 2.97 nA of this, and the core (7.56 nA) and the output stage (6.07 nA) give most of the rest.
+
 ## Blocks
 
 | Block | Contents | Supply current at code 1, tt |
