@@ -23,7 +23,7 @@ module onevra_half(in, bias, out);
     parameter real m2 = 1.0 from (0:inf);
 
     // lift over bias, and q_o over the last state (twice the units of q_ef1, times its i_g over i_tune)
-    parameter real lambda = 0.75 from [0:inf);
+    parameter real lambda = 1.0 from [0:inf);
     parameter real gout = 2.0 from (0:inf);
 
     // input compressor: the capacitance that the x node loop charges

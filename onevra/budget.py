@@ -184,11 +184,10 @@ def control():
         'echo "bias $&bias_p $&bias_n"',
     ]
 
-    # the noise bench's sweep integrates only to its last point, 2.818 mhz, so the
-    # bands are swept in 1 khz steps to their exact ends; the trailing 1 keeps every generator
+    # the trailing 1 keeps every generator
     sweeps = [(smallsignal.NOISE_SWEEP, None)]
     for band, top in BANDS.items():
-        sweeps.append((f"noise v(sense) iinp lin {round((top - LOW) / STEP) + 1} {LOW:g} {top:g} 1", band))
+        sweeps.append((f"noise v(sense) iinp {ngspice.band_sweep(LOW, top, STEP)} 1", band))
     for number, (sweep, band) in enumerate(sweeps):
         lines += [
             sweep,
@@ -220,7 +219,7 @@ def main():
         totals[band], entries[band], powers[band] = band_budget(log, band, core)
     first = next(iter(BANDS))
     text = table(totals, powers) + "\n" + largest(totals[first], entries[first], core)
-    text += (f"\nThe noise bench's sweep, 20 points a decade, ends at {bench_end[0] / 1e6:.4g} MHz "
+    text += (f"\nThe noise bench's own sweep ends at {bench_end[0] / 1e6:.4g} MHz "
              f"and reads {bench[0][0] * 1e9:.3f} nA.\n")
     (setup.folder / "budget.md").write_text(text)
 

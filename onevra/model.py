@@ -14,6 +14,7 @@ from onevra.ngspice import (
     UNTRIMMED,
     SimulationError,
     Setup,
+    band_sweep,
     deck,
     fixture,
     header_text,
@@ -222,7 +223,7 @@ def dac(setup, code):
         "let ip = i(vxp)",
         "let in = i(vxn)",
         'echo "outputs $&ip $&in"',
-        f"noise v(sense) vxp dec 20 {BAND[0]:g} {BAND[1]:g}",
+        f"noise v(sense) vxp {band_sweep(*BAND)}",
         "setplot noise2",
         'echo "difference $&onoise_total"',
         ".endc",
@@ -426,7 +427,7 @@ def transistor_noise(setup, header, hints):
         ".option method=gear reltol=1e-4",
     ])
     # the last 1 has ngspice keep every generator's integrated noise
-    sweep = f"iinp dec 20 {BAND[0]:g} {BAND[1]:g} 1"
+    sweep = f"iinp {band_sweep(*BAND)} 1"
     control = [".control", "set num_threads=1", "echo section macro", f"noise v(sense) {sweep}",
                "setplot noise1", "wrdata model_spectrum_transistors.dat onoise_spectrum", "setplot noise2", "print all"]
     control += [f"alter cshort{k} = 1" for k in (1, 2, 3)]
@@ -524,7 +525,7 @@ def model_noise(folder, osdi, halves, bias):
         "bsense sense 0 v=i(voutn)-i(voutp)",
         ".control",
         "set num_threads=1",
-        f"noise v(sense) iinp dec 20 {BAND[0]:g} {BAND[1]:g}",
+        f"noise v(sense) iinp {band_sweep(*BAND)}",
         "setplot noise1",
         "wrdata model_spectrum_model.dat onoise_spectrum",
         "setplot noise2",

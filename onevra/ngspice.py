@@ -61,6 +61,17 @@ class Setup:
         return setup
 
 
+def band_sweep(low, high, step=1e3):
+    """Points of a .noise or .ac sweep from low to exactly high in even steps.
+
+    ngspice integrates noise only to the last point of its sweep, and a sweep by decades
+    from 1 khz ends at 2.818 mhz, not at 3 mhz."""
+    points = round((high - low) / step)
+    if points < 1 or abs(low + points * step - high) > 1e-6 * step:
+        raise SimulationError(f"{low:g} to {high:g} hz is not a whole number of {step:g} hz steps")
+    return f"lin {points + 1} {low:g} {high:g}"
+
+
 def header_text(path, temp=None, vdd=None):
     """The header with .temp and .param vdd replaced where asked; the model lines stay."""
     lines = Path(path).read_text().splitlines()
@@ -222,7 +233,7 @@ def settle(setup, name, header, code=16, stop=20e-6, timeout=400):
 .control
 set num_threads=1
 set filetype=ascii
-tran 10n {stop:g} {stop - 50e-9:g} 10n uic
+tran 10n {stop:g} {stop - 50e-9:g} 50n uic
 write {name}.raw
 .endc
 """

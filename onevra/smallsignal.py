@@ -86,7 +86,7 @@ NOISE_SENSE = """
 bsense sense 0 v=i(voutn)-i(voutp)
 iinp 0 inp dc 0 ac 1
 """
-NOISE_SWEEP = "noise v(sense) iinp dec 20 1k 3meg"
+NOISE_SWEEP = f"noise v(sense) iinp {ngspice.band_sweep(1e3, 3e6)}"
 
 
 def noise_fixture(setup):

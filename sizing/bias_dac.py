@@ -116,8 +116,7 @@ def main():
     print(f"output unit   {TARGET_UNIT * 1e6:g} uA per code at gm/id {OUTPUT_GM_ID:g} at code {TOP_CODE}, "
           f"l={OUTPUT_LENGTH * 1e6:g}u: w={unit_width * 1e6:.0f}u, vdsat about {2 / OUTPUT_GM_ID:.2f} V for the 0.45 V "
           f"compliance")
-    print(f"              diode 4 units, bias 4 and lift 3 units per half: w={4 * unit_width * 1e6:.0f}u and "
-          f"{3 * unit_width * 1e6:.0f}u")
+    print(f"              diode, bias and lift 4 units each per half: w={4 * unit_width * 1e6:.0f}u")
 
 
 def settle(corner, trim):

@@ -52,7 +52,7 @@ def npn_units():
     sigma = UNIT_SIGMA / math.sqrt(UNITS)
     print(f"terms, followers and q_i: {UNITS} units, area sigma {sigma * 100:.1f}% a group")
     print(f"q_o: {2 * UNITS} units, twice q_ef1 for the leapfrog's dc gain of 1/2, sigma {UNIT_SIGMA / math.sqrt(2 * UNITS) * 100:.1f}%")
-    for name, current in (("core term at i_g", I_G), ("q_i at code 1", 4e-6), ("q_i at code 31 peak with lift", 341e-6)):
+    for name, current in (("core term at i_g", I_G), ("q_i at code 1", 4e-6), ("q_i at code 31 peak with lift", 372e-6)):
         per_unit = current / UNITS
         print(f"{name}: {per_unit * 1e9:.0f} na a unit, vbe {tables.vbe_at(per_unit):.3f} v, beta {tables.beta_at(per_unit):.0f}")
 

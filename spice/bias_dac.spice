@@ -85,7 +85,7 @@ xqc dg vcol qc vss sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u ;
 * output mirror
 xmd dg dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; 4 ua per code, shared, so its noise cancels
 xbp xp dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; bias of half p, 4 ua per code, gm/id 7 at code 31 for 0.45 v compliance
-xlp xp dg vdda vdda sg13_hv_pmos w=156u l=2u as=48.4p ad=48.4p ps=312.6u pd=312.6u ; lift of half p, 3 ua per code
+xlp xp dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; lift of half p, 4 ua per code, as much as the bias for full-scale headroom
 xbn xn dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; bias of half n
-xln xn dg vdda vdda sg13_hv_pmos w=156u l=2u as=48.4p ad=48.4p ps=312.6u pd=312.6u ; lift of half n
+xln xn dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; lift of half n
 .ends

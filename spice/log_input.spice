@@ -11,8 +11,8 @@ xqi x vbb ve vss npn16 ; 16 units like every core term, sets the gain with q_o
 
 * feedback source forcing i_bias + i_in into q_i
 xmf vdda x nf vss sg13_hv_nmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, low vgs keeps x down
-xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 ua, three times the base current of q_f at 341 ua
-xqf ve nf vss vss npn13G2 Nx=4 selft=0 ; up to 341 ua at code 31 peak with the lift, 85 ua an emitter, outside the matched set
+xmfb nf vbn vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.5 ua, over twice the base current of q_f at 372 ua
+xqf ve nf vss vss npn13G2 Nx=4 selft=0 ; up to 372 ua at code 31 peak with the lift, 93 ua an emitter, outside the matched set
 xcc x nf nf vss sg13_hv_nmos w=10u l=5u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; about 0.25 pf across m_f, 0.5 pf cost 5 degrees at code 1
 
 cw_x x vss 100f

@@ -194,7 +194,7 @@ def test_every_band_keeps_its_generators():
     lines = budget.control().splitlines()
     sweeps = [line for line in lines if line.startswith("noise ")]
     assert sweeps == [
-        "noise v(sense) iinp dec 20 1k 3meg",
+        "noise v(sense) iinp lin 3000 1000 3e+06",
         "noise v(sense) iinp lin 3000 1000 3e+06 1",
         "noise v(sense) iinp lin 2000 1000 2e+06 1",
     ]

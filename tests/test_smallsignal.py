@@ -35,3 +35,20 @@ def test_a_follower_short_of_units_fails(tmp_path):
     netlist.write_text(".subckt log_input a\n.ends\n")
     with pytest.raises(ngspice.SimulationError, match="no core_pair"):
         smallsignal.follower_units(netlist)
+
+
+def test_band_sweep_ends_at_its_band():
+    assert ngspice.band_sweep(1e3, 3e6) == "lin 3000 1000 3e+06"
+    assert ngspice.band_sweep(1e3, 2e6) == "lin 2000 1000 2e+06"
+    assert ngspice.band_sweep(0, 10e3, 5e3) == "lin 3 0 10000"
+
+
+def test_band_sweep_refuses_a_broken_band():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.band_sweep(1e3, 3.0005e6)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.band_sweep(3e6, 1e3)
+
+
+def test_noise_bench_sweeps_to_3_mhz():
+    assert smallsignal.NOISE_SWEEP == "noise v(sense) iinp lin 3000 1000 3e+06"

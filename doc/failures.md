@@ -413,3 +413,27 @@ MAKEFLAGS, built its steps in parallel and stopped on a missing 2_1_floorplan.sd
 MAKEFLAGS="-j2 --output-sync=target" set by hand failed the same way. Fix: flow/run.py clears the make variables
 of its caller before it starts the flow, so the flow runs its steps in order; with the same MAKEFLAGS the bench
 then met its three rows (`signoff sim`).
+
+## Full-scale headroom: state 1 collapsing at its trough
+
+With a lift of 0.75 times the bias, a full-scale 1 MHz tone (single-ended peak equal to the bias) took the least
+state to 0.017, 0.006 and 0.24 of its mean at tt, slow_cold and fast_hot (fullscale bench, extracted core, CI),
+against at least 0.1. That lift was the first attempt, sized on the step tone. In the records of the second
+attempt the least state is always that of section 1, in both halves alike and half a period apart, and always at
+code 1 (code 31 reads 0.11, 0.082 and 0.30). Sections 2 and 3 stay above 0.42. State 1 rises to 1.89 of its mean,
+as the ladder gives, but falls to 0.006 instead of the 0.10 that the ladder gives. The ladder's state 1 peaks at
+1.58 times its DC level at the corner, so its least value is 1 - 1.58 / (1 + lambda), which is 0.097 for a lift
+of 0.75 on an ideal circuit.
+
+At the trough, cap node 1 rises 0.10 V and the mirrored term of section 1 (t1b, base on cap node 1) takes about
+60 times its quiescent current. Its mirror's nmos cascode then pulls the term's collector from 1.06 V down to
+0.71 V, so the term saturates (Vce 0.014 V, Vbc 0.78 V, slow_cold, code 1) and no longer pushes its share back
+into C1, and the state falls further. slow_cold is worst because the cap nodes sit highest there (1.39 V at code 1
+against 1.14 V at fast_hot) while the collector follows the cascode's gate-source voltage, which is largest at the
+slow, cold corner. The quiescent Vbc of that term is 0.34 V at slow_cold and 0.27 V at fast_hot. Code 1 is worse
+than code 31 because the cap nodes sit Vt ln 31 (about 0.09 V) higher at code 1.
+
+Second attempt, the lift raised to the bias (lambda = 1.0, the lift mirrors 208u/2u like the bias mirrors): the
+ladder gives 0.21, and the fullscale bench reads 0.198, 0.158 and 0.337 at tt, slow_cold and fast_hot, with the
+mirrored terms' least Vce 0.32, 0.34 and 0.22 V (`signoff sim`, extracted core). A lift of 1.25 read 0.264 at
+slow_cold and was not taken, because each step of lift adds DAC shot noise at code 1.
