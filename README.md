@@ -8,8 +8,8 @@ envelope without disturbing it. The technique is that of "Noise and Power Reduct
 Adjustable Biasing" (N. Krishnapura and Y. P. Tsividis, IEEE Journal of Solid-State Circuits, 2001), Sections II.A
 and II.B.
 
-The bias DAC adds a lift of 3 uA a code to the bias of each half, so every state keeps its distance from zero under
-a large tone, and it moves its current at a fixed rate in the logarithm of the current when the code changes (about
+The bias DAC adds a lift of 4 uA a code to the bias of each half, so every state keeps its distance from zero under
+a full-scale tone at the corner, and it moves its current at a fixed rate in the logarithm of the current when the code changes (about
 2.0 e-folds per us up and 1.5 down at tt, dac_settle bench, trim 8, schematic), from one slew-limited node that
 both halves share.
 

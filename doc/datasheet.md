@@ -11,9 +11,9 @@ Biasing" (N. Krishnapura and Y. P. Tsividis), Sections II.A and II.B.
 
 The signal enters as currents into inp and inn, which sit near 1.5 V. The outputs are the collector currents of
 the output transistors and must be held between 1.0 and 1.6 V by the next stage. Each carries its half's DAC
-current, 7 uA times the code (the 4 uA bias of the specification and a 3 uA lift, lambda = 0.75), plus the
+current, 8 uA times the code (the 4 uA bias of the specification and a 4 uA lift, lambda = 1), plus the
 filtered signal current. The differential current gain is 0 dB in the passband. The lift keeps every state of
-the ladder away from zero when the signal peak nears the bias.
+the ladder away from zero when the signal peak reaches the bias near the corner.
 
 When the code changes, the DAC current moves at a fixed rate in the logarithm of the current, rising at about
 2.0 and falling at about 1.5 e-folds per us at tt (dac_settle bench, trim 8, schematic). Both halves take their
@@ -35,8 +35,8 @@ set bal and check every code from its own clock (section Test mode).
 | vddd | supply | 1.08 to 1.32 V | supply of the sequencer and the logic inputs |
 | vss | ground | 0 V | ground and substrate |
 | inp, inn | in | about 1.5 V | signal currents, single-ended peak at most I_bias |
-| outp, outn | out | 1.0 to 1.6 V | output currents, 7 uA x code plus signal |
-| code[4:0] | in | vddd | bias code 1 to 31, I_bias = 4 uA x code per half, with a lift of 3 uA x code |
+| outp, outn | out | 1.0 to 1.6 V | output currents, 8 uA x code plus signal |
+| code[4:0] | in | vddd | bias code 1 to 31, I_bias = 4 uA x code per half, with a lift of 4 uA x code |
 | trim[3:0] | in | vddd | corner trim, I_tune = I_8 (18 + code) / 26 |
 | bal[5:0] | in | vddd | DC gain trim of half p, 1% of its gain a code |
 | shape[5:0] | in | vddd | I_g trim of the section 2 follower of half p, 1% of I_g a code |
@@ -381,7 +381,7 @@ header and netlist, with the trim at code 8:
 |---|---|
 | I_tune, k | transient of ptat_ref loaded by a unit source at the cap-node level (1.3 V) and by an untrimmed follower source at 1.5 V |
 | n V_t | slope of ln Ic against Vbe of one npn13G2 unit at I_tune / 16 |
-| lambda | lift mirror over bias mirror of half p in bias_dac (156 over 208 um) |
+| lambda | lift mirror over bias mirror of half p in bias_dac (208 over 208 um) |
 | DAC unit | bias_dac with ptat_ref and the level shifters, outputs held at 1.65 V, at codes 1 and 31 |
 | C_1, C_2, C_3 | .ac of the macro at its operating point, with an AC current into each state node while the other two of its half are held at AC ground: the slope of w Im Y against w^2 from 0.5 to 2 MHz, at each code |
 | m_1, m_2 | operating point of the macro: output over diode finger current of each term mirror, found by their nets in the extracted core |
@@ -513,7 +513,7 @@ alone give 2.97 nA of this, and the core (7.56 nA) and the output stage (6.07 nA
 | Block | Contents | Supply current at code 1, tt |
 |---|---|---|
 | ptat_ref | delta-Vbe cell on rppd with start-up, 4-bit current-mode trim, V_BB buffer, vcol, vbn, 4 uA DAC unit, I_tune 3.75 uA | 29 uA (ptat_levels bench, tt, schematic, run by hand) |
-| bias_dac | switched binary target into a diode npn, a slew-limited loop (two gain stages, a steering pair, 17 pF MOS capacitor, a start-up clamp) on one shared base line, one shared npn and pmos mirror with bias (4 uA) and lift (3 uA) outputs per code and half | about 22 uA plus the outputs (dac_settle bench, tt, schematic: 51 uA beside the outputs, less the reference's 29 uA) |
+| bias_dac | switched binary target into a diode npn, a slew-limited loop (two gain stages, a steering pair, 17 pF MOS capacitor, a start-up clamp) on one shared base line, one shared npn and pmos mirror with bias (4 uA) and lift (4 uA) outputs per code and half | about 22 uA plus the outputs (dac_settle bench, tt, schematic: 51 uA beside the outputs, less the reference's 29 uA) |
 | level_shifter | vddd to vdda latch for the DAC and zero switches | leakage only |
 | log_input | Q_i (16 units), feedback source M_f and Q_f, zero switches | |
 | core_pair | both halves' three sections, 16-unit terms and followers, 22.5, 45 and 22.5 pF, term mirrors of 10u/0.65u | |

@@ -437,3 +437,16 @@ Second attempt, the lift raised to the bias (lambda = 1.0, the lift mirrors 208u
 ladder gives 0.21, and the fullscale bench reads 0.198, 0.158 and 0.337 at tt, slow_cold and fast_hot, with the
 mirrored terms' least Vce 0.32, 0.34 and 0.22 V (`signoff sim`, extracted core). A lift of 1.25 read 0.264 at
 slow_cold and was not taken, because each step of lift adds DAC shot noise at code 1.
+
+## Coarser step limits stopping the start-up transients
+
+To save CPU time, the settling transients that seed the operating points (ftrim, loops, model, noise and the cmrr
+walk) were given a step limit of 50 ns instead of 10 ns, and macro_startup one of 100 ns instead of 20 and 50 ns.
+With chgtol at 1e-16 C this had moved no figure: the cmrr walk's nodes by less than 0.12 mV and two slow_cold
+macro_startup settle times by 0.03 us, at 28% and 30% less CPU time. With chgtol back at its default, the whole
+run stopped on a time step too small in 19 cmrr samples, ftrim and model at two corners, loops at tt and 14
+macro_startup runs, most near 5.0 us in the reference's q_1 (`signoff run`, extracted core). The reference has
+settled by then. A rerun of the ftrim settling deck at code 31, tt, with every node saved shows the event at
+5.12 us in the core: the gate of the section 2 term mirror falls from 2.26 to 1.03 V at 260 V/us as the
+lossless section starts, and the 40 to 50 ns steps before it could not take the edge. The same deck runs
+through at 20 and 10 ns (33 and 41 s). The step limits are back at 10, 20 and 50 ns.
