@@ -150,11 +150,13 @@ iinp 0 inp dc {DRIVE:g}
 iinn inn 0 dc {DRIVE:g}
 .option method=gear reltol=1e-4
 
+* steps of at most 20 ns, as in the other benches, because with 50 ns the run at slow_cold
+* stopped on a time step too small in the reference's xq1
 .control
 save i(voutp) i(voutn)
 {unit_saves(group_units("xdut.xinp.xqi"))}
 {follower_saves}
-tran 20n {stop:.9g} 0 50n uic
+tran 20n {stop:.9g} 0 20n uic
 {unit_sum(group_units("xdut.xinp.xqi"), "q_i")}
 {follower_sums}
 wrdata dcgain.dat i(voutp) i(voutn) q_i {" ".join(groups)}
