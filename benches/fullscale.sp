@@ -9,7 +9,9 @@ iinp 0 inp sin(0 {4u*code} 1meg)
 iinn inn 0 sin(0 {4u*code} 1meg)
 btemperature temperature 0 v=temper
 
-.option method=gear reltol=1e-4
+* with the extracted core the start-up of the output stage at slow_cold stopped on a time step too
+* small at the configuration's charge tolerance of 1e-16 C (log_output's q_fb near 7.9 us); 1e-15 runs through
+.option method=gear reltol=1e-4 chgtol=1e-15
 .control
 set filetype=ascii
 tran 20n 30u 20u 20n uic

@@ -40,16 +40,7 @@ let err = abs(iu/ifinal-1)
 meas tran tlate when err=0.01 cross=last
 let settle = tlate*1e6
 let ifin = ifinal*1e6
-
-* turn-on of the unit, 10 to 90% of its final current
-let low = 0.1*ifinal
-let high = 0.9*ifinal
-meas tran ton_low when iu=$&low rise=1
-meas tran ton_high when iu=$&high rise=1
-let rise = (ton_high - ton_low)*1e6
-
 echo "settle_us = $&settle"
 echo "itune_final_ua = $&ifin"
-echo "unit_rise_us = $&rise"
 .endc
 .end

@@ -33,16 +33,11 @@ xnd vn vn sd vss sg13_hv_nmos w=1u l=10u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62
 xsd sd vdda vss vss sg13_hv_nmos w=1u l=1.6u m=13 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ replica of the trim switch drop, long so its drop stays within 0.35 mv of a bit's
 
 * trim array
-* the gates of the trim and cascode arrays sit behind xrt, so that the sinks of vtp and vtpc
-* follow vn over a microsecond or two after the injector lets go. on vn itself they overshot with
-* it, every unit source turned on within a few ns and the start-up transients stopped on a time
-* step too small.
-xrt vn vnt vss rppd w=0.5u l=540u b=0 $ 280 kohm into about 4 pf of array gates
-xnf vtp vnt sf vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ fixed 18 units
-xn3 vtp vnt s3 vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xn2 vtp vnt s2 vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xn1 vtp vnt s1 vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xn0 vtp vnt s0 vss sg13_hv_nmos w=1u l=10u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xnf vtp vn sf vss sg13_hv_nmos w=1u l=10u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ fixed 18 units
+xn3 vtp vn s3 vss sg13_hv_nmos w=1u l=10u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn2 vtp vn s2 vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn1 vtp vn s1 vss sg13_hv_nmos w=1u l=10u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xn0 vtp vn s0 vss sg13_hv_nmos w=1u l=10u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 xsf sf vdda vss vss sg13_hv_nmos w=1u l=1.6u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ always on from vdda, so the fixed units run before vddd, long for the drop of a bit
 xs3 s3 trim3 vss vss sg13_hv_nmos w=1u l=0.5u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ one finger per unit
 xs2 s2 trim2 vss vss sg13_hv_nmos w=1u l=0.5u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
@@ -60,11 +55,11 @@ xrf vdda nr vss rppd w=0.5u l=224u b=0 $ 114 kohm
 xnr nr vn vss vss sg13_hv_nmos w=1u l=10u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ ptat share of the fixed drop
 xmv2 nr cv bv vss sg13_hv_nmos w=1.35u l=2u as=0.419p ad=0.419p ps=3.32u pd=3.32u $ vbe share of the fixed drop
 xpcc vtpc vtpc nr vdda sg13_hv_pmos w=7.5u l=1u as=2.55p ad=2.55p ps=15.68u pd=15.68u $ cascode density at i8/4
-xcf vtpc vnt sf vss sg13_hv_nmos w=1u l=40u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ quarter units on the trim switches
-xc3 vtpc vnt s3 vss sg13_hv_nmos w=1u l=40u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xc2 vtpc vnt s2 vss sg13_hv_nmos w=1u l=40u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xc1 vtpc vnt s1 vss sg13_hv_nmos w=1u l=40u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
-xc0 vtpc vnt s0 vss sg13_hv_nmos w=1u l=40u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xcf vtpc vn sf vss sg13_hv_nmos w=1u l=40u m=18 as=0.31p ad=0.31p ps=2.62u pd=2.62u $ quarter units on the trim switches
+xc3 vtpc vn s3 vss sg13_hv_nmos w=1u l=40u m=8 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xc2 vtpc vn s2 vss sg13_hv_nmos w=1u l=40u m=4 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xc1 vtpc vn s1 vss sg13_hv_nmos w=1u l=40u m=2 as=0.31p ad=0.31p ps=2.62u pd=2.62u
+xc0 vtpc vn s0 vss sg13_hv_nmos w=1u l=40u m=1 as=0.31p ad=0.31p ps=2.62u pd=2.62u
 
 * loop bias
 xpb ab vtp vdda vdda sg13_hv_pmos w=12u l=6u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 0.4 of a unit stack
