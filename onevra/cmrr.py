@@ -122,7 +122,7 @@ def settle_codes(setup, header):
 .control
 set num_threads=1
 set filetype=ascii
-tran {WALK_STEP:g} {stop:g} 0 10n uic
+tran {WALK_STEP:g} {stop:g} 0 50n uic
 write cmrr_settle.raw
 .endc
 """

@@ -149,7 +149,7 @@ def reference(setup, trim):
         block,
         ".control",
         "set num_threads=1",
-        "tran 20n 30u",
+        "tran 10n 30u 0 10n",
         "meas tran unit avg i(vunit) from=28u to=30u",
         "meas tran trimmed avg i(vtrimmed) from=28u to=30u",
         'echo "currents $&unit $&trimmed"',

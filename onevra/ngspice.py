@@ -233,7 +233,7 @@ def settle(setup, name, header, code=16, stop=20e-6, timeout=400):
 .control
 set num_threads=1
 set filetype=ascii
-tran 10n {stop:g} {stop - 50e-9:g} 10n uic
+tran 10n {stop:g} {stop - 50e-9:g} 50n uic
 write {name}.raw
 .endc
 """

@@ -438,15 +438,39 @@ ladder gives 0.21, and the fullscale bench reads 0.198, 0.158 and 0.337 at tt, s
 mirrored terms' least Vce 0.32, 0.34 and 0.22 V (`signoff sim`, extracted core). A lift of 1.25 read 0.264 at
 slow_cold and was not taken, because each step of lift adds DAC shot noise at code 1.
 
-## Coarser step limits stopping the start-up transients
+## Start-up transients at ngspice's default charge tolerance
 
-To save CPU time, the settling transients that seed the operating points (ftrim, loops, model, noise and the cmrr
-walk) were given a step limit of 50 ns instead of 10 ns, and macro_startup one of 100 ns instead of 20 and 50 ns.
-With chgtol at 1e-16 C this had moved no figure: the cmrr walk's nodes by less than 0.12 mV and two slow_cold
-macro_startup settle times by 0.03 us, at 28% and 30% less CPU time. With chgtol back at its default, the whole
-run stopped on a time step too small in 19 cmrr samples, ftrim and model at two corners, loops at tt and 14
-macro_startup runs, most near 5.0 us in the reference's q_1 (`signoff run`, extracted core). The reference has
-settled by then. A rerun of the ftrim settling deck at code 31, tt, with every node saved shows the event at
-5.12 us in the core: the gate of the section 2 term mirror falls from 2.26 to 1.03 V at 260 V/us as the
-lossless section starts, and the 40 to 50 ns steps before it could not take the edge. The same deck runs
-through at 20 and 10 ns (33 and 41 s). The step limits are back at 10, 20 and 50 ns.
+To bring chgtol back to its default, the gates of the reference's trim and cascode arrays were put behind 280
+kOhm (about 4 pF of gates), so that vtp and vtpc follow vn over a microsecond or two and the unit sources turn on
+gradually instead of within a few ns. With that, every bench ran through at tt, slow_cold and fast_hot on the
+earlier lift of 0.75 (`signoff sim`, one bench and corner a run). On the lift of 1.0 the whole run did not: the
+model bench's reference block stopped at slow_cold at 2.46 us on node b (it had no step limit of its own; 20 ns
+still stopped, 10 ns ran through), and four macro_startup runs at slow_cold and tt with the 100 us ramp stopped
+in q_1 or in the DAC's q_f between 70 and 89 us. With a step limit of 20 ns instead of 50 ns, three of the four
+slow_cold runs with that ramp stopped at 92.9 us. A probe of the slow_cold
+run shows the reference up and settled from about 80 us (vn 0.80 V, b 0.704 V) while the macro's supply current
+moves between 165 and 890 uA on the rising vdda, and jumps from 165 to 425 uA in the last 0.2 us before the stop,
+so the abrupt step is elsewhere in the macro, not in the reference's own start-up. With step limits of 50 and 100
+ns in the settling transients and macro_startup (to save CPU time) as well, 19 cmrr samples, ftrim, loops and
+model stopped near 5.0 us. A rerun of the ftrim settling deck at code 31, tt, with every node saved puts that event
+in the core at 5.12 us, where the gate of the section 2 term mirror falls from 2.26 to 1.03 V at 260 V/us as the
+lossless section starts. The array gate resistor was taken out again, since it did not make the runs complete,
+and chgtol is held at 1e-16 C as before. What moves so fast during the slow ramp was not found. The next step is
+to slow the core's own start-up (the clamps and the first turn-on of the term mirrors), not only the reference's.
+
+The model bench's reference block now has a step limit of 10 ns, and the settling transients of the cmrr walk and
+of the small-signal benches one of 50 ns instead of 10 ns, and macro_startup one of 100 ns instead of 20 and 50
+ns. With chgtol at 1e-16 C these moved the cmrr walk's node voltages by less than 0.12 mV and two slow_cold
+macro_startup settle times by at most 0.03 us, at 28% and 30% less CPU time (cmrr walk at tt and those two runs,
+ngspice by hand on copies of their decks).
+
+## Trimmed gain beyond 1 dB on another mismatch draw
+
+The reference with the array gate resistor above has one device more, and every mismatch sample of the cmrr bench
+then drew other values. On those 20 draws sample 16 read a trimmed gain of -1.063 dB at code 1 (-0.977 and -0.885
+dB at codes 16 and 31, bal 36, shape 28) against -1 to 1 dB, and the other 19 read -0.58 to +0.75 dB (`signoff
+run`, tt, extracted core, lift 1.0). On the netlist without the resistor the same configuration draws the samples
+of the earlier runs, whose worst was -0.84 dB. So the row holds on its fixed seed with about 0.16 dB to spare, and
+about one draw in 20 misses it. The gain falls by about the same amount at every code, so it is a gain error of the
+sample that bal and shape leave in, not a code-dependent one; which devices set it was not traced. The resistor
+was taken out for the reasons above, not for this row.
