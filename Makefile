@@ -112,7 +112,7 @@ seq-layout: $(SEQ_GDS)
 
 pending:
 	@echo "open items (signoff/pending):"
-	@grep -v '^#' signoff/pending
+	@awk '!/^#/ { print; rows++ } END { if (!rows) print "none" }' signoff/pending
 
 test: sizing unit layout rtl signoff pending
 

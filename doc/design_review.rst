@@ -65,7 +65,8 @@ First review
        during start-up of a transient.
      - noise bench: Q_i collector current at its operating point, code 1.
      - 7.18 uA at tt, the unit of 4.08 uA plus the lift of 0.75 of it; the noise bench prints an output bias
-       of 7.06 uA per half.
+       of 7.06 uA per half. With the lift of 1.0 the noise bench reads Q_i at 8.21 uA and an output bias of
+       8.07 uA per half (tt, ``signoff sim``).
    * - R6
      - nmos cascodes with their gates referenced to vss saturate the core terms.
      - high
@@ -73,8 +74,9 @@ First review
        term collectors sit about 0.17 V below V_BB.
      - vce bench: least Vce and largest Vbc of every npn13G2 group at codes 1 and 31.
      - At 2.7 V with a full-scale 100 kHz tone: least Vce 0.39, 0.45 and 0.26 V and largest Vbc 0.30, 0.28 and
-       0.36 V (tt, slow_cold, fast_hot). With a full-scale 1 MHz tone (fullscale bench) the mirrored terms still
-       reach a Vce of 0.041 V and a Vbc of 0.69 V at tt, and 0.014 V and 0.78 V at slow_cold. Open (R21).
+       0.36 V (tt, slow_cold, fast_hot). With a full-scale 1 MHz tone (fullscale bench) and the lift of 0.75 the
+       mirrored terms reached a Vce of 0.041 V and a Vbc of 0.69 V at tt, and 0.014 V and 0.78 V at slow_cold;
+       with the lift of 1.0 their least Vce is 0.32, 0.34 and 0.22 V (R21). Met.
    * - R7
      - Follower collectors on vdda give a Vce of about 2 V.
      - high
@@ -255,13 +257,15 @@ entry says.
    * - R21
      - A lift sized on the step tone misses full scale, and the output bias moves with lambda.
      - medium
-     - lambda = 0.75. The output bias is written as (1 + lambda) 4 uA times the code where it is checked (the
-       noise bench prints 7.09 uA per half at code 1, tt).
+     - lambda = 1.0 (second attempt; the first was 0.75): the lift mirrors are the size of the bias mirrors. The
+       output bias is written as (1 + lambda) 4 uA times the code where it is checked.
      - fullscale bench: a full-scale 1 MHz tone at codes 31 and 1, least state and the mirrored terms' least
        Vce and largest Vbc (project row fullscale_headroom, least state at least 0.1).
-     - CI: least state 0.017 (tt), 0.006 (slow_cold) and 0.24 (fast_hot), unmet and listed; the mirrored terms
-       reach a Vce of 0.041 V (tt) and 0.014 V (slow_cold). lambda = 0.75 is too small near the corner on this
-       circuit; a larger lift costs noise and power, and was not tried.
+     - With 0.75 (CI): least state 0.017 (tt), 0.006 (slow_cold) and 0.24 (fast_hot), always state 1 at code 1
+       at its trough, where the mirrored term of section 1 saturates (Vce 0.014 V at slow_cold); the ladder
+       alone gives 1 - 1.58 / (1 + lambda) = 0.097. With 1.0 (clean-clone CI of 1d4288c): 0.198 (tt), 0.158
+       (slow_cold) and 0.337 (fast_hot), every other row still met; output noise 12.7 nA at tt against 11.3 nA
+       (both to 3 MHz). 1.25 read 0.264 at slow_cold and was not taken. Met.
 
 Checked and held: the term mirrors were to have their pole above 150 MHz at the least current of code 6 under the
 step tone. A plain mirror reaches 73 MHz at 1.9 uA and keeps its pair sigma near 3%; a standing current of 6 uA
@@ -292,7 +296,7 @@ core unless the entry names another run.
        cores, before the model, the sequencer and the faults.
      - high
      - Budget CI at 240 CPU-minutes; aim the logic fault at logic_bench alone; the transistors' THD at the
-       model's 1% point is a make target outside CI; a gradual start-up to bring chgtol back to its default.
+       model's 1% point is a make target outside CI; coarser step limits in the long settling transients.
      - the CPU time of each group of a clean-clone ``.ci/run``.
      - Clean-clone ``.ci/run`` with the model and both circuit faults, 8 cores: 60 minutes wall, 407
        CPU-minutes of user time. By group (CPU time of the processes in each run folder): the macro's spec 355
@@ -310,6 +314,18 @@ core unless the entry names another run.
        with fewer processes at once (``signoff run --release`` of the macro alone: 174 CPU-minutes), so the
        figure moves with the machine's load by more than the margin. Not met reliably. chgtol is still 1e-16
        C.
+       With the settling transients of the cmrr walk and the small-signal benches at a step limit of 50 ns
+       instead of 10 ns and macro_startup at 100 ns instead of 20 and 50 ns (the cmrr walk 28% and two
+       macro_startup runs 30% cheaper, figures moved by under 0.12 mV and 0.03 us): clean-clone ``.ci/run`` of
+       1d4288c in 24.8 minutes wall and 156.1 CPU-minutes of user time (1.1 of system). By group (sampled, 9,085
+       of its 9,366 s): the macro's spec 135 CPU-minutes (cmrr 39.8, macro_startup 14.5, testmode 12.9, dcgain
+       9.6, model 8.2, the rest under 7 each), its faults 9.0, the drawn core's configuration 4.3, the flow 1.5,
+       the build and unit tests 1.7. Benches that did not change took 30 to 40% less CPU than in the run of
+       8b9fdc7 (thd 6.5 against 10.4, testmode 12.9 against 19.3), so most of the drop is the machine's load, not
+       the step limits. Met in this run, with 84 CPU-minutes to spare. Both configurations read SIGNOFF PASS in
+       it; the run then stopped on printing the empty pending list (grep found no row), which the Makefile now
+       prints as none. A gradual start-up to bring chgtol back
+       to its default was tried and taken out again (failures note on the default charge tolerance).
    * - R23
      - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
        aimed elsewhere is not caught; a fault inside core_pair that patches only the schematic changes nothing
@@ -342,7 +358,9 @@ core unless the entry names another run.
        output stage; project row model_noise at 1 dB.
      - model bench, every corner.
      - Model 10.53, 10.10 and 10.78 nA against the transistors' 11.07, 10.63 and 11.34 nA at tt, slow_cold and
-       fast_hot: 0.44, 0.45 and 0.44 dB. Met.
+       fast_hot: 0.44, 0.45 and 0.44 dB. Both sweeps then ended at 2.818 MHz while the densities were formed over
+       3 MHz. With the sweeps ending at 3 MHz and the lift of 1.0 (CI of 1d4288c): 12.48, 11.99 and 12.76 nA
+       against 12.72, 12.24 and 13.01 nA, 0.17, 0.18 and 0.17 dB. Met.
    * - R26
      - The platform's fill cells hold decaps that are not clean after detailed routing.
      - medium

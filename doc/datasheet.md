@@ -94,7 +94,8 @@ The trims are set once per part at 27 C and 2.5 V, in this order:
    final choice between the two nearest codes take a second entry into test mode (test_mode low for one tclk
    edge and high again). This is the search of the cmrr bench.
 4. The walk that follows the alternation checks every code. The tester counts the plateaus of the vdda current
-   that each rise by 0.5 to 1.5 of the first step (about 19 uA, testmode bench, tt); a working part gives 31.
+   that each rise by 0.5 to 1.5 of the first step (20.7 to 22.4 uA a code, testmode bench, tt, CI); a working part
+   gives 31.
 5. shape: with test_mode low, drive both inputs with the same 0.9 MHz tone and choose the shape code of least
    differential output, by bisection on the slope of the residue (the search of the cmrr bench).
 
@@ -105,72 +106,76 @@ it takes 130 cells and 1,910 um2, 16 of the cells registers (flow bench, synthes
 by 140 um that the platform's power ring sets. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate against a
 20 ns tclk, far above the tester's clock. The logic bench checks the sequencer in Verilator against a behavioural
 stand-in of the supply current (351 checks, every dwell count among them) and in Icarus from reset (5,166 output
-samples, none unknown), both in the release run of the Performance section. The testmode bench runs the sequencer in ngspice's d_cosim on the whole macro at 8 MHz
+samples, none unknown), both in the CI run of the Performance section. The testmode bench runs the sequencer in ngspice's d_cosim on the whole macro at 8 MHz
 and counts the walk from the simulated vdda current.
 
 ## Performance
 
-Every figure below is from one run of `signoff run --release` on each configuration, of commit adcc51b in a fresh
-clone on 8 cores, at tt, slow_cold and fast_hot. The column Netlist names what was simulated. "Extracted core"
+Every figure below is from the clean-clone CI run of commit 1d4288c on 8 cores (`.ci/run`, which runs `signoff
+run` on each configuration), at tt, slow_cold and fast_hot. The column Netlist names what was simulated. "Extracted core"
 is the macro with its drawn core extracted (Magic, capacitance only) and the other five blocks as schematic
 netlists with estimated wire loads; signoff's own table labels these runs "schematic", since five of the six
 blocks are, and each run's netlist holds "core_pair, extracted by the project". "Reference" is ptat_ref alone as
 schematic. Rows marked with an asterisk are the project's own, and a range is given where the row has more than
-one figure. The section Drawn core compares these with the schematic figures of the core before it was drawn.
+one figure. The section Drawn core compares the earlier figures with the schematic figures of the core before it
+was drawn.
 
 | Row | Limit | Worst | Corner | Netlist | Bench |
 |---|---|---|---|---|---|
-| Passband gain at 100 kHz, code 16, typical | -1 to 1 dB | -0.13 dB | tt | extracted core | function |
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.24 dB (-0.24 to +0.05) | fast_hot | extracted core | function |
+| Passband gain at 100 kHz, code 16, typical | -1 to 1 dB | -0.12 dB | tt | extracted core | function |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.24 dB (-0.24 to +0.07) | fast_hot | extracted core | function |
 | Gain at 100 kHz over gain at 3 MHz, typical | at least 20 dB | 31.2 dB | tt | extracted core | function |
 | Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 25.5 dB (25.5 to 36.9) | fast_hot | extracted core | function |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 11.3 nA (10.6 to 11.3) | fast_hot | extracted core | noise |
-| Step disturbance, code 6 to 28 | at most 5% | 2.94% (1.76 to 2.94) | slow_cold | extracted core | step |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 13.0 nA (12.2 to 13.0) | fast_hot | extracted core | noise |
+| Step disturbance, code 6 to 28 | at most 5% | 3.04% (1.83 to 3.04) | slow_cold | extracted core | step |
 | Bias settling, code 6 to 28 | at most 1 us | 0.88 us (0.75 to 0.88) | slow_cold | extracted core | step |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.6 dB (35.6 to 46.4) | tt, sample 1 | extracted core | cmrr |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.981 MHz (0.981 to 1.016) | fast_hot | extracted core | ftrim |
-| DC gain change over codes 1 to 31 | at most 1 dB | 0.16 dB (0.07 to 0.16) | slow_cold | extracted core | dcgain |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.012% (0.0047 to 0.012) | fast_hot, code 31 | extracted core | thd |
-| Quiescent power, code 1 | at most 600 uW | 402 uW | tt | extracted core | power |
-| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.25 V (0.96 to 1.25) | slow_cold | extracted core | vce |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.7 dB (35.7 to 46.5) | tt, sample 10 | extracted core | cmrr |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.980 MHz (0.980 to 1.015) | fast_hot | extracted core | ftrim |
+| DC gain change over codes 1 to 31 | at most 1 dB | 0.19 dB (0.09 to 0.19) | slow_cold | extracted core | dcgain |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.010% (0.0037 to 0.010) | fast_hot, code 31 | extracted core | thd |
+| Quiescent power, code 1 | at most 600 uW | 407 uW | tt | extracted core | power |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.25 V (0.97 to 1.25) | slow_cold | extracted core | vce |
 | Trim range, code 0 over code 8 | at most -25% | -30.7% | slow_cold | reference | trim |
 | Trim range, code 15 over code 8 | at least 25% | +26.9% | slow_cold | reference | trim |
 | Largest trim step | at most 4% | 3.86% (3.84 to 3.86) | fast_hot | reference | trim |
-| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 47.9 deg (47.9 to 94.2) | slow_cold | extracted core | loops |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 47.9 deg (47.9 to 95.6) | slow_cold | extracted core | loops |
 | Reference start-up | at most 20 us | 14.8 us (12.7 to 14.8) | slow_cold | reference | startup |
-| Model f3db against the transistors, codes 1 and 31 | at most 5% | 2.33% (1.72 to 2.33) | tt | model and extracted core | model |
+| Model f3db against the transistors, codes 1 and 31 | at most 5% | 2.28% (1.71 to 2.28) | tt | model and extracted core | model |
 | Codes walked in test mode | at least 31 | 31 at every corner | all | extracted core, sequencer RTL in d_cosim | testmode |
 | Sequencer bench failures | 0 | 0 (351 checks) | none | RTL in Verilator | logic |
 | Unknown outputs after reset | 0 | 0 (5,166 samples) | none | RTL in Icarus | logic |
 | Flow violations (routing, DRC, antenna) | 0 | 0 | none | routed layout | flow |
 | Worst setup slack, slow and fast, 5% derate | at least 0 ns | 8.82 ns | slow | routed netlist with SPEF | flow |
 | Worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.150 ns | fast | routed netlist with SPEF | flow |
-| Least state under the step tone * | at least 0.1 | 0.28 (0.28 to 0.47) | slow_cold | extracted core | step |
-| Step disturbance, code 28 to 6 * | at most 5% | 2.62% (1.41 to 2.62) | slow_cold | extracted core | step |
-| Bias edge, code 28 to 6 * | at most 1.5 us | 1.19 us (1.06 to 1.19) | slow_cold | extracted core | step |
-| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 3.15% (1.75 to 3.15) | slow_cold | extracted core | fall |
-| Bias edge, code 31 to 1 * | at most 3 us | 2.57 us (2.31 to 2.57) | slow_cold | extracted core | fall |
-| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.006 (0.006 to 0.24), unmet | slow_cold | extracted core | fullscale |
-| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.037 dB (0.031 to 0.037) | slow_cold | extracted core | ftrim |
-| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.84 dB (-0.84 to +0.82) | tt, sample 20 | extracted core | cmrr |
-| Model noise against the transistors, code 1 * | at most 1 dB | 0.45 dB (0.44 to 0.45) | slow_cold | model and extracted core | model |
+| Least state under the step tone * | at least 0.1 | 0.35 (0.35 to 0.52) | slow_cold | extracted core | step |
+| Step disturbance, code 28 to 6 * | at most 5% | 2.53% (1.37 to 2.53) | slow_cold | extracted core | step |
+| Bias edge, code 28 to 6 * | at most 1.5 us | 1.20 us (1.06 to 1.20) | slow_cold | extracted core | step |
+| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 3.11% (1.76 to 3.11) | slow_cold | extracted core | fall |
+| Bias edge, code 31 to 1 * | at most 3 us | 2.58 us (2.32 to 2.58) | slow_cold | extracted core | fall |
+| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.158 (0.158 to 0.337) | slow_cold | extracted core | fullscale |
+| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.037 dB (0.030 to 0.037) | fast_hot | extracted core | ftrim |
+| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | +0.84 dB (-0.84 to +0.84) | tt, sample 2 | extracted core | cmrr |
+| Model noise against the transistors, code 1 * | at most 1 dB | 0.18 dB (0.17 to 0.18) | slow_cold | model and extracted core | model |
 | Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.5 us (24 cases) | slow_cold, code 1, 1 us ramp | extracted core | macro_startup |
-| Input range on the model (stretch) | at least 75 dB | 89.2 dB (89.2 to 90.2) | slow_cold | model | model |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 58.3 dB (58.3 to 68.5) | slow_cold | extracted core | im3 |
-| Passband gain of the drawn core alone, code 16 | -1 to 1 dB | -0.24 dB (-0.24 to +0.05) | fast_hot | extracted core | function (signoff/core_pair.toml) |
+| Input range on the model (stretch) | at least 75 dB | 88.9 dB (88.9 to 89.9) | slow_cold | model | model |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 60.9 dB (60.9 to 70.6) | slow_cold | extracted core | im3 |
+| Passband gain of the drawn core alone, code 16 | -1 to 1 dB | -0.24 dB (-0.24 to +0.07) | fast_hot | extracted core | function (signoff/core_pair.toml) |
 
-In these runs every planted fault is caught. The walk that ends at code 30 fails logic_bench (16 failures), the
-lossy section 2 fails function_gain (-3.70 dB at fast_hot) and C2 on half its units fails f3db_trimmed (1.282 MHz
-at fast_hot); the drawn core's configuration catches its own fault by LVS. The drawn core's configuration reads
-SIGNOFF PASS. The macro's reads SIGNOFF FAIL, as a release run must while a row is open, and its only failed item
-is the full-scale headroom below.
+In this run every planted fault is caught. The walk that ends at code 30 fails logic_bench (16 failures), the
+lossy section 2 fails function_gain (-3.69 dB at fast_hot) and C2 on half its units fails f3db_trimmed (1.281 MHz
+at fast_hot); the drawn core's configuration catches its own fault by LVS. Both configurations read SIGNOFF
+PASS, and the pending list is empty.
+
+The output noise is integrated from 1 kHz to exactly 3 MHz, in 1 kHz steps. Earlier runs swept 20 points a decade,
+whose last point is 2.818 MHz, and read about 0.2 nA less (11.07 against 11.26 nA at tt with the lift of 0.75,
+`make noise-budget`). The model bench's noise sweeps end at 3 MHz in the same way, which took the model's noise
+error from 0.44 to 0.17 dB.
 
 ### Not met
 
 | Item | Figure | Reason |
 |---|---|---|
-| Least state under a full-scale 1 MHz tone * | 0.006 at slow_cold against at least 0.1 (fullscale bench, extracted core) | a lift of 0.75 keeps the states up under the step tone but not under a full-scale tone near the corner, where the mirrored terms saturate; one attempt so far, and the row stands in the pending list |
-| CI time | 236.6 and 253.0 CPU-minutes of user time in two clean-clone runs of `.ci/run` on 8 cores, against at most 240 | the cmrr samples, macro_startup's 24 runs and the testmode walk dominate, chgtol is held at 1e-16 C for the reference's start-up, and the figure moves with the machine's load |
+| Start-up at ngspice's default charge tolerance | every transient runs with chgtol at 1e-16 C | a reference whose trim and cascode arrays turned on over a microsecond still let macro_startup runs with the 100 us ramp stop at slow_cold, on an abrupt step elsewhere in the macro (failures note on the default charge tolerance) |
 | Kit density rules on the sequencer | not checked | the rules M1.j to M5.j, AFil.g and GFil.g apply to a whole chip, and the block alone cannot meet them, so the flow bench runs the kit's deck without them |
 
 ## Bias edges
@@ -179,26 +184,29 @@ is the full-scale headroom below.
 |---|---|---|---|
 | 6 to 28, to 2% of final | 0.81 us | 0.88 us | 0.75 us |
 | 28 to 6 | 1.12 us | 1.19 us | 1.06 us |
-| 31 to 1 | 2.42 us | 2.57 us | 2.31 us |
-| Least state, 31 to 1 under 1 uA per half | 0.82 | 0.76 | 0.85 |
-| Output follower current through 6 to 28 and back | 3.67 to 3.79 uA | 3.02 to 3.14 uA | 4.89 to 5.02 uA |
+| 31 to 1 | 2.43 us | 2.58 us | 2.32 us |
+| Least state, 31 to 1 under 1 uA per half | 0.84 | 0.78 | 0.87 |
+| Output follower current through 6 to 28 and back | 3.67 to 3.78 uA | 3.03 to 3.13 uA | 4.89 to 5.02 uA |
 
 From the step and fall benches of the same run (extracted core). The core's own followers are units of the
 extracted netlist without schematic names, so the step and fall benches print the output follower only; the
 dcgain bench finds the core's followers by their nets and reads 3.73 to 3.77 uA at tt, 3.08 to 3.11 uA at
 slow_cold and 4.95 to 5.01 uA at fast_hot, code 16. At tt with the trims for 0.88 and 1.11 MHz (codes 5 and 11,
-`make step-trims`, before the fall was made faster) the step from 6 to 28 read 3.0 and 2.8%, and the 31 to 1
-edge 3.18 and 2.50 us, which led to the faster fall.
+`make step-trims`, before the fall was made faster and with the lift of 0.75) the step from 6 to 28 read 3.0 and
+2.8%, and the 31 to 1 edge 3.18 and 2.50 us, which led to the faster fall.
 
 ## Mismatch
 
 The cmrr bench draws 20 fixed-seed mismatch samples at tt, searches bal and shape for each as the tester does (bal
 from the DC step between codes 6 and 28 with the input at zero, shape from a common-mode tone at 0.9 MHz), and then
 measures the rejection and the passband gain at codes 1, 16 and 31. In CI (tt, extracted core) the trimmed gain
-stays within -0.84 dB (sample 20, code 1) and +0.82 dB (sample 2, code 31), inside the -1 to 1 dB of the function
-rows, with bal codes 26 to 45 and shape codes 21 to 41, no end code. The gain rises by 0.08 to 0.16 dB from code 1
+stays within -0.84 dB (sample 20, code 1) and +0.84 dB (sample 2, code 31), inside the -1 to 1 dB of the function
+rows, with bal codes 26 to 45 and shape codes 21 to 41, no end code. The gain rises by 0.09 to 0.16 dB from code 1
 to code 31 in every sample. The samples draw mismatch on each extracted device, MOS fingers apart, so sample k of
-the extracted core is not the same draw as sample k of the schematic; compare ranges, not samples.
+the extracted core is not the same draw as sample k of the schematic, and any device added to the netlist draws
+every sample anew; compare ranges, not samples. On one such other draw (the reference with one resistor more, otherwise the same
+macro) sample 16 read -1.063 dB at code 1 and the other 19 samples -0.58 to +0.75 dB (failures note on the trimmed
+gain), so about one draw in 20 lies outside the row.
 
 With mismatch, part of the bias step leaks into the differential output at the common-mode rejection, so the
 step bench was run on each sample with its own trims (`make mismatch-step`, tt, 20 samples, on the schematic
@@ -221,7 +229,8 @@ These figures are recorded and not gated.
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the
 three sign-off corners leave out (`make crossings`, trim searched per corner at 27 C and 2.5 V where the bench
-does so), on the schematic before the core was drawn; the crossings were not rerun on the extracted core.
+does so), on the schematic before the core was drawn and with the lift of 0.75; the crossings were not rerun on
+the extracted core or with the lift of 1.0.
 slow_cold is the sign-off corner, repeated here for the block benches that CI does not run.
 
 | Crossing | MOS | vdda | Temperature | res, cap, hbt | vddd |
@@ -310,8 +319,8 @@ set the filter's behaviour, in fF, total (to vss):
 | term mirror gates, sections 1 / 2 | 20 / 19 | 19 / 17 |
 | mirrored term collectors, sections 1 / 2 | 40 / 39 | 42 / 40 |
 
-The rows that move with the drawing, from the release run above (extracted core) against the CI run of the same macro
-with the core's schematic and estimated wire loads, before it was drawn (tt / slow_cold / fast_hot where three
+The rows that move with the drawing, from the release run of commit adcc51b (extracted core, lift of 0.75) against the
+CI run of the same macro with the core's schematic and estimated wire loads, before it was drawn (tt / slow_cold / fast_hot where three
 figures stand):
 
 | Figure | Limit | Schematic core | Extracted core |
@@ -396,44 +405,46 @@ area by 0.9 and 1.1 at its cap corners. Against w and l at the corner's scale, C
 31 than at code 1. The emitter of its input term sits on the input loop, five times faster at code 31; the
 difference was not traced further.
 
-Values from the model bench in the release run of the Performance section (extracted core, code 1, half p; half n
-within 0.2%), the same as single runs of the bench at each corner:
+Values from the model bench in the CI run of the Performance section (extracted core, code 1, half p; half n
+within 0.2%):
 
 | Parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | I_tune | 3.749 uA | 3.083 uA | 4.978 uA |
 | k | 0.9938 | 0.9983 | 0.9948 |
 | n V_t | 26.48 mV | 23.99 mV (n = 1.019) | 31.90 mV |
-| DAC unit, code 1 / 31 | 4.099 / 4.080 uA | 3.702 / 3.687 uA | 4.583 / 4.555 uA |
-| C_1 / C_2 / C_3 | 22.80 / 46.54 / 23.05 pF | 25.24 / 51.09 / 25.32 pF | 20.26 / 42.01 / 20.77 pF |
-| C_1 at code 31 | 23.77 pF | 26.09 pF | 21.47 pF |
-| m_1 / m_2 | 1.0147 / 1.0146 | 1.0047 / 1.0046 | 1.0250 / 1.0248 |
-| C_x | 1.450 pF | 1.413 pF | 1.646 pF |
-| sqrt S_1 / S_2 / S_3 | 2.68 / 2.68 / 1.84 pA/rtHz | 2.43 / 2.43 / 1.67 pA/rtHz | 3.08 / 3.11 / 2.11 pA/rtHz |
-| sqrt S_in / S_out | 2.04 / 2.94 pA/rtHz | 1.94 / 2.94 pA/rtHz | 2.16 / 2.88 pA/rtHz |
+| lambda | 1.0 | 1.0 | 1.0 |
+| DAC unit, code 1 / 31 | 4.100 / 4.080 uA | 3.703 / 3.687 uA | 4.584 / 4.555 uA |
+| C_1 / C_2 / C_3 | 22.96 / 46.54 / 23.05 pF | 25.38 / 51.09 / 25.32 pF | 20.45 / 42.01 / 20.77 pF |
+| C_1 at code 31 | 23.77 pF | 26.09 pF | 21.48 pF |
+| m_1 / m_2 | 1.0148 / 1.0147 | 1.0048 / 1.0047 | 1.0251 / 1.0249 |
+| C_x | 1.493 pF | 1.458 pF | 1.705 pF |
+| sqrt S_1 / S_2 / S_3 | 2.76 / 2.77 / 1.90 pA/rtHz | 2.51 / 2.51 / 1.72 pA/rtHz | 3.18 / 3.20 / 2.17 pA/rtHz |
+| sqrt S_in / S_out | 2.26 / 3.42 pA/rtHz | 2.15 / 3.43 pA/rtHz | 2.39 / 3.34 pA/rtHz |
 
 ### Agreement
 
-The model against the transistors with the extracted core, both at trim code 8 (model bench, same release run):
+The model against the transistors with the extracted core, both at trim code 8 (model bench, same CI run):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| f3db, transistors, code 1 / 31 | 0.9997 / 0.9912 MHz | 0.8221 / 0.8171 MHz | 1.2300 / 1.2167 MHz |
-| f3db, model, code 1 / 31 | 0.9763 / 0.9714 MHz | 0.8037 / 0.8008 MHz | 1.2042 / 1.1958 MHz |
-| f3db error (model_f3db, at most 5%) | -2.33% | -2.24% | -2.10% |
-| Output noise, code 1, transistors / model | 11.07 / 10.53 nA | 10.63 / 10.10 nA | 11.34 / 10.78 nA |
-| Noise error (model_noise, at most 1 dB) | 0.44 dB | 0.45 dB | 0.44 dB |
-| Single-ended peak at 1% THD, code 31, 100 kHz | 228.9 uA | 207.3 uA | 255.3 uA |
-| Input range (input_range, stretch, at least 75 dB) | 89.6 dB | 89.2 dB | 90.2 dB |
+| f3db, transistors, code 1 / 31 | 0.9982 / 0.9911 MHz | 0.8212 / 0.8170 MHz | 1.2276 / 1.2166 MHz |
+| f3db, model, code 1 / 31 | 0.9754 / 0.9714 MHz | 0.8031 / 0.8009 MHz | 1.2027 / 1.1958 MHz |
+| f3db error (model_f3db, at most 5%) | -2.28% | -2.21% | -2.03% |
+| Output noise, code 1, transistors / model | 12.72 / 12.48 nA | 12.24 / 11.99 nA | 13.01 / 12.76 nA |
+| Noise error (model_noise, at most 1 dB) | 0.17 dB | 0.18 dB | 0.17 dB |
+| Single-ended peak at 1% THD, code 31, 100 kHz | 261.6 uA | 236.9 uA | 291.8 uA |
+| Input range (input_range, stretch, at least 75 dB) | 89.3 dB | 88.9 dB | 89.9 dB |
 
 The model reads the corner about 2% low at every corner. The term mirrors' gains account for 1% at tt (the
 model gave 0.9669 MHz at code 1 with m_1 = m_2 = 1). The rest was not traced; the fast poles of the loops, which
-the model leaves out, add phase near the corner. The model's noise is 0.44 dB low. Its sources are independent,
+the model leaves out, add phase near the corner. The model's noise is 0.17 dB low. Its sources are independent,
 while the noise of a follower reaches both sections that it drives; that correlation was not measured.
 
 The input range runs from the input whose differential output equals the model's noise at code 1 (0 dB S/N) to
 the single-ended peak at which the model's THD at 100 kHz reaches 1% at code 31, both as differential rms. The
 1% point lies at 1.033 to 1.036 times the X current of the code, where the troughs of i_q begin to flatten.
+The comparison below was run with the lift of 0.75, where the X current at code 31 is 7 uA a code.
 `make model-thd` runs the model bench at tt and then the thd bench's transistors at code 31 at that peak:
 
 | Run (tt, code 31, 100 kHz) | Single-ended peak | THD |
@@ -452,9 +463,9 @@ input loop at code 1.
 
 ![Output noise of the model and the transistors](noise.png)
 
-The differential output noise density at code 1, tt (model bench, release run, extracted core). The transistors'
+The differential output noise density at code 1, tt (model bench, extracted core). The transistors'
 flicker noise below about 50 kHz is spread over the band by the model's white sources, whose densities give the
-same integrated noise from 1 kHz to 3 MHz, less the 0.44 dB above.
+same integrated noise from 1 kHz to 3 MHz, less the 0.17 dB above.
 
 With the fault c2_units planted (C2 on 3 of its 6 units in both halves, drawing and schematic), the model bench
 on the faulted copy reads, at trim code 8: transistors 1.517 / 1.503 MHz and model 1.471 / 1.460 MHz at tt
@@ -465,48 +476,51 @@ and stays within 3.1% of it.
 ### Noise budget
 
 The differential output noise at code 1 is divided below among groups of devices (`make noise-budget`, tt, 2.5 V,
-27 C, code 1 with the other trims untrimmed, extracted core). The run takes the noise bench's settled macro and
-its .noise with every generator's integrated noise kept, and each group adds up the generators of its devices as
-ngspice names them. The extracted core's devices are placed by their nets. Every group holds both halves. The
-core's other devices are the tune unit sources, the start-up devices xsu1 to xsu3, the term mirrors and the series
-resistance of the cap_cmim model, and its followers include their feedback sinks, their current sources and the
-trim sink of section 2. The groups add up to the total within 0.01% in both bands (row Rest).
+27 C, code 1 with the other trims untrimmed, extracted core, commit 1d4288c). The run takes the noise bench's
+settled macro and its .noise with every generator's integrated noise kept, and each group adds up the generators
+of its devices as ngspice names them. The extracted core's devices are placed by their nets. Every group holds
+both halves. The core's other devices are the tune unit sources, the start-up devices xsu1 to xsu3, the term
+mirrors and the series resistance of the cap_cmim model, and its followers include their feedback sinks, their
+current sources and the trim sink of section 2. The groups add up to the total within 0.01% in both bands (row
+Rest). The column "lift 0.75" is the same run on commit c8fb83d, before the lift was raised.
 
-ngspice integrates noise only up to the last point of its sweep. The noise bench's sweep of 20 points a decade
-ends at 2.818 MHz and reads 11.067 nA in this run. The budget therefore sweeps each band in 1 kHz steps to its
-exact end.
+| Group | lift 0.75, to 3 MHz (nA rms) | 1 kHz to 3 MHz (nA rms) | Share | 1 kHz to 2 MHz (nA rms) | Share |
+|---|---:|---:|---:|---:|---:|
+| Q_i of both halves | 2.165 | 2.313 | 3.31% | 2.309 | 4.05% |
+| log_input, other devices | 0.186 | 0.188 | 0.02% | 0.184 | 0.03% |
+| DAC bias outputs (xbp, xbn) | 1.549 | 1.548 | 1.48% | 1.545 | 1.81% |
+| DAC lift outputs (xlp, xln) | 1.331 | 1.548 | 1.48% | 1.545 | 1.81% |
+| DAC shared devices | 0.009 | 0.011 | 0.00% | 0.011 | 0.00% |
+| Reference and level shifters | 0.018 | 0.021 | 0.00% | 0.021 | 0.00% |
+| Core terms | 4.678 | 5.347 | 17.66% | 5.157 | 20.20% |
+| Core followers, sinks and unit sources | 5.167 | 5.909 | 21.56% | 5.597 | 23.79% |
+| Core, other devices | 3.678 | 4.204 | 10.92% | 4.107 | 12.81% |
+| Output stage (log_output) | 7.463 | 8.397 | 43.55% | 6.833 | 35.46% |
+| Bench source, load and pin resistors | 0.190 | 0.189 | 0.02% | 0.184 | 0.03% |
+| Rest (total less the groups) | 0.001 | 0.007 | 0.00% | -0.008 | -0.00% |
+| Total | 11.257 | 12.724 | 100.00% | 11.474 | 100.00% |
 
-| Group | 1 kHz to 3 MHz (nA rms) | Share | 1 kHz to 2 MHz (nA rms) | Share |
-|---|---:|---:|---:|---:|
-| Q_i of both halves | 2.165 | 3.70% | 2.161 | 4.53% |
-| log_input, other devices | 0.186 | 0.03% | 0.182 | 0.03% |
-| DAC bias outputs (xbp, xbn) | 1.549 | 1.89% | 1.546 | 2.32% |
-| DAC lift outputs (xlp, xln) | 1.331 | 1.40% | 1.329 | 1.71% |
-| DAC shared devices | 0.009 | 0.00% | 0.009 | 0.00% |
-| Reference and level shifters | 0.018 | 0.00% | 0.018 | 0.00% |
-| Core terms | 4.678 | 17.27% | 4.512 | 19.77% |
-| Core followers, sinks and unit sources | 5.167 | 21.06% | 4.893 | 23.25% |
-| Core, other devices | 3.678 | 10.68% | 3.593 | 12.54% |
-| Output stage (log_output) | 7.463 | 43.95% | 6.073 | 35.81% |
-| Bench source, load and pin resistors | 0.190 | 0.03% | 0.184 | 0.03% |
-| Rest (total less the groups) | 0.001 | 0.00% | -0.009 | -0.00% |
-| Total | 11.257 | 100.00% | 10.148 | 100.00% |
+The lift of 1.0 raised the output noise at code 1 from 11.26 to 12.72 nA (tt, 1 kHz to 3 MHz; the noise bench's
+own sweep read 11.07 nA before, when it ended at 2.818 MHz). The lift outputs' own shot noise gives only 0.6 of
+the 35 nA^2 by which the noise power rose. The rest comes from the core and the output stage, whose states and
+output current follow the X current, which rose from 7.18 to 8.21 uA: the core's three groups grow by 14.3% in
+rms, as the current does, and the output stage by 12.5%.
 
 The output stage is the largest group. Its noise enters after the filter and stays white, and its power in the
-2 MHz band is 66% of that in the 3 MHz band, the ratio of the bands. Q_ef1 gives 5.09 nA of it and its current
-source xmg 3.62 nA, because both set the emitter voltage of Q_o, and Q_o's own noise at 7.06 uA gives 3.68 nA
-(both halves, 1 kHz to 3 MHz, from the run's list of largest instances). The core gives half of the power. Its
-terms, followers and unit sources each carry a few uA at code 1, and their noise is shaped by the loops. 92% of
-the core's power to 3 MHz lies below 2 MHz.
+2 MHz band is 66% of that in the 3 MHz band, the ratio of the bands. Q_ef1 gives 5.81 nA of it and its current
+source xmg 4.13 nA, because both set the emitter voltage of Q_o, and Q_o's own noise gives 3.94 nA (both halves, 1
+kHz to 3 MHz, from the run's list of largest instances). The core gives half of the power. Its terms, followers and
+unit sources each carry a few uA at code 1, and their noise is shaped by the loops. 92% of the core's power to 3
+MHz lies below 2 MHz.
 
-Q_i and the DAC outputs give 7.0% of the power to 3 MHz and 8.6% (2.97 nA) to 2 MHz. Q_i carries the X current
-of 7.18 uA at code 1 (noise bench, tt), and each half's DAC outputs carry the 4 uA bias and the 3 uA lift. Their
+Q_i and the DAC outputs give 6.3% of the power to 3 MHz and 7.7% (3.18 nA) to 2 MHz. Q_i carries the X current
+of 8.21 uA at code 1 (noise bench, tt), and each half's DAC outputs carry the 4 uA bias and the 4 uA lift. Their
 shot noise enters at the input and is low-passed like the signal, so it hardly changes between the two bands.
 
 The source chip of "Noise and Power Reduction in Filters Through the Use of Adjustable Biasing"
 (N. Krishnapura and Y. P. Tsividis) is reported with 4.4 nA of output noise to 2 MHz at 3 uA of bias. The macro
-gives 10.15 nA from 1 kHz to 2 MHz at code 1, with 7.06 uA in each of its two halves. Its Q_i and DAC outputs
-alone give 2.97 nA of this, and the core (7.56 nA) and the output stage (6.07 nA) give most of the rest.
+gives 11.47 nA from 1 kHz to 2 MHz at code 1, with 8.07 uA in each of its two halves. Its Q_i and DAC outputs
+alone give 3.18 nA of this, and the core (8.65 nA) and the output stage (6.83 nA) give most of the rest.
 
 ## Blocks
 
@@ -528,7 +542,8 @@ layout script), its dummies none.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the records of a signoff run (the release run above) and from the layout.
+The plots are drawn by doc/plots.py from the records of a signoff run (the CI run of the Performance section)
+and from the layout.
 
 ![Differential and common-mode-to-differential response](response.png)
 
