@@ -229,8 +229,20 @@ These figures are recorded and not gated.
 
 Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the
 three sign-off corners leave out (`make crossings`, trim searched per corner at 27 C and 2.5 V where the bench
-does so), on the schematic before the core was drawn and with the lift of 0.75; the crossings were not rerun on
-the extracted core or with the lift of 1.0.
+does so), on the schematic before the core was drawn and with the lift of 0.75. The table below is that run.
+
+`make crossings` was run again on commit 468c806 (extracted core, lift of 1.0, chgtol 1e-16 C). Every run completed,
+and every row held at every crossing. The worst figures were:
+- passband gain -0.14 dB (fast_hot_wcs), gain ratio 25.4 dB (slow_cold_bcs);
+- step 3.24% and 6 to 28 settling 0.95 us (fast_hot_wcs), 28 to 6 edge 1.30 us (fast_hot_wcs);
+- least state 0.35 (slow_cold), -3 dB frequency 0.975 to 1.015 MHz, flatness 0.040 dB (slow_cold_bcs);
+- least margin 47.9 deg (slow_cold), Vce 1.25 V (slow_cold), reference start-up 14.8 us (slow_cold);
+- trim range -30.7% and +26.9%, largest trim step 3.86%.
+
+The DAC edges were 0.70 to 0.94 us (6 to 28), 0.98 to 1.30 us (28 to 6) and 2.12 to 2.83 us (31 to 1). The DAC
+level read -7.9, +14.1, -6.6 and +12.8% against 8 uA a code at slow_cold, fast_hot_low, fast_hot_wcs and
+slow_cold_bcs, from the levels that the dac_settle bench printed. In that run the bench still compared them with
+7 uA a code, and it now compares them with 8 uA.
 slow_cold is the sign-off corner, repeated here for the block benches that CI does not run.
 
 | Crossing | MOS | vdda | Temperature | res, cap, hbt | vddd |
@@ -264,7 +276,7 @@ slow_cold is the sign-off corner, repeated here for the block benches that CI do
 
 Every block works and every row holds at each crossing. The vce bench runs at 2.7 V at every corner, so its
 fast_hot_low column is fast_hot with the low vddd. The absolute bias follows the rppd spread, so the DAC level
-moves by -8 to +14% of 7 uA a code, and the step rows and the least Q_i current hold with it. The noise and power
+moves by -8 to +14% of its nominal level, and the step rows and the least Q_i current hold with it. The noise and power
 benches were not run at the crossings. The tightest figure is the bias settling at fast_hot_wcs, 0.94 us against 1
 us, where the DAC edges are slowest (rise at 1.73 e-folds per us, dac_settle bench). With the default charge
 tolerance of ngspice, the vce runs at code 31 of fast_hot_wcs and slow_cold_bcs stopped on a time step too small
