@@ -158,7 +158,7 @@ iinp 0 inp dc {DRIVE:g}
 iinn inn 0 dc {DRIVE:g}
 .option method=gear reltol=1e-4
 
-* steps of at most 20 ns, as in the other benches, because with 50 ns the run at slow_cold
+* steps of at most 20 ns: with 50 ns and ngspice's default chgtol the run at slow_cold
 * stopped on a time step too small in the reference's xq1
 .control
 save i(voutp) i(voutn)
