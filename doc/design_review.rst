@@ -324,7 +324,9 @@ core unless the entry names another run.
        8b9fdc7 (thd 6.5 against 10.4, testmode 12.9 against 19.3), so most of the drop is the machine's load, not
        the step limits. Met in this run, with 84 CPU-minutes to spare. Both configurations read SIGNOFF PASS in
        it; the run then stopped on printing the empty pending list (grep found no row), which the Makefile now
-       prints as none. A gradual start-up to bring chgtol back
+       prints as none. The clean-clone run of 468c806 (green, the same figures), with ``make crossings`` and
+       other simulations beside it on the same 8 cores, took 57.6 minutes wall and 225.8 CPU-minutes of user
+       time, so the figure still moves with the machine's load by tens of CPU-minutes. A gradual start-up to bring chgtol back
        to its default was tried and taken out again (failures note on the default charge tolerance).
    * - R23
      - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
