@@ -26,4 +26,30 @@ xinn vdda vss inn xn ven vbb vbn zero_h log_input
 xoutn vdda vss v3n vbb outn vtp vtpc vbn vss vss vss vss vss vddd log_output
 
 xcore vdda vddd vss vep ven v3p v3n vtp vtpc vbn vcol shape0 shape1 shape2 shape3 shape4 shape5 core_pair
+
+* estimated loads of the straps between blocks
+* bias lines run the length of the macro
+cw_vbb vbb vss 0.5p
+cw_vcol vcol vss 0.5p
+cw_vtp vtp vss 0.5p
+cw_vtpc vtpc vss 0.5p
+cw_vbn vbn vss 0.5p
+cw_idac idac vss 50f
+
+* signal straps, equal in both halves, since a half-to-half difference on the states
+* moves the differential output at every code step
+cw_xp xp vss 40f
+cw_xn xn vss 40f
+cw_vep vep vss 40f
+cw_ven ven vss 40f
+cw_v3p v3p vss 40f
+cw_v3n v3n vss 40f
+
+* level shifter outputs
+cw_en0b en0b vss 20f
+cw_en1b en1b vss 20f
+cw_en2b en2b vss 20f
+cw_en3b en3b vss 20f
+cw_en4b en4b vss 20f
+cw_zero_h zero_h vss 50f
 .ends
