@@ -1,32 +1,4 @@
-"""Draws core_pair, the two log-domain cores, as a common-centroid pair.
-
-    python3 layout/core_pair.py [--out build/gds/core_pair.gds]
-
-Plan ("Drawn core" in the architecture):
-- The 24 cap units of 7.5 pF (70.8 um square cap_cmim) sit in a 5 by 5 array around a
-  dummy at its centre, with the sections of both halves interleaved so that each of the
-  six groups (C1, C2, C3 of half p and half n) has its centroid on the array's centre. A
-  ring of dummy plates (Metal5 and TopMetal1, no MIM, so no MIM area) surrounds it; every
-  dummy is tied to vss. The bottom plates are joined by Metal5 bridges on vss; each top
-  plate rises to a TopMetal2 strip of its net over its column, and the strips land on
-  TopMetal1 buses under the array. Twin states (C1 of half p and of half n, and so on)
-  get as many strips as each other, all of the array's full height.
-- Every matched npn group (the 16 units of a term or follower) shares a row with its
-  twin of the other half, interleaved p n n p, with a dummy at each row end. The units
-  are the kit's npn13G2 cells of sg13g2_pr.gds.
-- MOS devices come from the kit's PCells (layout/pcell.py, one at a time, cached in
-  build/pcells). In each MOS row half n is the mirror image of half p about the row's
-  centre line.
-- Wiring: every device terminal drops a Metal2 stub into the channel above or below its
-  row; each net of a channel has its own Metal3 track there, 1.2 um from the next; a net
-  that leaves its channel runs on a Metal4 trunk near the middle of its stubs, 2 um from
-  any trunk beside it, half p's trunks left of the centre line and half n's at the
-  mirrored places. Ports are labelled on their trunks' Metal4 at the block's foot.
-
-The device list comes from the schematic (spice/core_pair.spice and spice/units.spice),
-flattened here, so the drawing holds the schematic's devices and nets one for one; the
-placement below says where each goes. The total MIM area is printed.
-"""
+"""Draws core_pair, both halves' log-domain cores: python3 layout/core_pair.py [--out build/gds/core_pair.gds]."""
 
 import argparse
 import math
@@ -73,9 +45,7 @@ CAP_W = 70.8        # unit side: 7.5 pF at 1.5 fF/um2, under the 5,625 um2 of MI
 CAP_P = 74.0        # unit pitch: 2.6 um between bottom-plate outlines
 
 
-# ----------------------------------------------------------------------------------------
-# schematic, flattened
-
+# flattened schematic
 def read_subckts(paths):
     subckts, name = {}, None
     for path in paths:
@@ -123,9 +93,7 @@ def um(value):
     return float(value.rstrip("u")) if value.endswith("u") else float(value) * 1e6
 
 
-# ----------------------------------------------------------------------------------------
 # kit devices
-
 def pcell(kind, params, name):
     """The kit's PCell as a gdstk cell, made by KLayout once and cached."""
     path = PCELLS / f"{name}.gds"
@@ -226,9 +194,7 @@ def tap_device(kind, net, name):
     return Device(cell, bx1 - bx0, by0, by1, [(net, 0.5 - bx0, 0.5, False)]), bx0
 
 
-# ----------------------------------------------------------------------------------------
 # rows
-
 class Row:
     def __init__(self, name):
         self.name, self.items = name, []     # (device, x, mirrored, PCell origin's x in its outline)
@@ -308,9 +274,7 @@ def mos_row(name, devices, tap_kind, tap_net):
     return row
 
 
-# ----------------------------------------------------------------------------------------
 # the drawing
-
 def build(out):
     subckts = read_subckts([ROOT / "spice" / "core_pair.spice", ROOT / "spice" / "units.spice"])
     devices = flatten(subckts, "core_pair")

@@ -298,20 +298,32 @@ the unit count and does not move with the rest of the circuit.
 ## Drawn core
 
 core_pair, both halves' cores with their 24 capacitor units, is drawn by layout/core_pair.py (gdstk) from the
-kit's npn13G2 cells (sg13g2_pr.gds) and its MOS, tie and cap_cmim PCells. It measures 516 by 959 um (494,700
-um2, the layout script), of which the capacitor array with its ring of dummies takes 518 by 518 um. It holds 378
-devices: 268 npn13G2 units and 18 dummies at the row ends, 86 MOS in 138 fingers of at most 10 um, and 24
-cap_cmim of 70.8 um square, 120,303 um2 of MIM (68.8% of the kit's recommended chip total of 174,800 um2, MIM.gR;
-the whole macro holds 121,680 um2, `make sizing`).
+kit's npn13G2 cells (sg13g2_pr.gds) and its MOS, tie and cap_cmim PCells, which KLayout makes one at a time
+(layout/pcell.py) and which are cached in build/pcells. The script reads its devices from the schematic
+(spice/core_pair.spice and spice/units.spice) and flattens them, so the drawing holds the schematic's devices and
+nets one for one. It measures 516 by 959 um (494,700 um2, the layout script), of which the capacitor array with
+its ring of dummies takes 518 by 518 um. It holds 378 devices: 268 npn13G2 units and 18 dummies at the row ends,
+86 MOS in 138 fingers of at most 10 um, and 24 cap_cmim of 70.8 um square, 120,303 um2 of MIM (68.8% of the
+kit's recommended chip total of 174,800 um2, MIM.gR; the whole macro holds 121,680 um2, `make sizing`).
 
-- Capacitors: a 5 by 5 array around a dummy at its centre, each of the six groups (C1, C2 and C3 of both halves)
-  centred on the array's centre, in a ring of 24 dummies of Metal5 and TopMetal1 strips without MIM, tied to vss.
-  Each top plate rises to a TopMetal2 strip over its column; every strip runs the whole array, and twin states
-  have as many strips as each other.
-- npn units: each matched group of 16 shares a row with its twin of the other half, interleaved p n n p.
-- MOS: in each row half n is the mirror image of half p; well and substrate ties along every row.
-- Wiring: Metal2 stubs into the channel beside each row, a Metal3 track a net in each channel, Metal4 trunks near
-  the middle of each net's stubs, half p left of the centre line and half n at the mirrored places.
+The capacitor units, 7.5 pF each, sit in a 5 by 5 array around a dummy at its centre. The sections of both halves
+are interleaved, and each of the six groups (C1, C2 and C3 of half p and of half n) has its centroid on the
+array's centre. A ring of 24 dummies surrounds the array. The dummies are Metal5 and TopMetal1 strips without MIM,
+and Metal5 bridges join them and the bottom plates to vss. Each top plate rises to a TopMetal2 strip of its net
+over its column, and every strip runs the whole height of the array down to the TopMetal1 buses between the array
+and the rows. Twin states (C1 of half p and of half n, and so on) have as many strips as each other, and a group
+with fewer columns than its twin takes plain strips in spare columns. Any difference between the twins' wiring
+would turn the common-mode bias edge into a differential step.
+
+Every matched npn group, the 16 units of a term or of a follower, shares a row with its twin of the other half,
+interleaved p n n p. In each MOS row the devices of half p are placed from the centre line outward to the left,
+and those of half n are their mirror image to the right. An nmos row has a substrate tie beside every device, and
+a pmos row has a well tie along the top of each half.
+
+Every device terminal drops a Metal2 stub into the channel above or below its row. Each net of a channel has its
+own Metal3 track there, on a pitch of 1.2 um. A net that leaves its channel runs on a Metal4 trunk near the middle
+of its stubs, at least 2 um from any trunk beside it. The trunks of half p lie left of the centre line and those
+of half n at the mirrored places. The ports are labelled on the Metal4 of their trunks at the foot of the block.
 
 ![Layout of core_pair](layout.png)
 
