@@ -1,5 +1,7 @@
-"""Makes the datasheet's plots from the records of a signoff run: python3 doc/plots.py [build folder]."""
+"""Makes the datasheet's plots from the records of a signoff run: python3 doc/plots.py [--build folder] [plot ...]."""
 
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -15,9 +17,68 @@ sys.path.insert(0, str(ROOT))
 from onevra import measure  # noqa: E402
 
 SAMPLE = "tt_sample_9"
+FTRIM_CORNERS = ("tt", "slow_cold", "fast_hot")
+FTRIM_CODE = 1
+FTRIM_BAND = (10e3, 10e6)
+
+
+def butterworth(freq, f3db):
+    """Magnitude and group delay of the third-order Butterworth low pass."""
+    x = freq / f3db
+    magnitude = 1 / np.sqrt(1 + x**6)
+    delay = (1 / (1 + x**2) + (1 + x**2) / ((1 - x**2) ** 2 + x**2)) / (2 * np.pi * f3db)
+    return magnitude, delay
+
+
+def ftrim_log(folder):
+    """Trim code and f3db at FTRIM_CODE from the bench's command.log."""
+    text = (folder / "command.log").read_text()
+    trim = int(float(re.search(r"^trim_code = (\S+)", text, re.M).group(1)))
+    after = text[re.search(rf"^code {FTRIM_CODE}:$", text, re.M).end():]
+    f3db = float(re.search(r"^f3db_mhz = (\S+)", after, re.M).group(1)) * 1e6
+    return trim, f3db
 
 
 def response(spec, out):
+    figure, (gain, delay) = plt.subplots(2, 1, figsize=(5.5, 5.4), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": (3, 2)})
+    trims = []
+    for corner, colour in zip(FTRIM_CORNERS, ("tab:blue", "tab:green", "tab:red")):
+        folder = spec / "ftrim" / corner
+        trim, f3db = ftrim_log(folder)
+        trims.append(f"{corner} {trim}")
+        freq, (differential,) = measure.read_wrdata(folder / f"ftrim_code{FTRIM_CODE}.dat", 1, complex_values=True)
+
+        # two unit currents drive the input, so the gain is half the response
+        differential = differential / 2
+        passband = np.abs(differential[0])
+        phase = np.unwrap(np.angle(differential))
+        measured_delay = -np.gradient(phase, 2 * np.pi * freq)
+        ideal, ideal_delay = butterworth(freq, f3db)
+
+        band = (freq >= FTRIM_BAND[0]) & (freq <= FTRIM_BAND[1])
+        label = f"{corner}, f3db {f3db / 1e6:.3f} MHz"
+        gain.semilogx(freq[band], 20 * np.log10(np.abs(differential[band])), color=colour, label=label)
+        gain.semilogx(freq[band], 20 * np.log10(passband * ideal[band]), ":", color=colour)
+        delay.semilogx(freq[band], measured_delay[band] * 1e9, color=colour)
+        delay.semilogx(freq[band], ideal_delay[band] * 1e9, ":", color=colour)
+
+    gain.plot([], [], ":", color="grey", label="Butterworth at the same f3db")
+    gain.set_ylabel("differential gain (dB)")
+    gain.set_ylim(-80, 5)
+    gain.legend(fontsize=6, loc="lower left")
+    delay.set_ylabel("group delay (ns)")
+    delay.set_xlabel("frequency (Hz)")
+    delay.set_xlim(*FTRIM_BAND)
+    for axis in (gain, delay):
+        axis.grid(True, which="both", alpha=0.3)
+    gain.set_title(f"ftrim bench, code {FTRIM_CODE}, tt, slow_cold and fast_hot, extracted core\n"
+                   f"after trim searched at 27 C and 2.5 V (trim {', '.join(trims)})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "response.png")
+
+
+def leak(spec, out):
     folder = spec / "cmrr" / SAMPLE
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for code in (1, 16, 31):
@@ -32,7 +93,7 @@ def response(spec, out):
     axis.legend(fontsize=6)
     axis.set_title("cmrr bench, tt, mismatch sample 9, trims searched, extracted core", fontsize=8)
     figure.tight_layout()
-    figure.savefig(out / "response.png")
+    figure.savefig(out / "leak.png")
 
 
 def step(spec, out):
@@ -120,14 +181,23 @@ def layout(gds, out):
 
 
 def main():
-    build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
-    spec = build / "signoff" / "onevra" / "spec"
+    records = {"response": response, "leak": leak, "step": step, "fall": fall, "noise": noise}
+    names = list(records) + ["layout"]
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--build", type=Path, default=ROOT / "build")
+    parser.add_argument("plots", nargs="*", metavar="plot", help=f"any of {', '.join(names)}; all when none is named")
+    args = parser.parse_args()
+    unknown = sorted(set(args.plots) - set(names))
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}")
+
+    spec = args.build / "signoff" / "onevra" / "spec"
     out = ROOT / "doc"
-    response(spec, out)
-    step(spec, out)
-    fall(spec, out)
-    noise(spec, out)
-    layout(build / "gds" / "core_pair.gds", out)
+    for name in args.plots or names:
+        if name == "layout":
+            layout(args.build / "gds" / "core_pair.gds", out)
+        else:
+            records[name](spec, out)
 
 
 if __name__ == "__main__":

@@ -566,13 +566,27 @@ layout script), its dummies none.
 
 ## Plots
 
-The plots are drawn by doc/plots.py from the records of a signoff run (the CI run of the Performance section)
-and from the layout.
+The plots are drawn by doc/plots.py (`make datasheet`) from the layout and from the records of the CI run of the
+Performance section, except where a plot names another run. `python3 doc/plots.py response` redraws one plot
+alone.
 
-![Differential and common-mode-to-differential response](response.png)
+![Differential response after trim](response.png)
+
+The differential response at code 1 after trim at tt, slow_cold and fast_hot, with the trim searched at 27 C and
+2.5 V (codes 8, 14 and 3), from a run of the ftrim bench alone (`signoff sim`, commit 189a1ed, extracted core).
+Each dotted curve is the third-order Butterworth response at that corner's measured -3 dB frequency (0.998, 1.015
+and 0.987 MHz), scaled to the measured gain at 1 kHz. The lower panel gives the group delay, taken from the
+unwrapped phase of the measured response, beside that of the Butterworth response. The circuit follows the
+Butterworth magnitude to the corner and then falls faster, 1 dB below it at 2 MHz and 2 dB below it at 3 MHz. Its
+group delay is 13 to 17 ns longer at low frequencies (333 against 319 ns at tt) and peaks 8 to 9% higher near 0.8
+MHz (474 against 437 ns at tt). A notch of -66 to -69 dB near 7 to 8 MHz gives the second peak of group delay.
+Neither the excess delay nor the notch was traced. At code 31 the -3 dB frequency is about 0.7% lower and the
+passband gain 0.07 to 0.20 dB higher than at code 1.
+
+![Common-mode leak](leak.png)
 
 The differential response and the common-mode leak of one mismatch sample after its trims were searched (cmrr
-bench, tt, sample 9, bal 45 and shape 37, extracted core).
+bench, tt, sample 9, bal 45 and shape 37, extracted core), from 1 kHz to 0.9 MHz.
 
 ![Step test](step.png)
 
