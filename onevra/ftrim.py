@@ -1,3 +1,4 @@
+import os
 import sys
 
 import numpy as np
@@ -31,6 +32,69 @@ def choose(f3db_by_trim, target=TARGET):
     if not f3db_by_trim:
         raise SimulationError("no trim code was measured")
     return min(f3db_by_trim, key=lambda code: (abs(f3db_by_trim[code] - target), abs(code - UNTRIMMED["trim"]), code))
+
+
+def predicted(f3db_untrimmed, target=TARGET):
+    """Trim code that puts f3db nearest target, from f3db at the untrimmed code.
+
+    I_tune is I_8 (18 + code) / 26, and f3db follows I_tune."""
+    code = round(26 * target / f3db_untrimmed - 18)
+    return min(max(code, TRIM_CODES[0]), TRIM_CODES[-1])
+
+
+def unconfirmed(found, target=TARGET):
+    """Neighbours of the closest code so far that are not yet measured; f3db rises with the code,
+    so the closest code is the part's trim once both its neighbours are measured."""
+    best = choose(found, target)
+    return [code for code in (best - 1, best + 1) if code in TRIM_CODES and code not in found]
+
+
+def search(sweep, target=TARGET):
+    """The ftrim rule's trim code from a few sweeps: the untrimmed code, the code it predicts with its
+    neighbours, then neighbours until the closest is confirmed. sweep(codes) returns f3db by code."""
+    middle = UNTRIMMED["trim"]
+    found = dict(sweep([middle]))
+    guess = predicted(found[middle], target)
+    batch = [code for code in (guess - 1, guess, guess + 1) if code in TRIM_CODES and code not in found]
+    while batch:
+        found.update(sweep(batch))
+        batch = unconfirmed(found, target)
+    return choose(found, target), found
+
+
+def part_trim(setup, name="trim"):
+    """The corner's trim code, found as the ftrim bench finds it, at 27 C and 2.5 V with the corner's models."""
+    folder = setup.folder
+    header = folder / f"{name}_search_header.spice"
+    header.write_text(header_text(setup.header, temp=SEARCH_TEMP, vdd=SEARCH_VDD))
+    nodesets = settle(setup, f"{name}_search_settle", header)
+    rounds = []
+
+    def sweep(codes):
+        rounds.append(codes)
+        runs = [(f"{name}_trim{trim}", "trim", trim) for trim in codes]
+        title = f"{name}: trim search at {SEARCH_TEMP} C and {SEARCH_VDD} V, code 16, round {len(rounds)}"
+        deck_text = sweep_deck(setup, header, nodesets, UNTRIMMED["trim"], 16, runs, title)
+        run(folder, f"{name}_search{len(rounds)}", deck_text)
+        return {trim: f3db(folder / f"{run_name}.dat") for run_name, _, trim in runs}
+
+    trim, found = search(sweep)
+    print(f"trim search in {len(rounds)} rounds: " + ", ".join(f"{code} {found[code] / 1e6:.4f}" for code in sorted(found))
+          + f" MHz, trim {trim}")
+    return trim
+
+
+def bench_trim(setup):
+    """The trim code that a bench runs at: the part's, searched at this corner, unless the run sets
+    one (a sweep of the trim outside the sign-off rows)."""
+    given = os.environ.get("SIGNOFF_TRIM")
+    if given:
+        trim = round(float(given))
+        if trim not in TRIM_CODES:
+            raise SimulationError(f"trim {given} is outside 0 to 15")
+        print(f"trim {trim}, set by the run")
+        return trim
+    return part_trim(setup)
 
 
 def response_db(path):
