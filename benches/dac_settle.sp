@@ -87,12 +87,12 @@ echo "level_n28_ua = $&level_n28_ua"
 echo "level_p31_ua = $&level_p31_ua"
 echo "level_n31_ua = $&level_n31_ua"
 
-* level against 8 ua per code, worst of the four codes
+* level against 9 ua per code (bias and lift), worst of the four codes
 let errors = vector(4)
-let errors[0] = 100 * abs(p1 / 8u - 1)
-let errors[1] = 100 * abs(p6 / 48u - 1)
-let errors[2] = 100 * abs(p28 / 224u - 1)
-let errors[3] = 100 * abs(p31 / 248u - 1)
+let errors[0] = 100 * abs(p1 / 9u - 1)
+let errors[1] = 100 * abs(p6 / 54u - 1)
+let errors[2] = 100 * abs(p28 / 252u - 1)
+let errors[3] = 100 * abs(p31 / 279u - 1)
 let level_error_pct = vecmax(errors)
 echo "level_error_pct = $&level_error_pct"
 

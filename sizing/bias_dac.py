@@ -19,7 +19,8 @@ I_TUNE = 3.75e-6
 LOOP_BIAS = 0.4 * I_TUNE
 SLEW_UP = 1.9e6
 SLEW_DOWN = 1.4e6
-RISE_MARGIN = 1.08
+RISE_MARGIN = 1.2
+LIFT = 1.25
 UP_SHARE = 0.25
 MIRROR_LENGTH = 1.5e-6
 SWITCH_LENGTH = 0.45e-6
@@ -89,7 +90,8 @@ def main():
     side = math.sqrt(capacitance / SLEW_CAPS / density)
     down = up * SLEW_DOWN / SLEW_UP
     print(f"slew node     i_up {up * 1e9:.0f} nA ({UP_SHARE:g} of i_tune {I_TUNE * 1e6:g} uA), rise "
-          f"{rate / 1e6:.2f} e-folds per us for {SLEW_UP / 1e6:g} with {RISE_MARGIN - 1:.0%} margin for slow_cold")
+          f"{rate / 1e6:.2f} e-folds per us for {SLEW_UP / 1e6:g} with {RISE_MARGIN - 1:.0%} margin for the slowest "
+          f"trimmed part, fast_hot at trim 3")
     print(f"              n vt {thermal * 1e3:.2f} mV, c {capacitance * 1e12:.1f} pF, nmos cap "
           f"{density * 1e3:.2f} fF/um2 at 1.4 V, {SLEW_CAPS} of {side * 1e6:.1f}u square")
     print(f"              i_dn {down * 1e9:.0f} nA, tail i_up + i_dn = {(up + down) / I_TUNE:.3f} of a unit before the "
@@ -116,7 +118,8 @@ def main():
     print(f"output unit   {TARGET_UNIT * 1e6:g} uA per code at gm/id {OUTPUT_GM_ID:g} at code {TOP_CODE}, "
           f"l={OUTPUT_LENGTH * 1e6:g}u: w={unit_width * 1e6:.0f}u, vdsat about {2 / OUTPUT_GM_ID:.2f} V for the 0.45 V "
           f"compliance")
-    print(f"              diode, bias and lift 4 units each per half: w={4 * unit_width * 1e6:.0f}u")
+    print(f"              diode and bias 4 units each per half: w={4 * unit_width * 1e6:.0f}u, lift {LIFT:g} of "
+          f"the bias: w={4 * LIFT * unit_width * 1e6:.0f}u")
 
 
 def settle(corner, trim):

@@ -56,10 +56,10 @@ xup uu vtp vdda vdda sg13_hv_pmos w=7.5u l=6u as=2.33p ad=2.33p ps=15.62u pd=15.
 xupc nf vtpc uu vdda sg13_hv_pmos w=7.5u l=1u as=2.33p ad=2.33p ps=15.62u pd=15.62u ; cascode at the same density
 
 * slew node
-xcs1 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; four of 4.2 pf, i_up over c for 2.05 e-folds per us
-xcs2 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; as xcs1
-xcs3 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; as xcs1
-xcs4 vss nf vss vss sg13_hv_nmos w=31.6u l=31.6u as=9.8p ad=9.8p ps=63.82u pd=63.82u ; as xcs1
+xcs1 vss nf vss vss sg13_hv_nmos w=30u l=30u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; four of 3.8 pf, i_up over c for 2.3 e-folds per us, so the slowest trimmed part (fast_hot, trim 3) settles in 0.9 us
+xcs2 vss nf vss vss sg13_hv_nmos w=30u l=30u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; as xcs1
+xcs3 vss nf vss vss sg13_hv_nmos w=30u l=30u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; as xcs1
+xcs4 vss nf vss vss sg13_hv_nmos w=30u l=30u as=9.3p ad=9.3p ps=60.62u pd=60.62u ; as xcs1
 
 * start-up clamp
 * nf would take over 20 us to climb from 0 v on i_up alone, so a weak follower from vcol
@@ -85,7 +85,7 @@ xqc dg vcol qc vss sg13_hv_nmos w=20u l=1u as=6.2p ad=6.2p ps=40.62u pd=40.62u ;
 * output mirror
 xmd dg dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; 4 ua per code, shared, so its noise cancels
 xbp xp dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; bias of half p, 4 ua per code, gm/id 7 at code 31 for 0.45 v compliance
-xlp xp dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; lift of half p, 4 ua per code, as much as the bias for full-scale headroom
+xlp xp dg vdda vdda sg13_hv_pmos w=260u l=2u as=80.6p ad=80.6p ps=520.6u pd=520.6u ; lift of half p, 5 ua per code, keeps state 1 at 0.2 of its mean under a full-scale tone at the trimmed corner
 xbn xn dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; bias of half n
-xln xn dg vdda vdda sg13_hv_pmos w=208u l=2u as=64.5p ad=64.5p ps=416.6u pd=416.6u ; lift of half n
+xln xn dg vdda vdda sg13_hv_pmos w=260u l=2u as=80.6p ad=80.6p ps=520.6u pd=520.6u ; lift of half n
 .ends

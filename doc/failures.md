@@ -474,3 +474,40 @@ of the earlier runs, whose worst was -0.84 dB. So the row holds on its fixed see
 about one draw in 20 misses it. The gain falls by about the same amount at every code, so it is a gain error of the
 sample that bal and shape leave in, not a code-dependent one; which devices set it was not traced. The resistor
 was taken out for the reasons above, not for this row.
+
+## Full-scale headroom at the part's trim
+
+With the benches at each corner's trim code, the full-scale 1 MHz tone took the least state to 0.082 at slow_cold
+(code 1, trim 14), against 0.156 at the untrimmed code 8 and at least 0.1 (fullscale bench, extracted core, `signoff
+sim` with the trim set). At trim 8 the corner of slow_cold sits near 0.82 MHz, so the 1 MHz tone lay above the peak
+of state 1; at trim 14 the corner is 1.01 MHz and the tone sits on that peak, where state 1 rises to 1.86 of its
+mean. Code 31 read 0.132, and fast_hot at trim 3 read 0.287. The least state is again state 1 at code 1, in both
+halves.
+
+The mirror of the section 1 term was the suspect of the earlier note, so it was taken apart on throwaway copies of
+the slow_cold run at trim 14, code 1, one change at a time:
+
+| Change | Least state |
+|---|---|
+| none | 0.082 |
+| the term collectors of section 1 tied to the mirror diode, cascodes shorted | 0.084 |
+| cascodes of both term mirrors 30u/1u instead of 10u/1u | 0.075 |
+| term mirror of section 1 replaced by a fixed collector level and an ideal current copy | did not finish in 15 CPU-minutes |
+| lift raised from 1.0 to 1.25 of the bias | 0.211 |
+
+So the cascode's headroom is not the cause here, and a wider cascode is slightly worse, since it loads the mirror
+node. Code 1 is worse than code 31 at the same tone, which points at an error that is fixed in current while the
+states scale with the code, such as the base current of the terms and followers drawn from the cap nodes; that was
+not isolated. The lift is the knob the design already has for this row: its third value, 1.25 of the bias (the lift
+mirrors 260u/2u), gives 0.211 and 0.222 at slow_cold (codes 1 and 31) and 0.370 and 0.397 at fast_hot (trim 3), at
+about 6% more output noise at code 1 (sqrt(2.25 / 2)) and 2 uA more supply current at code 1.
+
+## Bias edges at the part's trim
+
+The edge rates follow I_tune, and the trim at fast_hot (code 3) lowers I_tune by 19%. At that trim the rise from
+code 6 to 28 settled in 0.997 us against 1 us, the fall from 28 to 6 in 1.37 us against 1.5 us and the fall from
+31 to 1 in 2.90 us against 3 us (step and fall benches, fast_hot, extracted core, lift 1.0), where trim 8 gave
+0.75, 1.06 and 2.32 us. The slew node's four MOS capacitors were cut from 31.6u to 30u square (4.2 to 3.8 pF
+each), so the rates rise by 11%: with the lift of 1.25, fast_hot at trim 3 reads 0.893, 1.24 and 2.64 us, slow_cold
+at trim 14 reads 0.711, 0.864 and 1.91 us, and tt reads 0.730, 1.01 and 2.22 us. The step disturbance moves by at
+most 0.2 points (2.49% at fast_hot, 2.11% at slow_cold, 2.50% at tt), and the fall disturbance reads 2.37 to 2.55%.
