@@ -30,26 +30,10 @@ save i(voutp) i(voutn) @iinp[current] v(temperature)
 * the core is simulated as drawn and extracted: its inner nets are flat, xp_n1 for xp.n1
 save v(xdut.xcore.xp_n1) v(xdut.xcore.xp_n2) v(xdut.v3p) v(xdut.xcore.xn_n1) v(xdut.xcore.xn_n2) v(xdut.v3n)
 
-* the device tail is held in its own variable because ngspice reads [ic] after $k as a list index
-set device = ".qnpn13g2[ic]"
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save @q.xdut.xinp.xqi.xq$k$device @q.xdut.xinn.xqi.xq$k$device
-  save @q.xdut.xoutp.xqef1.xq$k$device
-end
+* q_i of both halves and the output follower of half p, unit by unit, found by their nets
+.include unit_saves.inc
 tran 10n 40u 15u 10n uic
-
-* q_i of each half and the output follower of half p, 16 units each
-let qi_p = 0
-let qi_n = 0
-let ef_out = 0
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  set unit_p = "@q.xdut.xinp.xqi.xq$k$device"
-  set unit_n = "@q.xdut.xinn.xqi.xq$k$device"
-  set unit_o = "@q.xdut.xoutp.xqef1.xq$k$device"
-  let qi_p = qi_p + $unit_p
-  let qi_n = qi_n + $unit_n
-  let ef_out = ef_out + $unit_o
-end
+.include unit_sums.inc
 
 wrdata step.dat i(voutp) i(voutn) @iinp[current] qi_p qi_n v(temperature)
 wrdata step_follower.dat ef_out

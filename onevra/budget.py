@@ -3,7 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from onevra import ngspice, smallsignal
+from onevra import ftrim, ngspice, smallsignal
 from onevra.model import generator_power, noise_entries, tagged_rows
 
 LOW = 1e3
@@ -205,7 +205,7 @@ def main():
     setup = ngspice.Setup.from_environment()
     core = core_groups(setup.netlist)
     title = "budget: differential output noise at code 1 by device group"
-    body = smallsignal.noise_fixture(setup) + "\n" + control()
+    body = smallsignal.noise_fixture(setup, ftrim.part_trim(setup)) + "\n" + control()
     log = ngspice.run(setup.folder, "budget", ngspice.deck(title, setup.header, setup.netlist, body))
 
     (bias,) = tagged_rows(log, "bias", 2)

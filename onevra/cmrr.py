@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from onevra import measure, transient
+from onevra import measure, transient, trimmed
 from onevra.ngspice import (
     ROOT,
     UNTRIMMED,
@@ -271,27 +271,13 @@ def farthest(values):
     return max(values, key=abs)
 
 
-def step_deck(setup, header, bal, shape):
-    """The step bench with this sample's trims, on the runner's header and netlist."""
-    bench = (ROOT / "benches" / "step.sp").read_text()
-    fixture_text = (ROOT / "benches" / "macro.inc").read_text()
-    fixture_text, count = re.subn(r"^\.param trim=8 bal=32 shape=32 zero=0$",
-                                  f".param trim=8 bal={bal} shape={shape} zero=0", fixture_text, flags=re.MULTILINE)
-    if count != 1:
-        raise SimulationError("benches/macro.inc has no untrimmed parameter line")
-    title, _, body = bench.partition("\n")
-    body, count = re.subn(r"^\.include spice/onevra\.spice\n\.include benches/macro\.inc$",
-                          lambda match: fixture_text.rstrip(), body, flags=re.MULTILINE)
-    if count != 1:
-        raise SimulationError("benches/step.sp no longer includes the macro and its fixture")
-    body = re.sub(r"^\.end\s*\Z", "", body.rstrip(), flags=re.MULTILINE)
-    return deck(f"{title} with bal {bal} and shape {shape}", header, setup.netlist, body)
-
-
 def trimmed_step(setup, header, bal, shape):
     """Figures of the step bench with this sample's trims, run in a folder of its own."""
     folder = setup.folder / "step"
-    run(folder, "step", step_deck(setup, header, bal, shape), timeout=1200)
+    folder.mkdir(parents=True, exist_ok=True)
+    trimmed.unit_probes(setup, folder)
+    text = trimmed.bench_deck(ROOT / "benches" / "step.sp", header, setup.netlist, {"bal": bal, "shape": shape})
+    run(folder, "step", text, timeout=1200)
     return transient.step(folder)
 
 

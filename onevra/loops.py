@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from onevra import measure, ngspice
-from onevra.smallsignal import hints, untrimmed
+from onevra import ftrim, measure, ngspice
+from onevra.smallsignal import hints, trimmed
 
 # each loop is broken at the base of its feedback npn, the one point every path of the loop crosses
 BREAKS = {
@@ -121,7 +121,7 @@ def phase_margin(freq, gain):
     return 180.0 + math.degrees(crossing), unity
 
 
-def deck_body(setup, code, start, flat):
+def deck_body(setup, code, trim, start, flat):
     steps = []
     for name, path in LOOPS.items():
         vsrc, isrc, node, node_loop = probe(path, flat)
@@ -134,22 +134,23 @@ def deck_body(setup, code, start, flat):
                 f"wrdata {name}_{run}_{code}.dat v({node}) v({node_loop}) i(v.{vsrc})",
             ]
         steps += [f"alter {source} = 0", f"alter {sink} = 0"]
-    return ngspice.fixture(untrimmed(code)) + start + "\n.control\nop\n" + "\n".join(steps) + "\n.endc\n"
+    return ngspice.fixture(trimmed(code, trim)) + start + "\n.control\nop\n" + "\n".join(steps) + "\n.endc\n"
 
 
 def run(setup):
     netlist = setup.folder / "probed.spice"
     text, flat = probed(setup.netlist)
     netlist.write_text(text)
+    trim = ftrim.bench_trim(setup)
     worst = None
     for code in (1, 31):
-        start = hints(setup, f"loops_settle_{code}", code)
+        start = hints(setup, f"loops_settle_{code}", code, trim)
 
         # the probe nodes need hints of their own, else the .op at fast_hot fails
         start += "".join(f".nodeset v({node}_loop)={value}\n" for node, value in
                          re.findall(r"^\.nodeset v\((xdut\.(?:xin[pn]\.|xout[pn]\.|xcore\.x[pn]\.xf[123]\.|xcore\.x[pn]_xf[123]_|xdac\.)nf)\)=(\S+)$",
                                     start, re.MULTILINE))
-        text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, start, flat))
+        text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, trim, start, flat))
         ngspice.run(setup.folder, f"loops_{code}", text)
         for name in LOOPS:
             records = []
@@ -169,6 +170,7 @@ def run(setup):
             if worst is None or margin < worst[0]:
                 worst = (margin, name, code)
     print(f"least phase margin: {worst[1]} at code {worst[2]}")
+    ngspice.report("trim_code", trim)
 
 
 def main():

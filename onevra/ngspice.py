@@ -222,10 +222,59 @@ def nodeset_lines(record, prefix="xdut.", index=-1):
     return "\n".join(lines) + "\n"
 
 
-def settle(setup, name, header, code=16, stop=20e-6, timeout=400):
+ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
+
+
+def parameters(text):
+    """Names and values of every .param line of a deck, in order."""
+    found = {}
+    for line in text.splitlines():
+        if re.match(r"\s*\.param\s", line, re.IGNORECASE):
+            found.update((name.lower(), value) for name, value in ASSIGNMENT.findall(line.split(None, 1)[1]))
+    return found
+
+
+def without(line, names):
+    """A .param line less the assignments of names; empty when none is left."""
+    kept = [f"{name}={value}" for name, value in ASSIGNMENT.findall(line.split(None, 1)[1]) if name.lower() not in names]
+    return f".param {' '.join(kept)}" if kept else ""
+
+
+def bench_lines(path, names=(), title=False):
+    """A deck's lines with the bench includes written out, the top level and .end left to deck(), and
+    every definition of names taken out of its .param lines; title drops the deck's first line.
+
+    ngspice keeps the last definition of a parameter, but a parameter defined twice can go missing
+    where it stands without braces, so a value set from outside replaces the deck's own."""
+    names = {name.lower() for name in names}
+    lines = []
+    for number, line in enumerate(Path(path).read_text().splitlines()):
+        if title and number == 0:
+            continue
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include" and len(words) == 2 and words[1].startswith("spice/"):
+            continue
+        if keyword == ".include" and len(words) == 2 and words[1].startswith("benches/"):
+            lines += bench_lines(ROOT / words[1], names)
+        elif keyword == ".end":
+            continue
+        elif keyword == ".param":
+            lines.append(without(line, names))
+        else:
+            lines.append(line)
+    return lines
+
+
+def macro_fixture(trim=UNTRIMMED["trim"]):
+    """benches/macro.inc with the trim at a given code."""
+    return "\n".join(bench_lines(ROOT / "benches" / "macro.inc", {"trim"}) + [f".param trim={trim}"])
+
+
+def settle(setup, name, header, code=16, stop=20e-6, timeout=400, trim=UNTRIMMED["trim"]):
     """Start the macro from zero on the bench fixture and return .nodeset lines of where it settled."""
     body = f"""
-.include {ROOT / 'benches' / 'macro.inc'}
+{macro_fixture(trim)}
 .param code={code}
 .include {ROOT / 'benches' / 'code.inc'}
 .option method=gear reltol=1e-4

@@ -5,15 +5,15 @@ from pathlib import Path
 
 import numpy as np
 
-from onevra import measure, ngspice
+from onevra import ftrim, measure, ngspice
 
 
-def hints(setup, name, code):
+def hints(setup, name, code, trim=ngspice.UNTRIMMED["trim"]):
     """.nodeset lines for every node of the macro where it settled at this code.
 
     The logic and dac nodes are hinted too: with them left out the .op at code 1 fails.
     """
-    ngspice.settle(setup, name, setup.header, code=code)
+    ngspice.settle(setup, name, setup.header, code=code, trim=trim)
     lines = []
     for vector, values in sorted(ngspice.read_raw(setup.folder / f"{name}.raw").items()):
         match = re.fullmatch(r"v\((xdut\.[^#]+)\)", vector)
@@ -81,6 +81,10 @@ def untrimmed(code):
     return {"code": code, **ngspice.UNTRIMMED}
 
 
+def trimmed(code, trim):
+    return {**untrimmed(code), "trim": trim}
+
+
 NOISE_SENSE = """
 * noiseless sense of the differential output current, 1 v per a
 bsense sense 0 v=i(voutn)-i(voutp)
@@ -89,13 +93,14 @@ iinp 0 inp dc 0 ac 1
 NOISE_SWEEP = f"noise v(sense) iinp {ngspice.band_sweep(1e3, 3e6)}"
 
 
-def noise_fixture(setup):
-    """The macro at code 1, untrimmed, seeded where it settled, with its output current sensed for .noise."""
-    return ngspice.fixture(untrimmed(1)) + hints(setup, "noise_settle", 1) + NOISE_SENSE
+def noise_fixture(setup, trim):
+    """The macro at code 1 and a trim code, seeded where it settled, with its output current sensed for .noise."""
+    return ngspice.fixture(trimmed(1, trim)) + hints(setup, "noise_settle", 1, trim) + NOISE_SENSE
 
 
 def noise(setup):
-    body = noise_fixture(setup) + """
+    trim = ftrim.bench_trim(setup)
+    body = noise_fixture(setup, trim) + """
 .control
 op
 let bias_p = -i(voutp)
@@ -116,6 +121,7 @@ echo "noise $&onoise_total"
     ngspice.report("bias_p_ua", bias[0] * 1e6)
     ngspice.report("bias_n_ua", bias[1] * 1e6)
     ngspice.report("out_noise_na", total[0] * 1e9)
+    ngspice.report("trim_code", trim)
 
 
 START = 20e-6

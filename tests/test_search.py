@@ -303,18 +303,6 @@ def test_farthest_picks_the_largest_magnitude_in_either_order():
         cmrr.farthest([])
 
 
-def test_step_deck_carries_the_trims(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    setup = ngspice.Setup(tmp_path / "header.spice", netlist, tmp_path, "tt", "3")
-    text = cmrr.step_deck(setup, tmp_path / "header.spice", 41, 17)
-    assert ".param trim=8 bal=41 shape=17 zero=0" in text
-    assert "bal=32" not in text
-    assert "benches/macro.inc" not in text
-    assert text.count("\n.end\n") == 1 and text.endswith(".end\n")
-    assert "tran 10n 40u" in text
-
-
 def test_shape_leg_hints_are_left_out():
     from onevra import cmrr
 
