@@ -1,90 +1,78 @@
 import argparse
 import math
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from onevra import measure, ngspice
+from onevra.netlist import HALVES, Macro, loop_breaks
 from onevra.smallsignal import hints, untrimmed
 
-# each loop is broken at the base of its feedback npn, the one point every path of the loop crosses
-BREAKS = {
-    "log_input": r"^(xqf\s+\S+\s+)(nf)(\s)",
-    "follower": r"^(xqfb\d*\s+\S+\s+)(nf)(\s)",
-    "follower_trim": r"^(xqfb\d*\s+\S+\s+)(nf)(\s)",
-    "log_output": r"^(xqfb\s+\S+\s+)(nf)(\s)",
-    "bias_dac": r"^(xqf\s+\S+\s+)(nf)(\s)",
-}
-
-# the drawn core's extracted netlist is flat: its follower sinks are npn13g2 lines whose base is
-# x[pn]_xf[123]_nf, and the probe of each goes in beside them
-FLAT_CORE = "core_pair"
-FLAT_BREAK = r"^(\S+\s+\S+\s+)(x[pn]_xf[123]_nf)(\s+\S+\s+\S+\s+npn13g2\b)"
-
-# instances of half p; half n is the same circuit
-LOOPS = {
-    "input": "xdut.xinp",
-    "follower_1": "xdut.xcore.xp.xf1",
-    "follower_2": "xdut.xcore.xp.xf2",
-    "follower_3": "xdut.xcore.xp.xf3",
-    "output": "xdut.xoutp",
-    "dac": "xdut.xdac",
-}
+LOOPS = ("input", "follower_1", "follower_2", "follower_3", "output", "dac")
 
 
-def probe(path, flat):
-    """Names of a loop's probe: voltage source, current source, driver node and load node."""
-    if flat and path.startswith("xdut.xcore."):
-        inner = path[len("xdut.xcore."):].replace(".", "_")
-        return (f"xdut.xcore.vloop_{inner}", f"xdut.xcore.iloop_{inner}",
-                f"xdut.xcore.{inner}_nf", f"xdut.xcore.{inner}_nf_loop")
-    return f"{path}.vloop", f"{path}.iloop", f"{path}.nf", f"{path}.nf_loop"
+@dataclass(frozen=True)
+class Probe:
+    """A Tian probe: ngspice paths of its sources, the driver node at the break and the load node beyond it."""
+    vsource: str
+    isource: str
+    driver: str
+    load: str
+
+
+def probe_of(macro, devices, loop):
+    """The probe of a loop at the base of its break devices, and the cell line of each device."""
+    bases = {device.net("b") for device in devices}
+    parents = {device.parent for device in devices}
+    cells = {device.cell for device in devices}
+    if len(bases) != 1 or len(parents) != 1 or len(cells) != 1:
+        raise ngspice.SimulationError(f"loop {loop}: the break devices do not share one base in one cell")
+    cell = macro.cells[cells.pop()][0]
+    local = {cell.cards[device.index].words[2] for device in devices}
+    if len(local) != 1:
+        raise ngspice.SimulationError(f"loop {loop}: the break devices name their base apart in {cell.name}")
+    net, parent = local.pop(), parents.pop()
+    probe = Probe(f"{parent}.vloop_{net}", f"{parent}.iloop_{net}", bases.pop(), f"{parent}.{net}_loop")
+    return probe, {(cell.name, device.index): net for device in devices}
 
 
 def probed(netlist):
-    """The cells with a Tian probe at every loop break: 0 V and 0 A, so the operating point is the same.
+    """The cells with a Tian probe at the base of every loop's break device, and the probes of both halves.
 
-    Returns the netlist and whether the core is the flat extracted one."""
-    text = Path(netlist).read_text()
-    out, subckt, done, flat_nodes = [], None, set(), []
-    for line in text.splitlines():
-        match = re.match(r"\s*\.subckt\s+(\S+)", line, re.IGNORECASE)
-        if match:
-            subckt = match.group(1).lower()
-        elif re.match(r"\s*\.ends", line, re.IGNORECASE):
-            if subckt == FLAT_CORE:
-                for node in flat_nodes:
-                    inner = node[:-len("_nf")]
-                    out.append(f"vloop_{inner} {node}_loop {node} dc 0 ac 0")
-                    out.append(f"iloop_{inner} 0 {node}_loop dc 0 ac 0")
-            subckt = None
-        pattern = BREAKS.get(subckt)
-        if pattern and re.match(pattern, line, re.IGNORECASE):
-            out.append(re.sub(pattern, r"\1nf_loop\3", line, count=1, flags=re.IGNORECASE))
-            if subckt not in done:
-                out.append("vloop nf_loop nf dc 0 ac 0")
-                out.append("iloop 0 nf_loop dc 0 ac 0")
-            done.add(subckt)
+    The probe goes into the subcircuit that holds the device, at 0 V and 0 A, so the operating point
+    is the same; a schematic cell shared by both halves carries one probe for both."""
+    netlist = Path(netlist)
+    macro = Macro.read(netlist)
+    probes, edits = {}, {}
+    for half in HALVES:
+        probes[half] = {}
+        for loop, devices in loop_breaks(macro, half).items():
+            probes[half][loop], lines = probe_of(macro, devices, loop)
+            edits.update(lines)
+
+    lines = netlist.read_text().splitlines()
+    replaced, dropped, inserted = {}, set(), {}
+    for (name, index), net in sorted(edits.items()):
+        for cell in macro.cells[name]:
+            if cell.source.resolve() != netlist.resolve():
+                raise ngspice.SimulationError(f"loop break in {name}, which is not in {netlist.name}")
+            card = cell.cards[index]
+            words = list(card.words)
+            words[2] = f"{net}_loop"
+            replaced[card.start] = " ".join(words)
+            dropped.update(range(card.start + 1, card.end + 1))
+            probe = [f"vloop_{net} {net}_loop {net} dc 0 ac 0", f"iloop_{net} 0 {net}_loop dc 0 ac 0"]
+            if probe[0] not in inserted.get(cell.ends, []):
+                inserted.setdefault(cell.ends, []).extend(probe)
+    out = []
+    for number, line in enumerate(lines):
+        out += inserted.get(number, [])
+        if number in dropped:
             continue
-        if subckt == FLAT_CORE:
-            match = re.match(FLAT_BREAK, line, re.IGNORECASE)
-            if match:
-                node = match.group(2).lower()
-                if node not in flat_nodes:
-                    flat_nodes.append(node)
-                out.append(re.sub(FLAT_BREAK, r"\1\2_loop\3", line, count=1, flags=re.IGNORECASE))
-                continue
-        out.append(line)
-    flat = len(flat_nodes) == 6
-    if flat:
-        done |= {"follower", "follower_trim"}
-    elif flat_nodes:
-        raise ngspice.SimulationError(f"the flat core has loop breaks at {', '.join(flat_nodes)} only")
-    missing = set(BREAKS) - done
-    if missing:
-        raise ngspice.SimulationError(f"no loop break found in {', '.join(sorted(missing))}")
-    return "\n".join(out) + "\n", flat
+        out.append(replaced.get(number, line))
+    return "\n".join(out) + "\n", probes
 
 
 def loop_gain(voltage_run, current_run):
@@ -121,35 +109,43 @@ def phase_margin(freq, gain):
     return 180.0 + math.degrees(crossing), unity
 
 
-def deck_body(setup, code, start, flat):
+def deck_body(code, start, probes):
     steps = []
-    for name, path in LOOPS.items():
-        vsrc, isrc, node, node_loop = probe(path, flat)
-        source, sink = f"@v.{vsrc}[acmag]", f"@i.{isrc}[acmag]"
+    for name in LOOPS:
+        probe = probes[name]
+        source, sink = f"@v.{probe.vsource}[acmag]", f"@i.{probe.isource}[acmag]"
         for run, (vmag, imag) in (("v", (1, 0)), ("i", (0, 1))):
             steps += [
                 f"alter {source} = {vmag}",
                 f"alter {sink} = {imag}",
                 "ac dec 50 1k 10g",
-                f"wrdata {name}_{run}_{code}.dat v({node}) v({node_loop}) i(v.{vsrc})",
+                f"wrdata {name}_{run}_{code}.dat v({probe.driver}) v({probe.load}) i(v.{probe.vsource})",
             ]
         steps += [f"alter {source} = 0", f"alter {sink} = 0"]
     return ngspice.fixture(untrimmed(code)) + start + "\n.control\nop\n" + "\n".join(steps) + "\n.endc\n"
 
 
+def load_hints(start, probes):
+    """Hints for the load node of every probe, at its driver's level; without them the .op at fast_hot fails."""
+    levels = dict(re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", start, re.MULTILINE))
+    lines = {}
+    for half in probes.values():
+        for probe in half.values():
+            if probe.driver not in levels:
+                raise ngspice.SimulationError(f"no hint for the loop break at {probe.driver}")
+            lines[probe.load] = f".nodeset v({probe.load})={levels[probe.driver]}\n"
+    return "".join(lines.values())
+
+
 def run(setup):
     netlist = setup.folder / "probed.spice"
-    text, flat = probed(setup.netlist)
+    text, probes = probed(setup.netlist)
     netlist.write_text(text)
     worst = None
     for code in (1, 31):
         start = hints(setup, f"loops_settle_{code}", code)
-
-        # the probe nodes need hints of their own, else the .op at fast_hot fails
-        start += "".join(f".nodeset v({node}_loop)={value}\n" for node, value in
-                         re.findall(r"^\.nodeset v\((xdut\.(?:xin[pn]\.|xout[pn]\.|xcore\.x[pn]\.xf[123]\.|xcore\.x[pn]_xf[123]_|xdac\.)nf)\)=(\S+)$",
-                                    start, re.MULTILINE))
-        text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(setup, code, start, flat))
+        start += load_hints(start, probes)
+        text = ngspice.deck(f"loops: tian probes at code {code}", setup.header, netlist, deck_body(code, start, probes["p"]))
         ngspice.run(setup.folder, f"loops_{code}", text)
         for name in LOOPS:
             records = []

@@ -4,6 +4,8 @@ import numpy as np
 import pytest
 
 from onevra import loops, measure
+from onevra.netlist import Macro
+from onevra.ngspice import SimulationError
 
 
 def two_pole(freq, gain=1e4, first=1e3, second=20e6):
@@ -86,59 +88,52 @@ def test_garbled_and_endless_records_fail():
         loops.phase_margin(freq, 1e3 * np.ones(50, dtype=complex))
 
 
-def test_probe_breaks_every_loop(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(
-        ".subckt log_input a b\nxqf ve nf vss vss npn13G2\n.ends\n"
-        ".subckt follower a\nxqfb e nf vss vss npn13G2\n.ends\n"
-        ".subckt follower_trim a\nxqfb e nf vss vss npn13G2\n.ends\n"
-        ".subckt log_output a\nxqfb eo nf vss vss npn13G2\n.ends\n"
-        ".subckt bias_dac a\nxqf fc nf vb vss npn13G2\n.ends\n"
-    )
-    text, flat = loops.probed(cells)
-    assert not flat
-    assert text.count("vloop nf_loop nf dc 0 ac 0") == 5
-    assert "xqfb eo nf_loop vss" in text
-    assert "xqf fc nf_loop vb" in text
+def test_probes_go_into_the_schematic_cells(schematic):
+    text, probes = loops.probed(schematic)
+    assert text.count("vloop_nf nf_loop nf dc 0 ac 0") == 4
+    assert text.count("iloop_nf 0 nf_loop dc 0 ac 0") == 4
+    for line in ("xqf ve nf_loop vss vss npn13g2 nx=4", "xqfb eo nf_loop vss vss npn13g2 nx=8",
+                 "xqfb1 e nf_loop vss vss npn13g2 nx=1", "xqfb2 e nf_loop vss vss npn13g2 nx=1",
+                 "xqf fc nf_loop vb vss npn13g2 nx=1", "xmf vdda x nf vss sg13_hv_nmos w=20u"):
+        assert text.count(line + "\n") == 1, line
+    assert probes["p"]["input"] == loops.Probe("xdut.xinp.vloop_nf", "xdut.xinp.iloop_nf", "xdut.xinp.nf", "xdut.xinp.nf_loop")
+    assert probes["n"]["follower_2"].load == "xdut.xcore.xn.xf2.nf_loop"
+    assert probes["p"]["output"].vsource == "xdut.xoutp.vloop_nf"
+    assert probes["n"]["dac"] == probes["p"]["dac"]
 
 
-def test_probe_breaks_both_sink_units_once(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(
-        ".subckt log_input a b\nxqf ve nf vss vss npn13G2\n.ends\n"
-        ".subckt follower a\nxqfb1 e nf vss vss npn13G2\nxqfb2 e nf vss vss npn13G2\n.ends\n"
-        ".subckt follower_trim a\nxqfb1 e nf vss vss npn13G2\nxqfb2 e nf vss vss npn13G2\n.ends\n"
-        ".subckt log_output a\nxqfb eo nf vss vss npn13G2\n.ends\n"
-        ".subckt bias_dac a\nxqf fc nf vb vss npn13G2\n.ends\n"
-    )
-    text, _ = loops.probed(cells)
-    assert text.count("vloop nf_loop nf dc 0 ac 0") == 5
-    assert text.count("xqfb2 e nf_loop vss") == 2
+def test_probes_go_into_the_flat_extraction(flat, tmp_path):
+    netlist_path, roles = flat
+    text, probes = loops.probed(netlist_path)
+    probed = tmp_path / "probed.spice"
+    probed.write_text(text)
+    devices = Macro.read(probed).paths
+    for role, base in (("q_fb_1_p", "xcore.xp_xf1_nf"), ("q_fb_3_n", "xcore.xn_xf3_nf"), ("q_fbo_p", "xout.xp_nf"),
+                       ("q_f_n", "xin.xn_nf")):
+        for path in roles[role]:
+            assert devices[path].net("b") == f"xdut.{base}_loop", path
+    assert text.count("vloop_xp_xf1_nf xp_xf1_nf_loop xp_xf1_nf dc 0 ac 0") == 1
+    assert "vdda xp_xf1_c xp_xf1_nf vss sg13_hv_nmos" in text
+    assert "C0 xp_nf xn_nf 1.5e-16" in text
+    assert probes["p"]["follower_1"] == loops.Probe("xdut.xcore.vloop_xp_xf1_nf", "xdut.xcore.iloop_xp_xf1_nf",
+                                                    "xdut.xcore.xp_xf1_nf", "xdut.xcore.xp_xf1_nf_loop")
+    assert probes["p"]["input"].driver == "xdut.xin.xp_nf"
+    assert probes["n"]["output"].load == "xdut.xout.xn_nf_loop"
 
 
-def test_probe_breaks_the_flat_extracted_core(tmp_path):
-    sinks = "".join(f"X{k}{h}{f} x{h}_e{f} x{h}_xf{f}_nf vss vss npn13g2 nx=1\n"
-                    for h in "pn" for f in "123" for k in (1, 2))
-    cells = tmp_path / "cells.spice"
-    cells.write_text(
-        ".subckt log_input a b\nxqf ve nf vss vss npn13G2\n.ends\n"
-        ".subckt core_pair a\n" + sinks +
-        "X9 xp_xf1_c xp_xf1_nf xp_xf1_nf vss sg13_hv_nmos w=10u l=10u\n.ends\n"
-        ".subckt log_output a\nxqfb eo nf vss vss npn13G2\n.ends\n"
-        ".subckt bias_dac a\nxqf fc nf vb vss npn13G2\n.ends\n"
-    )
-    text, flat = loops.probed(cells)
-    assert flat
-    assert "X1p1 xp_e1 xp_xf1_nf_loop vss vss npn13g2" in text
-    assert "X9 xp_xf1_c xp_xf1_nf xp_xf1_nf vss" in text
-    assert text.count("vloop_xp_xf1 xp_xf1_nf_loop xp_xf1_nf dc 0 ac 0") == 1
-    assert loops.probe("xdut.xcore.xp.xf1", True) == ("xdut.xcore.vloop_xp_xf1", "xdut.xcore.iloop_xp_xf1",
-                                                      "xdut.xcore.xp_xf1_nf", "xdut.xcore.xp_xf1_nf_loop")
-    assert loops.probe("xdut.xinp", True)[0] == "xdut.xinp.vloop"
+def test_probes_fail_when_a_break_is_gone(schematic):
+    schematic.write_text(schematic.read_text().replace("xqfb eo nf vss vss npn13G2 Nx=8", ""))
+    with pytest.raises(SimulationError, match="output feedback sink of half p: no npn13g2"):
+        loops.probed(schematic)
 
 
-def test_probe_fails_when_a_break_is_gone(tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt log_input a b\nxqf ve nf vss vss npn13G2\n.ends\n")
-    with pytest.raises(Exception, match="no loop break"):
-        loops.probed(cells)
+def test_load_hints_follow_their_drivers(schematic):
+    _, probes = loops.probed(schematic)
+    start = "".join(f".nodeset v({probe.driver})={k}.5\n" for k, probe in enumerate(
+        {probe.driver: probe for half in probes.values() for probe in half.values()}.values()))
+    hints = loops.load_hints(start, probes).splitlines()
+    assert len(hints) == 11
+    assert ".nodeset v(xdut.xinp.nf_loop)=0.5" in hints
+    assert ".nodeset v(xdut.xdac.nf_loop)=5.5" in hints
+    with pytest.raises(SimulationError, match="no hint"):
+        loops.load_hints(start.replace("xdut.xinn.nf", "xdut.xinn.other"), probes)
