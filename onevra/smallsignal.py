@@ -1,11 +1,11 @@
 import argparse
 import math
 import re
-from pathlib import Path
 
 import numpy as np
 
 from onevra import measure, ngspice
+from onevra.netlist import Macro, core_followers, current_saves, current_sum, input_units, output_follower
 
 
 def hints(setup, name, code):
@@ -22,59 +22,16 @@ def hints(setup, name, code):
     return "\n".join(lines) + "\n"
 
 
-# followers of half p by collector, base and emitter, and the output follower by its group of 16 units
-CORE_FOLLOWERS = {
-    "q_ef_1": ("xp.xf1.c", "xp.n1", "xp.e1"),
-    "q_ef_2": ("xp.xf2.c", "xp.n2", "xp.e2"),
-    "q_ef2_3": ("xp.xf3.c", "v3p", "xp.e3"),
-}
-OUTPUT_FOLLOWER = {"q_ef1": "xdut.xoutp.xqef1"}
-
-
-def group_units(group):
-    """The 16 unit instances of an npn16 group of the schematic."""
-    return [f"{group}.xq{k}" for k in range(1, 17)]
-
-
-def core_units(netlist, nodes):
-    """The npn13G2 instances of core_pair with these collector, base and emitter nets.
-
-    In the schematic they are a follower's npn16 group; in the extracted core, whose netlist is flat and whose
-    devices are numbered, they are found by their nets (xp.xf1.c is xp_xf1_c there)."""
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt\s+core_pair\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise ngspice.SimulationError("no core_pair in the netlist")
-    flat = [n.replace(".", "_") for n in nodes]
-    units = [f"xdut.xcore.{m.group(1).lower()}" for m in
-             re.finditer(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13g2\b", body.group(1),
-                         re.IGNORECASE | re.MULTILINE)
-             if [g.lower() for g in m.groups()[1:]] == flat]
-    if units:
-        if len(units) != 16:
-            raise ngspice.SimulationError(f"{len(units)} extracted units on {', '.join(nodes)}, not 16")
-        return units
-    half, follower = nodes[0].split(".")[:2]
-    return group_units(f"xdut.xcore.{half}.{follower}.xq")
-
-
 def follower_units(netlist):
-    """Each follower of half p and its unit instances, core followers first."""
-    groups = {name: core_units(netlist, nodes) for name, nodes in CORE_FOLLOWERS.items()}
-    groups.update({name: group_units(group) for name, group in OUTPUT_FOLLOWER.items()})
+    """Each follower of half p and its unit instances, core followers first, found by their nets."""
+    macro = Macro.read(netlist)
+    groups = core_followers(macro, "p")
+    groups["q_ef1"] = output_follower(macro, "p")
     return groups
 
 
-def unit_sum(units, name):
-    """Control lines that add the collector currents of a group's units into a vector."""
-    lines = [f"let {name} = 0"]
-    lines += [f"let {name} = {name} + @q.{unit}.qnpn13g2[ic]" for unit in units]
-    return "\n".join(lines)
-
-
-def unit_saves(units):
-    """Control lines that keep the collector current of each unit of a group through a transient."""
-    return "\n".join(f"save @q.{unit}.qnpn13g2[ic]" for unit in units)
+def input_units_p(netlist):
+    return input_units(Macro.read(netlist), "p")
 
 
 def untrimmed(code):
@@ -101,7 +58,7 @@ op
 let bias_p = -i(voutp)
 let bias_n = -i(voutn)
 echo "bias $&bias_p $&bias_n"
-""" + unit_sum(group_units("xdut.xinp.xqi"), "q_i") + """
+""" + current_sum(input_units_p(setup.netlist), "q_i") + """
 echo "q_i $&q_i"
 """ + NOISE_SWEEP + """
 setplot noise2
@@ -148,8 +105,9 @@ def dcgain(setup):
     ends = [START + step * PLATEAU for step in range(len(codes) - 1)]
     stop = ends[-1]
     groups = follower_units(setup.netlist)
-    follower_sums = "\n".join(unit_sum(units, name) for name, units in groups.items())
-    follower_saves = "\n".join(unit_saves(units) for units in groups.values())
+    q_i = input_units_p(setup.netlist)
+    follower_sums = "\n".join(current_sum(units, name) for name, units in groups.items())
+    follower_saves = "\n".join(current_saves(units) for units in groups.values())
     body = f"""
 .include {ngspice.ROOT / 'benches' / 'macro.inc'}
 {code_pins(codes)}
@@ -162,10 +120,10 @@ iinn inn 0 dc {DRIVE:g}
 * stopped on a time step too small in the reference's xq1
 .control
 save i(voutp) i(voutn)
-{unit_saves(group_units("xdut.xinp.xqi"))}
+{current_saves(q_i)}
 {follower_saves}
 tran 20n {stop:.9g} 0 20n uic
-{unit_sum(group_units("xdut.xinp.xqi"), "q_i")}
+{current_sum(q_i, "q_i")}
 {follower_sums}
 wrdata dcgain.dat i(voutp) i(voutn) q_i {" ".join(groups)}
 .endc

@@ -3,38 +3,34 @@ import pytest
 from onevra import ngspice, smallsignal
 
 
-def flat_core(units=16):
-    lines = [".subckt core_pair vdda vss v3p"]
-    lines += [f"X{k} xp_xf1_c xp_n1 xp_e1 vss npn13g2 nx=1 selft=0" for k in range(units)]
-    lines += [f"X{100 + k} xp_xf2_c xp_n2 xp_e2 vss npn13g2 nx=1 selft=0" for k in range(16)]
-    lines += [f"X{200 + k} xp_xf3_c v3p xp_e3 vss npn13g2 nx=1 selft=0" for k in range(16)]
-    lines += ["X300 xp_xf1_c xp_n1 xp_e2 vss npn13g2 nx=1", ".ends"]
-    return "\n".join(lines) + "\n"
-
-
-def test_followers_of_the_extracted_core_are_found_by_their_nets(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(flat_core())
+def test_followers_of_the_extracted_macro_are_found_by_their_nets(flat):
+    netlist, roles = flat
     groups = smallsignal.follower_units(netlist)
-    assert groups["q_ef_1"] == [f"xdut.xcore.x{k}" for k in range(16)]
-    assert groups["q_ef2_3"][0] == "xdut.xcore.x200"
-    assert groups["q_ef1"][15] == "xdut.xoutp.xqef1.xq16"
+    assert list(groups) == ["q_ef_1", "q_ef_2", "q_ef2_3", "q_ef1"]
+    assert [device.path for device in groups["q_ef_1"]] == roles["q_ef_1_p"]
+    assert [device.path for device in groups["q_ef2_3"]] == roles["q_ef_3_p"]
+    assert [device.path for device in groups["q_ef1"]] == roles["q_ef1_p"]
+    assert [device.path for device in smallsignal.input_units_p(netlist)] == roles["q_i_p"]
 
 
-def test_followers_of_the_schematic_are_its_groups(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt core_pair vdda vss\nxp vdda vss ld_core\n.ends\n")
-    assert smallsignal.follower_units(netlist)["q_ef_2"][0] == "xdut.xcore.xp.xf2.xq.xq1"
+def test_followers_of_the_schematic_are_its_groups(schematic):
+    groups = smallsignal.follower_units(schematic)
+    assert groups["q_ef_2"][0].path == "xdut.xcore.xp.xf2.xq.xq1"
+    assert groups["q_ef1"][15].path == "xdut.xoutp.xqef1.xq16"
 
 
-def test_a_follower_short_of_units_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(flat_core(units=15))
-    with pytest.raises(ngspice.SimulationError, match="15 extracted units"):
+def test_a_follower_short_of_units_fails(flat):
+    netlist, roles = flat
+    unit = roles["q_ef_1_p"][3].rsplit(".", 1)[1].upper()
+    netlist.write_text(netlist.read_text().replace(f"{unit} xp_xf1_c xp_n1 xp_e1 vss npn13g2 nx=1 selft=0\n", ""))
+    with pytest.raises(ngspice.SimulationError, match="q_ef_1 of half p: 15 npn13g2"):
         smallsignal.follower_units(netlist)
-    netlist.write_text(".subckt log_input a\n.ends\n")
-    with pytest.raises(ngspice.SimulationError, match="no core_pair"):
-        smallsignal.follower_units(netlist)
+
+
+def test_the_q_i_sum_names_every_unit(schematic):
+    lines = smallsignal.current_sum(smallsignal.input_units_p(schematic), "q_i").splitlines()
+    assert lines[0] == "let q_i = 0"
+    assert lines[1:] == [f"let q_i = q_i + @q.xdut.xinp.xqi.xq{k}.qnpn13g2[ic]" for k in range(1, 17)]
 
 
 def test_band_sweep_ends_at_its_band():
