@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from onevra import measure
+from onevra.netlist import HALVES, Macro, core_devices, input_stage, output_stage
 from onevra.ngspice import (
     PIN_LOADS,
     ROOT,
@@ -45,12 +46,6 @@ STATES = {
 }
 EMITTERS = {"p": "xdut.vep", "n": "xdut.ven"}
 LOOP_SWEEP = "ac dec 20 100k 10g"
-
-# noise of half p by block; the reference's lines and the dac's shared mirror are common to
-# both halves and cancel in the differential output
-CORE = "xdut.xcore."
-INPUT_STAGE = "xdut.xinp."
-OUTPUT_STAGE = "xdut.xoutp."
 
 
 # block simulations
@@ -395,8 +390,8 @@ def noise_entries(log, section):
     return total, entries
 
 
-def generator_power(entries, prefix):
-    """Integrated noise power of every generator whose device path holds prefix.
+def generator_power(entries, keep=None):
+    """Integrated noise power of every generator, or of those that keep(name) accepts.
 
     ngspice prints each device's own total beside its generators; a name that is another name's
     stem before an underscore is such a total and is left out.
@@ -406,7 +401,36 @@ def generator_power(entries, prefix):
     for name in names:
         parts = name.split("_")
         stems.update("_".join(parts[:k]) for k in range(1, len(parts)))
-    return sum(value**2 for name, value in entries if name not in stems and prefix in name)
+    return sum(value**2 for name, value in entries if name not in stems and (keep is None or keep(name)))
+
+
+def noise_groups(macro):
+    """Devices of the macro by noise group, each found by its nets.
+
+    The stages of half p feed the model's densities; the whole list prints the macro's noise by block.
+    The reference's lines and the dac's shared mirror are common to both halves and cancel in the
+    differential output."""
+    groups = {"core": core_devices(macro), "dac": macro.block("bias_dac"), "reference": macro.block("ptat_ref")}
+    for half in HALVES:
+        groups[f"input_{half}"] = input_stage(macro, half)
+    for half in HALVES:
+        groups[f"output_{half}"] = output_stage(macro, half)
+    taken = {}
+    for name, devices in groups.items():
+        for device in devices:
+            if device.path in taken:
+                raise SimulationError(f"{device.path} is in both {taken[device.path]} and {name}")
+            taken[device.path] = name
+    return groups
+
+
+def group_power(entries, macro, devices, name):
+    """Integrated noise power of the generators of a group of devices; a group with none fails."""
+    paths = {device.path for device in devices}
+    owned = {generator for generator, _ in entries if (owner := macro.owner(generator)) and owner.path in paths}
+    if not owned:
+        raise SimulationError(f"no noise generator in {name}")
+    return generator_power(entries, owned.__contains__)
 
 
 def transistor_noise(setup, header, hints):
@@ -442,18 +466,18 @@ def transistor_noise(setup, header, hints):
 
     total, entries = noise_entries(log, "macro")
     band = BAND[1] - BAND[0]
-    groups = {}
-    for name in ("xdut.xcore.", "xdut.xdac.", "xdut.xref.", "xdut.xinp.", "xdut.xinn.", "xdut.xoutp.", "xdut.xoutn."):
-        groups[name.split(".")[1]] = math.sqrt(generator_power(entries, name))
+    macro = Macro.read(setup.netlist)
+    groups = noise_groups(macro)
+    blocks = {name: math.sqrt(group_power(entries, macro, devices, name)) for name, devices in groups.items()}
     densities = {}
     for k in (1, 2, 3):
         _, node_entries = noise_entries(log, f"state{k}")
-        densities[f"sn{k}"] = generator_power(node_entries, CORE) / band
+        densities[f"sn{k}"] = group_power(node_entries, macro, groups["core"], "core") / band
         if k == 1:
-            input_stage = generator_power(node_entries, INPUT_STAGE) / band
+            input_density = group_power(node_entries, macro, groups["input_p"], "input_p") / band
     _, output_entries = noise_entries(log, "output")
-    densities["snout"] = generator_power(output_entries, OUTPUT_STAGE) / band
-    return total, groups, densities, input_stage
+    densities["snout"] = group_power(output_entries, macro, groups["output_p"], "output_p") / band
+    return total, blocks, densities, input_density
 
 
 def tagged_rows(log, tag, width):
@@ -619,7 +643,7 @@ def main():
         transistors[code], capacitance[code], loops[code], mirror_gain[code] = transistor_ac(
             setup, corner_header, hints, code)
         if code == NOISE_CODE:
-            macro_noise, groups, densities, input_stage = transistor_noise(setup, corner_header, hints)
+            macro_noise, groups, densities, input_density = transistor_noise(setup, corner_header, hints)
 
     # the input loop as one pole, q / (n vt cx), taken at code 1, where the transconductance of
     # q_i sets it as it does near the trough of a large tone
@@ -646,7 +670,7 @@ def main():
     # noise densities: states and output from the core and output stage, input from the dac's
     # difference and from the input stage, referred from the short at node 1 to the x current
     state_one = (1 + lift) * bias_dc[NOISE_CODE] / 2
-    referred = input_stage * (state_one / itune) ** 2
+    referred = input_density * (state_one / itune) ** 2
     densities["snin"] = dac_density / 2 + referred
     for half in "pn":
         halves[NOISE_CODE][half].update(densities)

@@ -7,14 +7,17 @@ from onevra.measure import MeasureError, emission_voltage, node_capacitance
 from onevra.model import (
     bisect_level,
     generator_power,
+    group_power,
     lift_ratio,
     mirror_devices,
     mirror_lines,
     noise_entries,
+    noise_groups,
     schematic_devices,
     tagged_rows,
     worst_error,
 )
+from onevra.netlist import Macro
 from onevra.ngspice import SimulationError
 
 FREQS = np.array([0.5e6, 1e6, 2e6])
@@ -97,16 +100,66 @@ onoise_total_q.xdut.xinp.xqi.xq1.qnpn13g2_ic = 2.000000e-09
 """
 
 
-def test_noise_entries_and_groups():
+def test_noise_entries_and_device_totals():
     total, entries = noise_entries(NOISE_LOG, "macro")
     assert total == pytest.approx(5e-9)
-    assert generator_power(entries, "xdut.xcore.") == pytest.approx(9e-18)
-    assert generator_power(entries, "xdut.xdac.") == pytest.approx(16e-18)
-    assert generator_power(entries, "rsp") == pytest.approx(1e-20)
+    assert generator_power(entries) == pytest.approx((9 + 16 + 0.01) * 1e-18)
+    assert generator_power(entries, lambda name: "xdac" in name) == pytest.approx(16e-18)
     total, entries = noise_entries(NOISE_LOG, "state1")
     assert total == pytest.approx(2e-9)
-    assert generator_power(entries, "xdut.xcore.") == pytest.approx(1e-18)
-    assert generator_power(entries, "xdut.xinp.") == pytest.approx(4e-18)
+    assert generator_power(entries) == pytest.approx(5e-18)
+
+
+# rms values in na, by the device's group in the extracted netlist: each stage of half p, its twin in
+# half n, the core, and the device total that ngspice prints beside the generators
+STAGE_GENERATORS = [
+    ("q_i_p", 0, "q.{}.qnpn13g2_ic", 3.0),
+    ("q_i_p", 0, "q.{}.qnpn13g2", 9.0),
+    ("q_i_p", 15, "r.{}.rsub_thermal", 1.0),
+    ("q_f_p", 0, "q.{}.qnpn13g2_ib", 2.0),
+    ("q_i_n", 0, "q.{}.qnpn13g2_ic", 4.0),
+    ("q_o_p", 31, "q.{}.qnpn13g2_ic", 5.0),
+    ("q_ef1_p", 2, "q.{}.qnpn13g2_ic", 1.5),
+    ("q_o_n", 0, "q.{}.qnpn13g2_ic", 7.0),
+    ("q_ef_2_n", 0, "q.{}.qnpn13g2_ic", 0.5),
+]
+
+
+def stage_entries(roles, generators=STAGE_GENERATORS):
+    return [(form.format(roles[role][unit]), value * 1e-9) for role, unit, form, value in generators]
+
+
+def test_noise_groups_of_the_extracted_pairs(flat):
+    netlist, roles = flat
+    macro = Macro.read(netlist)
+    groups = noise_groups(macro)
+    entries = stage_entries(roles)
+    assert list(groups) == ["core", "dac", "reference", "input_p", "input_n", "output_p", "output_n"]
+    assert group_power(entries, macro, groups["input_p"], "input_p") == pytest.approx(14e-18)
+    assert group_power(entries, macro, groups["input_n"], "input_n") == pytest.approx(16e-18)
+    assert group_power(entries, macro, groups["output_p"], "output_p") == pytest.approx(27.25e-18)
+    assert group_power(entries, macro, groups["output_n"], "output_n") == pytest.approx(49e-18)
+    assert group_power(entries, macro, groups["core"], "core") == pytest.approx(0.25e-18)
+
+
+def test_a_noise_group_without_generators_fails(flat):
+    netlist, roles = flat
+    macro = Macro.read(netlist)
+    groups = noise_groups(macro)
+    entries = stage_entries(roles, [row for row in STAGE_GENERATORS if not row[0].endswith("_p")])
+    with pytest.raises(SimulationError, match="no noise generator in output_p"):
+        group_power(entries, macro, groups["output_p"], "output_p")
+    with pytest.raises(SimulationError, match="no noise generator in dac"):
+        group_power(entries, macro, groups["dac"], "dac")
+
+
+def test_noise_groups_of_the_schematic(schematic):
+    macro = Macro.read(schematic)
+    groups = noise_groups(macro)
+    entries = [("q.xdut.xoutp.xqo2.xq16.qnpn13g2_ic", 2e-9), ("n.xdut.xoutp.xmfb.nsg13_hv_nmos_idid", 1e-9),
+               ("q.xdut.xoutn.xqef1.xq1.qnpn13g2_ic", 3e-9), ("q.xdut.xcore.xp.xf1.xqfb2.qnpn13g2_ic", 4e-9)]
+    assert group_power(entries, macro, groups["output_p"], "output_p") == pytest.approx(5e-18)
+    assert group_power(entries, macro, groups["core"], "core") == pytest.approx(16e-18)
 
 
 @pytest.mark.parametrize(
