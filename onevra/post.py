@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from onevra import measure
+from onevra.netlist import GROUND, HALVES, Macro, canonical, half_nets
 from onevra.ngspice import SimulationError, report
 
 
@@ -55,94 +56,71 @@ def read_raw(path):
     return dict(zip(names, values.T))
 
 
-# collector, base and emitter of every npn13G2 group, per half
-NPN_HALF = {
-    "q_i": ("x{h}", "vbb", "ve{h}"),
-    "q_f": ("ve{h}", "xin{h}.nf", "0"),
-    "t1a": ("xcore.x{h}.n1", "xcore.x{h}.n1", "ve{h}"),
-    "t1b": ("xcore.x{h}.k1", "xcore.x{h}.n1", "xcore.x{h}.e2"),
-    "t2a": ("xcore.x{h}.n2", "xcore.x{h}.n2", "xcore.x{h}.e1"),
-    "t2b": ("xcore.x{h}.k2", "xcore.x{h}.n2", "xcore.x{h}.e3"),
-    "t3a": ("v3{h}", "v3{h}", "xcore.x{h}.e2"),
-    "q_ef_1": ("xcore.x{h}.xf1.c", "xcore.x{h}.n1", "xcore.x{h}.e1"),
-    "q_fb_1": ("xcore.x{h}.e1", "xcore.x{h}.xf1.nf", "0"),
-    "q_ef_2": ("xcore.x{h}.xf2.c", "xcore.x{h}.n2", "xcore.x{h}.e2"),
-    "q_fb_2": ("xcore.x{h}.e2", "xcore.x{h}.xf2.nf", "0"),
-    "q_ef2_3": ("xcore.x{h}.xf3.c", "v3{h}", "xcore.x{h}.e3"),
-    "q_fb_3": ("xcore.x{h}.e3", "xcore.x{h}.xf3.nf", "0"),
-    "q_ef1": ("xout{h}.cf", "v3{h}", "xout{h}.eo"),
-    "q_fbo": ("xout{h}.eo", "xout{h}.nf", "0"),
-    "q_o": ("out{h}", "vbb", "xout{h}.eo"),
-}
+def netlist_path():
+    name = os.environ.get("SIGNOFF_NETLIST")
+    if not name:
+        raise SystemExit("SIGNOFF_NETLIST is not set")
+    return Path(name)
 
 
-# collector, base and emitter of the reference's npn13G2 devices
-NPN_REFERENCE = {
-    "q_1": ("xref.b", "xref.b", "0"),
-    "q_8": ("xref.c8", "xref.b", "xref.e8"),
-    "q_a": ("xref.qa", "xref.qa", "0"),
-    "q_b": ("xref.tt", "xref.tt", "xref.qa"),
-    "q_2": ("xref.c2", "xref.x", "0"),
-    "q_v": ("xref.qv", "xref.bv", "0"),
-}
+def npn_devices(netlist):
+    """Every npn13G2 of the macro, with its collector, base and emitter nets as ngspice names them."""
+    devices = Macro.read(netlist).find("npn13g2")
+    if not devices:
+        raise SimulationError("no npn13G2 in the netlist")
+    return devices
 
 
-# collector, base and emitter of the bias dac's npn13G2 devices, shared by both halves
-NPN_DAC = {
-    "q_t": ("xdac.vt", "xdac.vt", "0"),
-    "q_s": ("xdac.qc", "xdac.vb", "0"),
-    "q_fd": ("xdac.fc", "xdac.nf", "xdac.vb"),
-}
-
-
-def npn_nodes():
-    for half in "pn":
-        for name, nodes in NPN_HALF.items():
-            yield f"{name}_{half}", [node.format(h=half) for node in nodes]
-    yield from NPN_REFERENCE.items()
-    yield from NPN_DAC.items()
-
-
-def voltage(record, node):
-    """A node's voltage by its schematic name; inside the drawn core, whose extracted netlist
-    is flat, xcore.xp.xf1.c is also found as xcore.xp_xf1_c."""
-    if node == "0":
+def voltage(record, net):
+    """A net's voltage from the record; a net of a drawn block is also found in its flat spelling."""
+    if net == GROUND:
         return 0.0
-    keys = ["v(xdut." + node + ")" if not node.startswith("out") else f"v({node})"]
-    if node.startswith("xcore."):
-        keys.append("v(xdut.xcore." + node[len("xcore."):].replace(".", "_") + ")")
-    for key in keys:
-        if key in record:
-            return record[key]
-    raise SystemExit(f"node {node} is missing from the record")
+    key = f"v({net})"
+    if key not in record:
+        wanted = canonical(net)
+        keys = [name for name in record if name.startswith("v(") and canonical(name[2:-1]) == wanted]
+        if len(keys) != 1:
+            raise SimulationError(f"net {net} is missing from the record")
+        key = keys[0]
+    return record[key]
 
 
 # the mirrored terms, whose collectors sit a cascode below vcol
-MIRRORED = ("t1b", "t2b")
+def mirrored_terms(netlist):
+    macro = Macro.read(netlist)
+    return [device for half in HALVES for section in (1, 2)
+            for device in macro.group(f"t{section}b of half {half}", 16, "npn13g2",
+                                      c=f"{half_nets(half)['core']}.k{section}")]
+
 
 # the first 2 us of the fullscale record settle the tone
 FULL_SCALE_WINDOW = (22e-6, 30e-6)
-CAP_NODES = ("xcore.x{h}.n1", "xcore.x{h}.n2", "v3{h}")
 
 
-def npn_extremes(record):
+def cap_nodes(half):
+    core = half_nets(half)["core"]
+    return (f"{core}.n1", f"{core}.n2", half_nets(half)["v3"])
+
+
+def npn_extremes(record, devices):
     """Largest and least vce and largest vbc over every npn13G2, with the device of each."""
     worst_vce, least_vce, worst_vbc = [], [], []
-    for device, (collector, base, emitter) in npn_nodes():
-        c, b, e = (voltage(record, node) for node in (collector, base, emitter))
-        worst_vce.append((float(np.max(c - e)), device))
-        least_vce.append((float(np.min(c - e)), device))
-        worst_vbc.append((float(np.max(b - c)), device))
+    for device in devices:
+        c, b, e = (voltage(record, device.net(terminal)) for terminal in "cbe")
+        worst_vce.append((float(np.max(c - e)), device.label()))
+        least_vce.append((float(np.min(c - e)), device.label()))
+        worst_vbc.append((float(np.max(b - c)), device.label()))
     return max(worst_vce), min(least_vce), max(worst_vbc)
 
 
-def vce(where):
+def vce(where, netlist):
+    devices = npn_devices(netlist)
     worst_vce, least_vce, worst_vbc, headroom = [], [], [], []
     for name in ("vce31.raw", "vce1.raw"):
         record = read_raw(where / name)
-        for half in "pn":
-            headroom.append(np.min(record["v(vdda)"] - voltage(record, f"x{half}")))
-        top, least, bc = npn_extremes(record)
+        for half in HALVES:
+            headroom.append(np.min(record["v(vdda)"] - voltage(record, half_nets(half)["x"])))
+        top, least, bc = npn_extremes(record, devices)
         worst_vce.append(top)
         least_vce.append(least)
         worst_vbc.append(bc)
@@ -154,8 +132,9 @@ def vce(where):
     print(f"largest vce at {top[1]}, least at {least[1]}, largest vbc at {bc[1]}")
 
 
-def fullscale(where):
+def fullscale(where, netlist):
     """Least state of any section and the mirrored terms' levels under the full-scale 1 mhz tone."""
+    mirrored = mirrored_terms(netlist)
     states, mirrored_vce, mirrored_vbc = [], [], []
     for code, name in ((31, "fullscale31.raw"), (1, "fullscale1.raw")):
         record = read_raw(where / name)
@@ -165,17 +144,15 @@ def fullscale(where):
             raise SystemExit(f"{name} does not cover {FULL_SCALE_WINDOW[0]:g} to {FULL_SCALE_WINDOW[1]:g} s")
         celsius = float(np.median(record["v(temperature)"]))
         least = min(
-            float(np.min(measure.state_ratios(t[inside], voltage(record, node.format(h=half))[inside], celsius,
-                                              *FULL_SCALE_WINDOW)))
-            for half in "pn" for node in CAP_NODES
+            float(np.min(measure.state_ratios(t[inside], voltage(record, node)[inside], celsius, *FULL_SCALE_WINDOW)))
+            for half in HALVES for node in cap_nodes(half)
         )
         report(f"least_state_ratio_code{code}", least)
         states.append(least)
-        for device, (collector, base, emitter) in npn_nodes():
-            if device.rsplit("_", 1)[0] in MIRRORED:
-                c, b, e = (voltage(record, node)[inside] for node in (collector, base, emitter))
-                mirrored_vce.append(float(np.min(c - e)))
-                mirrored_vbc.append(float(np.max(b - c)))
+        for device in mirrored:
+            c, b, e = (voltage(record, device.net(terminal))[inside] for terminal in "cbe")
+            mirrored_vce.append(float(np.min(c - e)))
+            mirrored_vbc.append(float(np.max(b - c)))
     report("least_state_ratio", min(states))
     report("mirrored_vce_min_v", min(mirrored_vce))
     report("mirrored_vbc_max_v", max(mirrored_vbc))
@@ -183,14 +160,21 @@ def fullscale(where):
 
 BENCHES = {"function": function, "vce": vce, "fullscale": fullscale}
 
+# the benches that read devices of the netlist
+WITH_NETLIST = ("vce", "fullscale")
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--folder", type=Path)
+    parser.add_argument("--netlist", type=Path)
     args = parser.parse_args()
     try:
-        BENCHES[args.bench](args.folder or folder())
+        if args.bench in WITH_NETLIST:
+            BENCHES[args.bench](args.folder or folder(), args.netlist or netlist_path())
+        else:
+            BENCHES[args.bench](args.folder or folder())
     except (SimulationError, measure.MeasureError) as error:
         raise SystemExit(f"{args.bench}: {error}")
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from onevra import measure, post
+from onevra.ngspice import SimulationError
 
 
 def write_raw(path, t, vectors):
@@ -25,16 +26,14 @@ def write_raw(path, t, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def record(t, depth, mirrored_vce):
-    """Every node of the macro at 1.2 v, the states of half p with a tone of the given depth per code."""
+def record(t, depth, mirrored_vce, netlist):
+    """Every net of every npn13G2 at 1.2 v, the states of half p with a tone of the given depth per code."""
     thermal = measure.IDEALITY * measure.BOLTZMANN * 300.15 / measure.CHARGE
     vectors = {"v(temperature)": np.full_like(t, 27.0), "v(vdda)": np.full_like(t, 2.7)}
-    for _, nodes in post.npn_nodes():
-        for node in nodes:
-            if node != "0" and not node.startswith("out"):
-                vectors[f"v(xdut.{node})"] = np.full_like(t, 1.2)
-    for half in "pn":
-        vectors[f"v(out{half})"] = np.full_like(t, 1.2)
+    for device in post.npn_devices(netlist):
+        for net in device.nets:
+            if net != "0":
+                vectors[f"v({net})"] = np.full_like(t, 1.2)
     for node, ratio in zip(("xcore.xp.n1", "xcore.xp.n2", "v3p"), depth):
         vectors[f"v(xdut.{node})"] = 1.2 - thermal * np.log(1 + ratio * np.sin(2 * np.pi * 1e6 * t))
 
@@ -46,16 +45,21 @@ def record(t, depth, mirrored_vce):
     return vectors
 
 
-def test_fullscale_reads_states_and_mirrored_terms(tmp_path):
-    t = np.linspace(20e-6, 30e-6, 2001)
-    write_raw(tmp_path / "fullscale31.raw", t, record(t, (0.7, 0.2, 0.1), 0.3))
-    write_raw(tmp_path / "fullscale1.raw", t, record(t, (0.5, 0.85, 0.1), 0.45))
+def printed_by(bench, *args):
     printed = {}
     post.report, saved = (lambda name, value: printed.__setitem__(name, value)), post.report
     try:
-        post.fullscale(tmp_path)
+        bench(*args)
     finally:
         post.report = saved
+    return printed
+
+
+def test_fullscale_reads_states_and_mirrored_terms(tmp_path, schematic):
+    t = np.linspace(20e-6, 30e-6, 2001)
+    write_raw(tmp_path / "fullscale31.raw", t, record(t, (0.7, 0.2, 0.1), 0.3, schematic))
+    write_raw(tmp_path / "fullscale1.raw", t, record(t, (0.5, 0.85, 0.1), 0.45, schematic))
+    printed = printed_by(post.fullscale, tmp_path, schematic)
     assert printed["least_state_ratio_code31"] == pytest.approx(0.3, abs=2e-3)
     assert printed["least_state_ratio_code1"] == pytest.approx(0.15, abs=2e-3)
     assert printed["least_state_ratio"] == printed["least_state_ratio_code1"]
@@ -63,25 +67,62 @@ def test_fullscale_reads_states_and_mirrored_terms(tmp_path):
     assert -0.3 < printed["mirrored_vbc_max_v"] < -0.25
 
 
-def test_fullscale_fails_on_a_missing_record(tmp_path):
+def test_fullscale_fails_on_a_missing_record(tmp_path, schematic):
     t = np.linspace(20e-6, 30e-6, 2001)
-    write_raw(tmp_path / "fullscale31.raw", t, record(t, (0.7, 0.2, 0.1), 0.3))
+    write_raw(tmp_path / "fullscale31.raw", t, record(t, (0.7, 0.2, 0.1), 0.3, schematic))
     with pytest.raises(FileNotFoundError):
-        post.fullscale(tmp_path)
+        post.fullscale(tmp_path, schematic)
 
 
-def test_fullscale_fails_on_a_short_record(tmp_path):
+def test_fullscale_fails_on_a_short_record(tmp_path, schematic):
     t = np.linspace(10e-6, 15e-6, 501)
     for name in ("fullscale31.raw", "fullscale1.raw"):
-        write_raw(tmp_path / name, t, record(t, (0.7, 0.2, 0.1), 0.3))
+        write_raw(tmp_path / name, t, record(t, (0.7, 0.2, 0.1), 0.3, schematic))
     with pytest.raises(SystemExit):
-        post.fullscale(tmp_path)
+        post.fullscale(tmp_path, schematic)
+
+
+def test_mirrored_terms_by_their_collectors(schematic, flat):
+    terms = post.mirrored_terms(schematic)
+    assert len(terms) == 64
+    assert terms[0].path == "xdut.xcore.xp.xt1b.xq1"
+    assert terms[63].path == "xdut.xcore.xn.xt2b.xq16"
+    flat_terms = post.mirrored_terms(flat[0])
+    assert {device.net("c") for device in flat_terms} == {f"xdut.xcore.x{h}_k{k}" for h in "pn" for k in (1, 2)}
+
+
+def test_vce_finds_the_worst_device(tmp_path, schematic, capsys):
+    t = np.linspace(20e-6, 30e-6, 11)
+    vectors = record(t, (0.1, 0.1, 0.1), 0.5, schematic)
+    vectors["v(outn)"] = np.full_like(t, 2.5)
+    vectors["v(xdut.xinp.nf)"] = np.full_like(t, 1.5)
+    vectors["v(xdut.xp)"] = np.full_like(t, 1.6)
+    for name in ("vce31.raw", "vce1.raw"):
+        write_raw(tmp_path / name, t, vectors)
+    printed = printed_by(post.vce, tmp_path, schematic)
+    assert printed["vce_max_v"] == pytest.approx(1.3)
+    assert printed["vbc_max_v"] == pytest.approx(1.5 - 1.2)
+    assert printed["dac_headroom_min_v"] == pytest.approx(2.7 - 1.6)
+    assert "largest vce at xdut.xoutn.xqo" in capsys.readouterr().out
+    devices = {device.path: device for device in post.npn_devices(schematic)}
+    assert len(devices) == 16 * 2 * (1 + 1 + 2 + 5 + 3) + 2 * (1 + 1 + 6) + 2 + 1
+
+
+def test_vce_fails_on_a_net_missing_from_the_record(tmp_path, schematic):
+    t = np.linspace(20e-6, 30e-6, 11)
+    vectors = record(t, (0.1, 0.1, 0.1), 0.5, schematic)
+    del vectors["v(xdut.xoutn.eo)"]
+    for name in ("vce31.raw", "vce1.raw"):
+        write_raw(tmp_path / name, t, vectors)
+    with pytest.raises(SimulationError, match="xdut.xoutn.eo is missing"):
+        post.vce(tmp_path, schematic)
 
 
 def test_voltage_inside_the_extracted_core():
     flat = {"v(xdut.xcore.xp_xf1_c)": np.array([1.5]), "v(xdut.v3p)": np.array([1.1])}
-    assert post.voltage(flat, "xcore.xp.xf1.c")[0] == 1.5
-    assert post.voltage(flat, "v3p")[0] == 1.1
-    assert post.voltage({"v(xdut.xcore.xp.xf1.c)": np.array([1.4])}, "xcore.xp.xf1.c")[0] == 1.4
-    with pytest.raises(SystemExit):
-        post.voltage(flat, "xcore.xp.xf2.c")
+    assert post.voltage(flat, "xdut.xcore.xp.xf1.c")[0] == 1.5
+    assert post.voltage(flat, "xdut.v3p")[0] == 1.1
+    assert post.voltage(flat, "0") == 0.0
+    assert post.voltage({"v(xdut.xcore.xp.xf1.c)": np.array([1.4])}, "xdut.xcore.xp.xf1.c")[0] == 1.4
+    with pytest.raises(SimulationError):
+        post.voltage(flat, "xdut.xcore.xp.xf2.c")
