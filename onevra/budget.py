@@ -1,10 +1,10 @@
 import math
 import re
 import sys
-from pathlib import Path
 
 from onevra import ngspice, smallsignal
 from onevra.model import generator_power, noise_entries, tagged_rows
+from onevra.netlist import HALVES, MACRO, Macro, canonical, core_devices, input_stage, input_units, output_stage
 
 LOW = 1e3
 STEP = 1e3
@@ -25,91 +25,70 @@ GROUPS = {
 }
 
 DAC_OUTPUTS = {"xbp": "dac_bias", "xbn": "dac_bias", "xlp": "dac_lift", "xln": "dac_lift"}
-FOLLOWER_NET = re.compile(r"x[pn]_xf\d_")
-GENERATOR = re.compile(r"^[a-z]\.xdut\.(.+)$")
-CELLS = {"xinp": "log_input", "xinn": "log_input", "xdac": "bias_dac", "xref": "ptat_ref",
-         "xoutp": "log_output", "xoutn": "log_output"}
+CORE_GROUPS = ("terms", "followers", "core_other")
+FOLLOWER_NET = re.compile(r"(^|\.)x[pn]_xf\d_")
 LARGEST = 8
 
 
-def core_groups(netlist):
-    """Group of each device of a flat core_pair, by its nets.
-
-    The extracted core numbers its devices, so a follower's are those on a net of its own
-    (xp_xf1_c, xp_xf2_g and the like), the terms are the other npn13G2 and the rest is other."""
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt\s+core_pair\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise ngspice.SimulationError("no core_pair in the netlist")
-    groups = {}
-    for line in body.group(1).splitlines():
-        words = [word.lower() for word in re.split(r"[;$]", line)[0].split() if "=" not in word]
-        if len(words) < 3 or not words[0].startswith("x"):
-            continue
-        nets, model = words[1:-1], words[-1]
-        if any(FOLLOWER_NET.match(net) for net in nets):
-            groups[words[0]] = "followers"
-        elif model == "npn13g2":
-            groups[words[0]] = "terms"
-        else:
-            groups[words[0]] = "core_other"
-    return groups
+def core_group(device):
+    """Group of a core device by its nets: a follower's own nets (xp_xf1_c, xp.xf2.g and the like),
+    the terms as the other npn13G2, and the rest."""
+    if any(FOLLOWER_NET.search(canonical(net)) for net in device.nets):
+        return "followers"
+    return "terms" if device.model == "npn13g2" else "core_other"
 
 
-def core_group(path, core):
-    """Group of a core_pair device from its path below xcore: by its nets when flat, by the schematic's names when not."""
-    if len(path) > 2 and path[0] in ("xp", "xn"):
-        if path[1].startswith("xt"):
-            return "terms"
-        if path[1].startswith("xf"):
-            return "followers"
-        return "core_other"
-    if path[0] in core:
-        return core[path[0]]
-    raise ngspice.SimulationError(f"core device {path[0]} is not in the netlist's core_pair")
+class DeviceGroups:
+    """The budget's group of every device of the macro, each found by its nets."""
 
+    def __init__(self, macro):
+        self.macro = macro
+        self.groups = {}
+        for half in HALVES:
+            self.put(input_units(macro, half), "q_i")
+        for half in HALVES:
+            self.put([d for d in input_stage(macro, half) if self.groups.get(d.path) != "q_i"], "input")
+            self.put(output_stage(macro, half), "output")
+        for device in macro.block("bias_dac"):
+            self.put([device], DAC_OUTPUTS.get(self.instance(device), "dac_shared"))
+        self.put(macro.block("ptat_ref") + macro.block("level_shifter"), "reference")
+        for device in core_devices(macro):
+            self.put([device], core_group(device))
 
-def device_path(name):
-    """Block and path below it of a noise generator of the macro, as ngspice names it; None for the bench's."""
-    match = GENERATOR.match(name)
-    if match is None:
-        if "xdut." in name:
+    def put(self, devices, group):
+        for device in devices:
+            if self.groups.setdefault(device.path, group) != group:
+                raise ngspice.SimulationError(f"{device.path} is in both {self.groups[device.path]} and {group}")
+
+    @staticmethod
+    def instance(device):
+        return device.path[len(device.block) + 1:].split(".")[0]
+
+    def device(self, name):
+        """The macro's device of a noise generator; None for the bench's."""
+        device = self.macro.owner(name)
+        if device is None and f"{MACRO}." in name:
             raise ngspice.SimulationError(f"garbled generator name {name}")
-        return None
-    block, *path = match.group(1).split(".")
-    if len(path) < 2:
-        raise ngspice.SimulationError(f"garbled generator name {name}")
-    return block, path
+        return device
 
+    def group_of(self, name):
+        device = self.device(name)
+        if device is None:
+            return "fixture"
+        if device.path not in self.groups:
+            raise ngspice.SimulationError(f"generator {name} is in no group of the budget")
+        return self.groups[device.path]
 
-def group_of(name, core):
-    """Group of a noise generator, from its device path."""
-    found = device_path(name)
-    if found is None:
-        return "fixture"
-    block, path = found
-    if block in ("xinp", "xinn"):
-        return "q_i" if path[0] == "xqi" else "input"
-    if block == "xdac":
-        return DAC_OUTPUTS.get(path[0], "dac_shared")
-    if block == "xref" or block.startswith("xls"):
-        return "reference"
-    if block == "xcore":
-        return core_group(path, core)
-    if block in ("xoutp", "xoutn"):
-        return "output"
-    raise ngspice.SimulationError(f"generator {name} is in no block of the macro")
-
-
-def contributor_of(name, core):
-    """Cell and instance of a generator with both halves together; the flat core's devices go by group."""
-    group = group_of(name, core)
-    if group == "fixture":
-        return "bench", "resistors"
-    block, path = device_path(name)
-    if block == "xcore":
-        return "core_pair", GROUPS[group].lower()
-    return CELLS.get(block, "level_shifter"), path[0]
+    def contributor_of(self, name):
+        """Cell and instance of a generator with both halves together; the core's devices go by group."""
+        group = self.group_of(name)
+        if group == "fixture":
+            return "bench", "resistors"
+        device = self.device(name)
+        cell = self.macro.blocks.get(device.block, "onevra")
+        if group in CORE_GROUPS:
+            return cell, GROUPS[group].lower()
+        return cell, self.instance(device)
 
 
 def power_by(entries, key):
@@ -117,27 +96,27 @@ def power_by(entries, key):
     grouped = {}
     for name, value in entries:
         grouped.setdefault(key(name), []).append((name, value))
-    return {label: generator_power(items, "") for label, items in grouped.items()}
+    return {label: generator_power(items) for label, items in grouped.items()}
 
 
-def group_power(entries, core):
+def group_power(entries, groups):
     """Integrated noise power of each group; a group that holds no generator fails."""
-    powers = power_by(entries, lambda name: group_of(name, core))
+    powers = power_by(entries, groups.group_of)
     empty = [key for key in GROUPS if key not in powers]
     if empty:
         raise ngspice.SimulationError(f"no noise generator in {', '.join(empty)}")
     return {key: powers[key] for key in GROUPS}
 
 
-def band_budget(log, band, core):
+def band_budget(log, band, groups):
     """Total, generators and group powers of one band's section of the log."""
     total, entries = noise_entries(log, band)
-    return total, entries, group_power(entries, core)
+    return total, entries, group_power(entries, groups)
 
 
-def largest(total, entries, core):
+def largest(total, entries, groups):
     """Markdown rows of the instances that add the most noise power, both halves together."""
-    powers = power_by(entries, lambda name: contributor_of(name, core))
+    powers = power_by(entries, groups.contributor_of)
     lines = ["| Cell | Instance | nA rms | Share |", "|---|---|---:|---:|"]
     for (cell, instance), power in sorted(powers.items(), key=lambda item: -item[1])[:LARGEST]:
         lines.append(f"| {cell} | {instance} | {math.sqrt(power) * 1e9:.3f} | {100 * power / total**2:.2f}% |")
@@ -203,7 +182,7 @@ def control():
 
 def main():
     setup = ngspice.Setup.from_environment()
-    core = core_groups(setup.netlist)
+    groups = DeviceGroups(Macro.read(setup.netlist))
     title = "budget: differential output noise at code 1 by device group"
     body = smallsignal.noise_fixture(setup) + "\n" + control()
     log = ngspice.run(setup.folder, "budget", ngspice.deck(title, setup.header, setup.netlist, body))
@@ -216,9 +195,9 @@ def main():
     check_ends(ends)
     totals, powers, entries = {}, {}, {}
     for band in BANDS:
-        totals[band], entries[band], powers[band] = band_budget(log, band, core)
+        totals[band], entries[band], powers[band] = band_budget(log, band, groups)
     first = next(iter(BANDS))
-    text = table(totals, powers) + "\n" + largest(totals[first], entries[first], core)
+    text = table(totals, powers) + "\n" + largest(totals[first], entries[first], groups)
     text += (f"\nThe noise bench's own sweep ends at {bench_end[0] / 1e6:.4g} MHz "
              f"and reads {bench[0][0] * 1e9:.3f} nA.\n")
     (setup.folder / "budget.md").write_text(text)

@@ -3,18 +3,8 @@ import math
 import pytest
 
 from onevra import budget
+from onevra.netlist import Device, Macro
 from onevra.ngspice import SimulationError
-
-NETLIST = """\
-.subckt core_pair vdda vss vep v3p vtp vbn
-X0 xp_xf1_c xp_n1 xp_e1 vss npn13g2 nx=1 selft=0
-X1 xp_n1 xp_n1 vep vss npn13g2 nx=1 selft=0
-X2 xp_xtune1_g vtp vdda vdda sg13_hv_pmos w=10u l=6u
-X3 vdda vtp xp_xf3_xsrc_g vdda sg13_hv_pmos w=10u l=6u
-X4 xp_n1 vss cap_cmim l=70.8u w=70.8u
-X5 xp_e2 xp_xf2_nf vss vss npn13g2 nx=1 selft=0
-.ends
-"""
 
 # rms values in na; each device's own total is printed beside its generators and must not count
 GENERATORS = [
@@ -25,15 +15,15 @@ GENERATORS = [
     ("n.xdut.xdac.xbp.nsg13_hv_pmos", 7.0),
     ("n.xdut.xdac.xbp.nsg13_hv_pmos_idid", 2.0),
     ("n.xdut.xdac.xln.nsg13_hv_pmos_idid", 1.5),
-    ("n.xdut.xdac.xmd.nsg13_hv_pmos_idid", 0.1),
-    ("n.xdut.xref.xp1.nsg13_hv_pmos_idid", 0.2),
-    ("n.xdut.xls3.xpo.nsg13_hv_pmos_idid", 0.1),
-    ("q.xdut.xcore.x1.qnpn13g2_ic", 2.0),
-    ("q.xdut.xcore.x0.qnpn13g2_ic", 3.0),
-    ("q.xdut.xcore.x5.qnpn13g2_ic", 0.5),
-    ("n.xdut.xcore.x3.nsg13_hv_pmos_idid", 1.0),
-    ("n.xdut.xcore.x2.nsg13_hv_pmos_idid", 1.0),
-    ("r.xdut.xcore.x4.r1_thermal", 0.5),
+    ("n.xdut.xdac.xfc.nsg13_hv_nmos_idid", 0.1),
+    ("n.xdut.xref.xm.nsg13_hv_nmos_idid", 0.2),
+    ("n.xdut.xlsz.xp.nsg13_hv_pmos_idid", 0.1),
+    ("q.xdut.xcore.xp.xt1a.xq1.qnpn13g2_ic", 2.0),
+    ("q.xdut.xcore.xp.xf1.xq.xq1.qnpn13g2_ic", 3.0),
+    ("q.xdut.xcore.xn.xf2.xqfb2.qnpn13g2_ic", 0.5),
+    ("n.xdut.xcore.xp.xf3.xmf.nsg13_hv_nmos_idid", 1.0),
+    ("n.xdut.xcore.xp.xsu1.nsg13_hv_nmos_idid", 1.0),
+    ("n.xdut.xcore.xn.xsu1.nsg13_hv_nmos_idid", 0.5),
     ("q.xdut.xoutp.xqef1.xq1.qnpn13g2_ic", 6.0),
     ("q.xdut.xoutn.xqo1.xq3.qnpn13g2_ic", 2.0),
     ("rsp", 0.3),
@@ -65,10 +55,8 @@ def noise_log(generators=GENERATORS, total=None, band="3mhz"):
 
 
 @pytest.fixture
-def core(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    return budget.core_groups(netlist)
+def core(schematic):
+    return budget.DeviceGroups(Macro.read(schematic))
 
 
 def test_groups_of_a_known_log(core):
@@ -86,22 +74,21 @@ def test_groups_do_not_depend_on_the_order_of_the_log(core):
 
 
 @pytest.mark.parametrize(
-    "line, group",
+    "nets, model, group",
     [
-        ("X7 xp_xf1_c xp_n1 xp_e1 vss npn13g2", "followers"),
-        ("X7 xp_e1 xp_n1 xp_xf1_c vss npn13g2", "followers"),
-        ("X7 xn_k2 xn_n2 xn_e3 vss npn13g2", "terms"),
-        ("X7 xn_e3 xn_n2 xn_k2 vss npn13g2", "terms"),
-        ("X7 xn_xf2_c vtpc xn_xf2_g vdda sg13_hv_pmos w=9.9u l=1u", "followers"),
-        ("X7 xn_xf2_g vtpc xn_xf2_c vdda sg13_hv_pmos w=9.9u l=1u", "followers"),
-        ("X7 vdda vcol v3n vss sg13_hv_nmos w=0.5u l=4u", "core_other"),
-        ("X7 v3n vcol vdda vss sg13_hv_nmos w=0.5u l=4u", "core_other"),
+        (("xdut.xcore.xp_xf1_c", "xdut.xcore.xp_n1", "xdut.xcore.xp_e1", "0"), "npn13g2", "followers"),
+        (("xdut.xcore.xp_e1", "xdut.xcore.xp_n1", "xdut.xcore.xp_xf1_c", "0"), "npn13g2", "followers"),
+        (("xdut.xcore.xp.xf1.c", "xdut.xcore.xp.n1", "xdut.xcore.xp.e1", "0"), "npn13g2", "followers"),
+        (("xdut.xcore.xn_k2", "xdut.xcore.xn_n2", "xdut.xcore.xn_e3", "0"), "npn13g2", "terms"),
+        (("xdut.xcore.xn_e3", "xdut.xcore.xn_n2", "xdut.xcore.xn_k2", "0"), "npn13g2", "terms"),
+        (("xdut.xcore.xn_xf2_c", "xdut.vtpc", "xdut.xcore.xn_xf2_g", "vdda"), "sg13_hv_pmos", "followers"),
+        (("xdut.xcore.xn_xf2_g", "xdut.vtpc", "xdut.xcore.xn_xf2_c", "vdda"), "sg13_hv_pmos", "followers"),
+        (("vdda", "xdut.vcol", "xdut.v3n", "0"), "sg13_hv_nmos", "core_other"),
+        (("xdut.xcore.xp_xm1_m", "xdut.xcore.xp_xm1_m", "vdda", "vdda"), "sg13_hv_pmos", "core_other"),
     ],
 )
-def test_core_devices_go_by_their_nets_in_either_order(tmp_path, line, group):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(f".subckt core_pair vdda vss\n{line}\n.ends\n")
-    assert budget.core_groups(netlist) == {"x7": group}
+def test_core_devices_go_by_their_nets_in_either_order(nets, model, group):
+    assert budget.core_group(Device("xdut.xcore.x7", model, nets, "core_pair", 0, "xdut.xcore")) == group
 
 
 @pytest.mark.parametrize(
@@ -109,27 +96,39 @@ def test_core_devices_go_by_their_nets_in_either_order(tmp_path, line, group):
     [
         ("q.xdut.xcore.xp.xt1a.xq1.qnpn13g2_ic", "terms"),
         ("q.xdut.xcore.xn.xf2.xq.xq16.qnpn13g2_ic", "followers"),
-        ("n.xdut.xcore.xn.xf2.xtrim.xs5.nsg13_hv_nmos_idid", "followers"),
-        ("n.xdut.xcore.xp.xm1.xo.nsg13_hv_pmos_idid", "core_other"),
-        ("n.xdut.xinn.xsw_pass.nsg13_hv_pmos_idid", "input"),
+        ("n.xdut.xcore.xn.xf2.xmf.nsg13_hv_nmos_idid", "followers"),
+        ("n.xdut.xcore.xp.xsu1.nsg13_hv_nmos_idid", "core_other"),
+        ("n.xdut.xinn.xsw.nsg13_hv_pmos_idid", "input"),
+        ("q.xdut.xinn.xqi.xq2.qnpn13g2_ic", "q_i"),
+        ("q.xdut.xoutn.xqfb.qnpn13g2_ib", "output"),
         ("n.xdut.xdac.xlp.nsg13_hv_pmos_idid", "dac_lift"),
         ("n.xdut.xdac.xbn.nsg13_hv_pmos_idid", "dac_bias"),
-        ("n.xdut.xlsz.xp1.nsg13_hv_pmos_idid", "reference"),
+        ("q.xdut.xdac.xqs.qnpn13g2_ic", "dac_shared"),
+        ("n.xdut.xlsz.xp.nsg13_hv_pmos_idid", "reference"),
         ("rlogic_code0_thermal", "fixture"),
     ],
 )
-def test_schematic_paths(name, group):
-    assert budget.group_of(name, {}) == group
+def test_schematic_groups(core, name, group):
+    assert core.group_of(name) == group
+
+
+def test_groups_of_the_extracted_pairs(flat):
+    netlist, roles = flat
+    groups = budget.DeviceGroups(Macro.read(netlist))
+    for role, group in (("q_i_n", "q_i"), ("q_f_p", "input"), ("q_o_n", "output"), ("q_ef1_p", "output"),
+                        ("q_ef_3_p", "followers"), ("q_fb_1_n", "followers")):
+        assert groups.group_of(f"q.{roles[role][0]}.qnpn13g2_ic") == group, role
 
 
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("q.xdut.xcore.x99.qnpn13g2_ic", "not in the netlist"),
-        ("n.xdut.xfoo.xm1.nsg13_hv_pmos_idid", "no block"),
-        ("q.xdut.xinp", "garbled"),
-        ("q.xdut.xinp.xqi", "garbled"),
+        ("q.xdut.xcore.x99.qnpn13g2_ic", "no device"),
+        ("n.xdut.xfoo.xm1.nsg13_hv_pmos_idid", "no device"),
+        ("q.xdut.xinp", "no device"),
+        ("q.xdut.xinp.xqi", "no device"),
         ("qxdut.xinp.xqi.xq1.qnpn13g2_ic", "garbled"),
+        ("c.xdut.xinp.cw_x", "in no group"),
     ],
 )
 def test_unknown_devices_fail(core, name, message):
@@ -158,11 +157,10 @@ def test_missing_or_garbled_logs_fail(core, log):
         budget.band_budget(log, "3mhz", core)
 
 
-def test_a_netlist_without_the_core_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt log_input a\n.ends\n")
-    with pytest.raises(SimulationError, match="no core_pair"):
-        budget.core_groups(netlist)
+def test_a_netlist_without_the_core_fails(schematic):
+    schematic.write_text(schematic.read_text().replace("xcore vdda vss vep ven v3p v3n core_pair", ""))
+    with pytest.raises(SimulationError, match="q_ef_1 of half p: no npn13g2"):
+        budget.DeviceGroups(Macro.read(schematic))
 
 
 def test_the_rest_is_printed(core):
