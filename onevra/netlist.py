@@ -49,6 +49,7 @@ class Card:
     start: int
     end: int
     words: tuple
+    text: str
 
 
 @dataclass
@@ -80,7 +81,7 @@ def cards(text, source="netlist"):
             found[-1] = (start, number, body + " " + line[1:])
             continue
         found.append((number, number, line))
-    return [Card(start, end, tuple(re.sub(r"\s*=\s*", "=", body.lower()).split())) for start, end, body in found]
+    return [Card(start, end, tuple(re.sub(r"\s*=\s*", "=", body.lower()).split()), body) for start, end, body in found]
 
 
 def parse(path, cells=None):
@@ -114,7 +115,7 @@ def parse(path, cells=None):
         elif word in (".include", ".inc"):
             if len(card.words) != 2:
                 raise SimulationError(f"{where}: garbled .include")
-            parse((path.parent / card.words[1].strip("\"'")), cells)
+            parse(path.parent / card.text.split()[1].strip("\"'"), cells)
         elif word.startswith("."):
             if word not in DOT_CARDS:
                 raise SimulationError(f"{where}: {word} is not read here")

@@ -27,6 +27,12 @@ def test_cards_join_continuations_and_drop_comments():
     assert (cards[0].start, cards[0].end) == (1, 2)
 
 
+def test_includes_are_followed(tmp_path):
+    (tmp_path / "Cells.spice").write_text(SCHEMATIC)
+    (tmp_path / "top.spice").write_text("* top\n.include Cells.spice\n")
+    assert len(netlist.input_units(Macro.read(tmp_path / "top.spice"), "n")) == 16
+
+
 def test_a_net_reads_alike_in_the_schematic_and_the_extraction():
     assert netlist.canonical("xdut.xcore.xp.xf1.c") == netlist.canonical("xdut.xcore.xp_xf1_c") == "xdut.xcore.xp_xf1_c"
     assert netlist.canonical("XDUT.vep") == "xdut.vep"
