@@ -85,8 +85,8 @@ def voltage(record, net):
     return record[key]
 
 
-# the mirrored terms, whose collectors sit a cascode below vcol
 def mirrored_terms(netlist):
+    """The mirrored terms t1b and t2b of both halves, whose collectors on k1 and k2 sit a cascode below vcol."""
     macro = Macro.read(netlist)
     return [device for half in HALVES for section in (1, 2)
             for device in macro.group(f"t{section}b of half {half}", 16, "npn13g2",
