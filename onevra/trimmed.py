@@ -30,7 +30,7 @@ def figures(log):
 def unit_probes(setup, folder):
     """Files that the step and fall decks include to save and add up the unit currents of q_i and of the
     output follower, found by their nets."""
-    saves, sums = netlist.unit_probe_lines(setup.netlist)
+    saves, sums = netlist.transient_currents(setup.netlist)
     (folder / "unit_saves.inc").write_text(saves)
     (folder / "unit_sums.inc").write_text(sums)
 
