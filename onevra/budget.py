@@ -184,7 +184,7 @@ def main():
     setup = ngspice.Setup.from_environment()
     groups = DeviceGroups(Macro.read(setup.netlist))
     title = "budget: differential output noise at code 1 by device group"
-    body = smallsignal.noise_fixture(setup, ftrim.part_trim(setup)) + "\n" + control()
+    body = smallsignal.noise_fixture(setup, ftrim.bench_trim(setup)) + "\n" + control()
     log = ngspice.run(setup.folder, "budget", ngspice.deck(title, setup.header, setup.netlist, body))
 
     (bias,) = tagged_rows(log, "bias", 2)
