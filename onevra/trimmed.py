@@ -39,10 +39,10 @@ def unit_probes(setup, folder):
 START_CASES = [{"ramp": ramp, "code": code, "vddd_first": first} for ramp in ("1u", "100u") for code in (1, 31) for first in (1, 0)]
 
 BENCHES = {
-    "step": ("step.sp", transient.step, unit_probes, [{}]),
-    "fall": ("fall.sp", transient.fall, unit_probes, [{}]),
+    "step": ("step.sp", lambda folder, cells: transient.step(folder), unit_probes, [{}]),
+    "fall": ("fall.sp", lambda folder, cells: transient.fall(folder), unit_probes, [{}]),
     "fullscale": ("fullscale.sp", post.fullscale, None, [{}]),
-    "im3": ("im3.sp", transient.im3, None, [{}]),
+    "im3": ("im3.sp", lambda folder, cells: transient.im3(folder), None, [{}]),
     "macro_startup": ("macro_startup.sp", None, None, START_CASES),
 }
 
@@ -66,7 +66,7 @@ def main():
             log = run(setup.folder, args.bench if len(cases) == 1 else f"{args.bench}{number}", text, timeout=1800)
             for name, value in figures(log):
                 report(name, value)
-            for name, value in ((reader(setup.folder) if reader else None) or {}).items():
+            for name, value in ((reader(setup.folder, setup.netlist) if reader else None) or {}).items():
                 report(name, value)
         report("trim_code", trim)
     except (SimulationError, measure.MeasureError) as error:
