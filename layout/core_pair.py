@@ -546,9 +546,8 @@ def cap_array(top, lib, y0, bus_y, trunk_x):
     rect(top, M5, min(xv, tab) - 0.7, y0 - 3.7, max(xv, tab) + 0.7, y0 - 2.3)
     via(top, xv, y0 - 3.0, V4, M4, M5)
     # top plates to TopMetal2 strips over their column, down to the TopMetal1 buses
-    # Every strip runs the array's whole height, and a net of either half with fewer columns than its
-    # twin gets plain strips in columns of its own until both have as many, so that twin states carry
-    # the same wiring: their difference turns the common-mode bias edge into a differential step
+    # twin states get as many full-height strips as each other, since a wiring difference between
+    # them turns the common-mode bias edge into a differential step
     for key in ("1", "2", "3"):
         cols = {h: {c for c, net in strips if net == CAP_NET[h + key]} for h in "pn"}
         for h, other in (("p", "n"), ("n", "p")):
@@ -573,7 +572,7 @@ def cap_array(top, lib, y0, bus_y, trunk_x):
         xa = x0 + CAP_P
         xb = x0 + (n - 1) * CAP_P
         rect(top, TM1, min(x, xa) - 1.0, by - 1.0, max(x, xb) + 1.0, by + 1.0)
-        # Metal4 trunk up to the bus: Via4, Metal5, TopVia1
+        # metal4 trunk up to the bus
         via(top, x, by, V4, M4, M5)
         x, by = grid(x), grid(by)
         rect(top, M5, x - 0.31, by - 0.31, x + 0.31, by + 0.31)
