@@ -71,3 +71,19 @@ def test_a_bench_trim_set_by_the_run_is_kept(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TRIM", "16")
     with pytest.raises(ngspice.SimulationError):
         ftrim.bench_trim(None)
+
+
+@pytest.mark.parametrize("bench", sorted(trimmed.BENCHES))
+def test_every_trimmed_bench_composes_each_case(tmp_path, bench):
+    deck_name, _, _, cases = trimmed.BENCHES[bench]
+    for case in cases:
+        text = trimmed.bench_deck(ROOT / "benches" / deck_name, header(tmp_path), cells(tmp_path), {"trim": 5, **case})
+        assert definitions(text, "trim") == ["5"]
+        for name, value in case.items():
+            assert definitions(text, name) == [str(value)]
+        assert "benches/" not in text.replace(str(ROOT / "benches"), "")
+
+
+def test_start_up_cases_cover_both_ramps_codes_and_supply_orders():
+    cases = {(case["ramp"], case["code"], case["vddd_first"]) for case in trimmed.START_CASES}
+    assert cases == {(ramp, code, first) for ramp in ("1u", "100u") for code in (1, 31) for first in (1, 0)}

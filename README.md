@@ -106,7 +106,16 @@ older than its sources. `make layout` draws the core (build/gds/core_pair.gds, f
 extract` and writes the netlist that both configurations simulate (build/extracted/core_pair.sim.spice: Magic's
 extraction with the schematic's selft=0 on every npn13G2 and the shorted row-end dummies left out, as LVS leaves
 them out). The benches probe the core's inner nets by their flat extracted names (xp_n1 for xp.n1), so they run on
-the drawn core and not on its schematic. `make sizing` regenerates the device tables, prints every size with its
+the drawn core and not on its schematic, and they find every device that they probe or sum (Q_i, Q_ef1, the loop
+breaks, the noise groups, every npn13G2 for the Vce figures) by its nets in the simulated netlist
+(onevra/netlist.py), so a block keeps its benches once it is drawn.
+
+The trim code is chosen per process corner at 27 C and 2.5 V and then held, so every bench whose figure follows
+I_tune or the corner frequency runs at its corner's trim code: loops, noise, step, fall, fullscale, im3 and
+macro_startup first search it by the ftrim bench's rule (the code whose -3 dB frequency at 27 C and 2.5 V lies
+closest to 1 MHz) in a few AC sweeps, from the untrimmed code and the code it predicts, and print it as
+trim_code. A run that sets the trim (`--at trim=5`) holds that code instead. vce, thd and dcgain stay at the
+untrimmed code 8, where their figures moved by under a tenth of their margins (design review, R38). `make sizing` regenerates the device tables, prints every size with its
 reason and adds up the macro's MIM area by block. `make review` runs the design review's cases that no sign-off row
 holds (2.5 mV in series with a term of half p, and with the lift output of half p, trims searched). `make
 step-trims` runs the step and fall benches at tt with the trims for 0.88 and 1.11 MHz. `make datasheet` redraws the
