@@ -265,7 +265,11 @@ entry says.
        at its trough, where the mirrored term of section 1 saturates (Vce 0.014 V at slow_cold); the ladder
        alone gives 1 - 1.58 / (1 + lambda) = 0.097. With 1.0 (clean-clone CI of 1d4288c): 0.198 (tt), 0.158
        (slow_cold) and 0.337 (fast_hot), every other row still met; output noise 12.7 nA at tt against 11.3 nA
-       (both to 3 MHz). 1.25 read 0.264 at slow_cold and was not taken. Met.
+       (both to 3 MHz). 1.25 read 0.264 at slow_cold and was not taken then. With the benches at each
+       corner's trim code (R38) the lift of 1.0 read 0.082 at slow_cold (trim 14, code 1), so the third value,
+       1.25 (lift mirrors 260u/2u), was taken: 0.211 at slow_cold in a single-bench run. Clean-clone CI of
+       500966d: 0.295 (tt), 0.211 (slow_cold) and 0.370 (fast_hot), output noise 14.2, 13.0 and 15.2 nA at the
+       trimmed codes. Met.
 
 Checked and held: the term mirrors were to have their pole above 150 MHz at the least current of code 6 under the
 step tone. A plain mirror reaches 73 MHz at 1.9 uA and keeps its pair sigma near 3%; a standing current of 6 uA
@@ -328,6 +332,16 @@ core unless the entry names another run.
        other simulations beside it on the same 8 cores, took 57.6 minutes wall and 225.8 CPU-minutes of user
        time, so the figure still moves with the machine's load by tens of CPU-minutes. A gradual start-up to bring chgtol back
        to its default was tried and taken out again (failures note on the default charge tolerance).
+       With the trim search in seven benches (21 searches of about 45 CPU-seconds each) and macro_startup's
+       eight cases in one command a corner: clean-clone ``.ci/run`` of 500966d in 31.8 minutes wall and 191.2
+       CPU-minutes of user time (1.4 of system), nothing else running. By group (wall seconds of each run folder,
+       whose runs use one thread each, so roughly their CPU time): the macro's spec 179 minutes (cmrr 47.3,
+       macro_startup 17.6, testmode 14.0, dcgain 10.5, step 9.9, model 9.2, im3 8.3, fullscale 8.3, loops 8.3,
+       function 7.8, noise 7.8, ftrim 7.7, thd 7.5, fall 5.9, vce 5.5, flow 2.1, the rest under 1 each), its
+       faults 7.4 (c2_units 4.5, lossy_section2 2.7, logic_walk 0.2) and the drawn core's configuration 7.3;
+       these add up to 194 minutes, a little over the user time, because the two configurations overlapped on
+       the cores at first. Met, with 49 CPU-minutes to spare; on a loaded machine earlier runs took up to 45%
+       more.
    * - R23
      - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
        aimed elsewhere is not caught; a fault inside core_pair that patches only the schematic changes nothing
@@ -380,3 +394,163 @@ core unless the entry names another run.
      - On a fresh clone ``make sim`` ran ``make layout`` and then the function bench at tt, and printed the
        results table (-0.129 dB and 31.2 dB) in 6 minutes on 8 cores. Fixed.
 
+
+Review of the plan for the whole macro drawn
+--------------------------------------------
+
+Held when the specification stood whole, by reading the plan for drawing every block against the circuit, the
+benches and the CI figures as built. Entries of parts not built yet are marked *not run yet*; their runs belong to
+the step that builds the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R28
+     - Once the input and output stages are drawn, their devices carry no schematic names: the step and fall
+       decks, the noise and dcgain benches and the loop probes stop, and the model's output-stage noise group
+       sums nothing without an error, which drops 43.6% of the noise power and fails model_noise.
+     - high
+     - Every bench and command finds the devices that it probes or sums by their nets in the simulated netlist
+       (onevra/netlist.py): Q_i of each half from the DAC output, V_BB and its emitter net, Q_o and Q_ef1 from the
+       pin outp, each loop break as the feedback npn on its emitter net, the noise groups as the devices that
+       reach Q_i or Q_o through nets other than the supply, bias and logic lines, and every npn13G2 for the Vce
+       figures. A group checks its unit count and fails when it matches nothing. The simulated copy of every
+       drawn block comes with the pairs.
+     - 16 unit tests of the finders on a hierarchical and a Magic-style flat netlist, with empty and short
+       groups; loops, vce, fullscale, noise, dcgain, model and the noise budget at tt before and after; the
+       whole CI.
+     - Before and after at tt (``signoff sim``, lift 1.0, trim 8): the loop margins agree to every printed
+       digit, vce 1.137 V on the reference's q_2 both times (424 npn13G2 read), fullscale 0.196, noise
+       12.72 nA, model noise 0.164 dB, and the noise budget's groups are the same. In the clean-clone CI of
+       500966d every bench reads its devices by their nets and every row is met. The simulated copies of the
+       pairs: *not run yet*.
+   * - R29
+     - Drawing every block takes CI past 240 CPU-minutes: Magic writes every finger as its own device.
+     - high
+     - Simulated copies that merge MOS fingers sharing all four nets, w and l into one instance with m; block
+       rows that settle once a corner; each fault's build redraws only its own block.
+     - the power bench's CPU per simulated us with every drawn block extracted; CI's CPU time by group.
+     - *not run yet* (only the core is drawn). CI with the core drawn: 191.2 CPU-minutes (R22).
+   * - R30
+     - The trimmed gain will miss on a redraw: bal leaves half n's own gain error, about 0.4 dB sigma, and each
+       drawn block reshuffles the draws.
+     - high
+     - Find the device groups that set a half's gain and enlarge them until the trimmed gain's sigma is about
+       0.28 dB, before the pairs are drawn.
+     - cmrr with mismatch on one group at a time, outside CI.
+     - *not run yet*. In the clean-clone CI of 500966d the trimmed gain reads -0.84 to +0.86 dB over the 20
+       samples (the lift mirrors grew, which changes their draws' spread).
+   * - R31
+     - The straps between blocks are not simulated, though the fall moved from 1.5 to 4.7% with a 27 to 38 fF
+       half-to-half difference on the states.
+     - medium
+     - Estimated loads on the nets between blocks in spice/onevra.spice, equal in both halves: 0.5 pF on each of
+       vbb, vcol, vtp, vtpc and vbn, 50 fF on idac and zero_h, 40 fF on each of xp, xn, vep, ven, v3p and v3n,
+       20 fF on each level shifter output. The pairs on the core's centre line with mirror-image straps, and step
+       and fall on the assembled extraction, come with the assembly.
+     - step and fall at every corner in CI; ftrim before and after the loads.
+     - ftrim at tt moved from 0.9982 to 0.9981 MHz (code 1) and from 0.9911 to 0.9908 MHz (code 31) with the
+       loads. Step and fall at slow_cold, trim 8, lift 1.0: 3.05 and 3.08% with the loads against 3.04 and
+       3.11% in the CI of f16a872 without them.
+       Clean-clone CI of 500966d (each corner's trim, lift 1.25): step 2.50, 2.11 and 2.49%, fall 2.37, 2.54 and
+       2.46% at tt, slow_cold and fast_hot. Met. The assembly: *not run yet*.
+   * - R32
+     - The envelope release cycles at low codes.
+     - medium
+     - Taken into the envelope mode's own plan and review (R33 to R37).
+     - env_threshold bench.
+     - *not run yet*.
+
+Review of the envelope mode's plan
+----------------------------------
+
+Held on the plan of the envelope mode. None of it is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R33
+     - The release threshold cannot come from a mirror of code - 1 alone, and as a difference it is sensitive
+       to the replica.
+     - high
+     - The comparator takes the rest copy less the replica against binary thresholds, with a 3-bit trim of the
+       rest copy set after reset by successive approximation with zero asserted.
+     - env_threshold at codes 1, 2, 8 and 31 and over the 20 mismatch samples.
+     - *not run yet*.
+   * - R34
+     - A 20-fold attack clips, so the disturbance row fails on it.
+     - high
+     - The 20-fold rise is judged by its settling against a run that holds the final code; the 5% row applies to
+       one doubling from 0.7 to 1.1 of the bias and to one release.
+     - envelope bench.
+     - *not run yet*.
+   * - R35
+     - At fast_hot the code moves inside the steady window.
+     - high
+     - The tone's amplitude comes from each corner's DAC unit, mid-band for the final code.
+     - envelope bench.
+     - *not run yet*.
+   * - R36
+     - A hold-off on the synchroniser's output lets the attack double twice.
+     - medium
+     - The attack threshold follows the commanded code through a binary mirror; the hold-off only flushes the
+       synchroniser (3 cycles).
+     - logic bench at 12 MHz.
+     - *not run yet*.
+   * - R37
+     - A 60 us whole-macro run cannot show the release chain, and a long enough one breaks CI.
+     - medium
+     - The whole-macro run checks one release step; the chain, the restarts and the floor are the logic
+       bench's.
+     - envelope and logic benches.
+     - *not run yet*.
+
+Found while measuring the built design
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run
+     - Result
+   * - R38
+     - The rows are read at the untrimmed code 8, not at the part's trim: the ftrim search picks code 14 at
+       slow_cold and code 3 at fast_hot, which moves I_tune and I_g by +23% and -19%.
+     - medium
+     - loops, noise, step, fall, fullscale, im3 and macro_startup search the trim inside the bench as ftrim
+       does, in a few AC sweeps at 27 C and 2.5 V (code 8, the code it predicts and its neighbours, until the
+       closest code has both neighbours measured). vce, thd and dcgain keep code 8, where a recorded run a
+       corner shows their figures moving by under a tenth of their margins. The two rows that the trim moved
+       out or to their edge were mended: the lift to 1.25 of the bias (R21) and the slew capacitors from 31.6u
+       to 30u square.
+     - unit tests of the short search on the full searches of three corners; a run of every trim-dependent
+       bench at code 8 and at the trimmed code at slow_cold and fast_hot (``signoff sim`` with the trim set,
+       lift 1.0); the whole CI.
+     - Code 8 against the trimmed code at slow_cold / fast_hot: vce_max 1.2546 / 1.2545 V and 0.968 / 0.960 V
+       (a tenth of the margin 0.0145 V), thd at most 0.0058 / 0.0046% and 0.0101 / 0.0121% (0.099%),
+       dc_gain_change 0.186 / 0.189 dB and 0.086 / 0.069 dB (0.081 dB), so these keep code 8; sim3 60.8 /
+       63.4 dB and 70.0 / 65.1 dB (2.08 dB), macro_startup 11.70 / 10.96 us with one case moving 1.23 us
+       (0.83 us), step 3.05 / 2.20% and 1.84 / 2.43%, fall 3.08 / 2.26% and 1.61 / 2.19%, fullscale 0.156 /
+       0.082 (unmet) and 0.336 / 0.287, bias settling 0.75 / 1.00 us at fast_hot, so these search. In the
+       clean-clone CI of 500966d all 21 searches chose 8, 14 and 3 at tt, slow_cold and fast_hot, the codes of
+       ftrim's full search, in 4 sweeps each; every row is met (step 6 to 28 settles in 0.89 us at fast_hot,
+       fullscale 0.211 at slow_cold, least loop margin 47.7 degrees at slow_cold).

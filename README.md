@@ -8,10 +8,10 @@ envelope without disturbing it. The technique is that of "Noise and Power Reduct
 Adjustable Biasing" (N. Krishnapura and Y. P. Tsividis, IEEE Journal of Solid-State Circuits, 2001), Sections II.A
 and II.B.
 
-The bias DAC adds a lift of 4 uA a code to the bias of each half, so every state keeps its distance from zero under
-a full-scale tone at the corner, and it moves its current at a fixed rate in the logarithm of the current when the code changes (about
-2.0 e-folds per us up and 1.5 down at tt, dac_settle bench, trim 8, schematic), from one slew-limited node that
-both halves share.
+The bias DAC adds a lift of 5 uA a code (1.25 times the bias) to each half, so every state keeps its distance
+from zero under a full-scale tone at the trimmed corner, and it moves its current at a fixed rate in the logarithm
+of the current when the code changes (about 2.3 e-folds per us up and 1.6 down at tt, dac_settle bench, trim 8,
+schematic), from one slew-limited node that both halves share.
 
 ```
  code[4:0]  trim[3:0]  bal[5:0]  shape[5:0]  zero           1.2 V logic (vddd)
@@ -28,45 +28,45 @@ both halves share.
 
 ## Results
 
-Figures from the clean-clone CI run of commit 1d4288c (`.ci/run`, which runs `signoff run` on each configuration),
+Figures from the clean-clone CI run of commit 500966d (`.ci/run`, which runs `signoff run` on each configuration),
 at tt, slow_cold and fast_hot, of the macro with its drawn core extracted (Magic, capacitance only) and the other
-blocks' schematic netlists with estimated wire loads.
-Every row that holds core_pair, noise and step among them, simulates the extracted core. Rows marked with an
-asterisk are the project's own; the datasheet gives the edges, the notes and the schematic figures before the
-core was drawn.
+blocks' schematic netlists with estimated wire loads. Every row that holds core_pair, noise and step among them,
+simulates the extracted core. The rows of loops, noise, step, fall, fullscale, im3 and macro_startup are read at
+each corner's trim code (8 at tt, 14 at slow_cold, 3 at fast_hot); the others at the untrimmed code 8. Rows marked
+with an asterisk are the project's own; the datasheet gives the edges, the notes and the earlier figures.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
-| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.12 dB at tt, -0.24 to 0.07 dB over all | function |
-| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 31.2 dB at tt, 25.5 dB worst (fast_hot) | function |
-| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.980 to 1.015 MHz | ftrim |
-| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.037 dB worst | ftrim |
-| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 12.7 nA at tt, 13.0 nA worst | noise |
-| DC gain change over codes 1 to 31 | at most 1 dB | 0.19 dB worst (slow_cold) | dcgain |
-| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.010% worst (fast_hot, code 31) | thd |
-| Quiescent power, code 1 | at most 600 uW | 407 uW | power, tt |
-| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.25 V worst (slow_cold) | vce |
-| Step disturbance, code 6 to 28 | at most 5% | 2.5% at tt, 3.0% worst (slow_cold) | step |
-| Bias settling, code 6 to 28 | at most 1 us | 0.81 us at tt, 0.88 us worst | step |
-| Least state under the step tone * | at least 0.1 | 0.35 worst (slow_cold) | step |
-| Step disturbance, code 28 to 6 * | at most 5% | 2.5% worst | step |
-| Bias edge, code 28 to 6 * | at most 1.5 us | 1.20 us worst | step |
-| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 3.1% worst (slow_cold) | fall |
-| Bias edge, code 31 to 1 * | at most 3 us | 2.58 us worst | fall |
-| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.198 at tt, 0.158 worst (slow_cold) | fullscale |
-| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.7 to 46.5 dB | cmrr, tt |
-| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.84 to +0.84 dB | cmrr, tt |
+| Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.11 dB at tt, -0.23 to +0.08 dB over all | function |
+| Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 31.3 dB at tt, 25.5 dB worst (fast_hot) | function |
+| -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.980 to 1.014 MHz | ftrim |
+| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.038 dB worst | ftrim |
+| Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 14.2 nA at tt, 15.2 nA worst (fast_hot) | noise |
+| DC gain change over codes 1 to 31 | at most 1 dB | 0.21 dB worst (slow_cold) | dcgain |
+| THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0087% worst (fast_hot, code 31) | thd |
+| Quiescent power, code 1 | at most 600 uW | 412 uW | power, tt |
+| Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.26 V worst (slow_cold) | vce |
+| Step disturbance, code 6 to 28 | at most 5% | 2.5% worst (tt) | step |
+| Bias settling, code 6 to 28 | at most 1 us | 0.73 us at tt, 0.89 us worst (fast_hot) | step |
+| Least state under the step tone * | at least 0.1 | 0.49 worst (slow_cold) | step |
+| Step disturbance, code 28 to 6 * | at most 5% | 1.9% worst | step |
+| Bias edge, code 28 to 6 * | at most 1.5 us | 1.24 us worst (fast_hot) | step |
+| Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 2.5% worst (slow_cold) | fall |
+| Bias edge, code 31 to 1 * | at most 3 us | 2.64 us worst (fast_hot) | fall |
+| Least state, full-scale 1 MHz tone * | at least 0.1 | 0.29 at tt, 0.21 worst (slow_cold) | fullscale |
+| CM to DM rejection, 20 mismatch samples | at least 30 dB | 35.6 to 46.5 dB | cmrr, tt |
+| Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | -0.84 to +0.86 dB | cmrr, tt |
 | Trim range, code 0 and 15 over code 8 | -25% and +25% | -30.7% and +26.9% | trim |
 | Largest trim step | at most 4% | 3.86% | trim |
-| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 47.9 deg worst (slow_cold) | loops |
+| Phase margin of every loop, codes 1 and 31 | at least 45 deg | 47.7 deg worst (slow_cold) | loops |
 | Reference start-up | at most 20 us | 14.8 us worst | startup |
-| Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.5 us worst (slow_cold, 1 us ramp) | macro_startup |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 60.9 dB worst | im3 |
-| Model f3db against the transistors, codes 1 and 31 | at most 5% | -2.28% worst (tt, code 1) | model |
+| Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.0 us worst (tt) | macro_startup |
+| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 65.6 dB worst | im3 |
+| Model f3db against the transistors, codes 1 and 31 | at most 5% | 2.27% worst (tt) | model |
 | Model noise against the transistors, code 1 * | at most 1 dB | 0.18 dB worst (slow_cold) | model |
 | Input range on the model (stretch) | at least 75 dB | 88.9 dB worst (slow_cold) | model |
 | Codes walked in test mode, supply-current plateaus | at least 31 | 31 at every corner | testmode |
-| Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 (351 checks) and 0 (5,166 samples) | logic |
+| Sequencer bench failures and unknown outputs after reset | 0 and 0 | 0 and 0 | logic |
 | Flow violations (routing, DRC, antenna) | 0 | 0 | flow |
 | Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 8.82 ns (slow) and 0.150 ns (fast) | flow |
 
