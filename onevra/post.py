@@ -10,11 +10,16 @@ from onevra.netlist import GROUND, HALVES, Macro, canonical, half_nets
 from onevra.ngspice import SimulationError, report
 
 
-def folder():
-    name = os.environ.get("SIGNOFF_DIR")
+def runner_path(variable):
+    """A path that the sign-off runner hands over in the environment."""
+    name = os.environ.get(variable)
     if not name:
-        raise SystemExit("SIGNOFF_DIR is not set")
+        raise SystemExit(f"{variable} is not set")
     return Path(name)
+
+
+def folder():
+    return runner_path("SIGNOFF_DIR")
 
 
 def differential(path):
@@ -57,10 +62,7 @@ def read_raw(path):
 
 
 def netlist_path():
-    name = os.environ.get("SIGNOFF_NETLIST")
-    if not name:
-        raise SystemExit("SIGNOFF_NETLIST is not set")
-    return Path(name)
+    return runner_path("SIGNOFF_NETLIST")
 
 
 def npn_devices(netlist):
