@@ -552,5 +552,5 @@ Found while measuring the built design
        (0.83 us), step 3.05 / 2.20% and 1.84 / 2.43%, fall 3.08 / 2.26% and 1.61 / 2.19%, fullscale 0.156 /
        0.082 (unmet) and 0.336 / 0.287, bias settling 0.75 / 1.00 us at fast_hot, so these search. In the
        clean-clone CI of 500966d all 21 searches chose 8, 14 and 3 at tt, slow_cold and fast_hot, the codes of
-       ftrim's full search, in 4 sweeps each; every row is met (step 6 to 28 settles in 0.89 us at fast_hot,
+       ftrim's full search, in 3 sweeps at tt and 4 at slow_cold and fast_hot; every row is met (step 6 to 28 settles in 0.89 us at fast_hot,
        fullscale 0.211 at slow_cold, least loop margin 47.7 degrees at slow_cold).

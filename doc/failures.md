@@ -499,8 +499,10 @@ So the cascode's headroom is not the cause here, and a wider cascode is slightly
 node. Code 1 is worse than code 31 at the same tone, which points at an error that is fixed in current while the
 states scale with the code, such as the base current of the terms and followers drawn from the cap nodes; that was
 not isolated. The lift is the knob the design already has for this row: its third value, 1.25 of the bias (the lift
-mirrors 260u/2u), gives 0.211 and 0.222 at slow_cold (codes 1 and 31) and 0.370 and 0.397 at fast_hot (trim 3), at
-about 6% more output noise at code 1 (sqrt(2.25 / 2)) and 2 uA more supply current at code 1.
+mirrors 260u/2u), gives 0.211 and 0.222 at slow_cold (codes 1 and 31) and 0.370 and 0.397 at fast_hot (trim 3). It
+costs 2 uA more supply current at code 1 and 11.5% more output noise at code 1 (noise bench at tt, 14.19 nA in
+the CI run of 500966d against 12.72 nA in that of 1d4288c), more than the DAC's own share, since the core and the
+output stage grow with the X current.
 
 ## Bias edges at the part's trim
 
