@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from onevra import measure
-from onevra.netlist import HALVES, Macro, core_devices, input_stage, output_stage
+from onevra.netlist import HALVES, Macro, core_devices, half_nets, input_stage, output_stage
 from onevra.ngspice import (
     PIN_LOADS,
     ROOT,
@@ -248,35 +248,22 @@ def lift_ratio(netlist):
 # the transistors
 
 def mirror_devices(netlist):
-    """ngspice names of the diode and output fingers of each term mirror of the core, by half and section.
-
-    The extracted core is flat and numbered, so its fingers are found by their nets: the gate on the
-    mirror's node m, the diode with m as its drain too and the output with the section's state."""
-    text = Path(netlist).read_text()
-    body = re.search(r"^\.subckt\s+core_pair\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise SimulationError("no core_pair in the netlist")
-    fingers = re.findall(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_pmos\b", body.group(1),
-                         re.IGNORECASE | re.MULTILINE)
+    """ngspice names of the diode and output fingers of each term mirror of the core, by half and section,
+    found by their nets: the gate on the mirror's node m, the diode with m on its channel too and the
+    output with the section's state."""
+    macro = Macro.read(netlist)
     mirrors = {}
-    for half in "pn":
+    for half in HALVES:
+        core = half_nets(half)["core"]
         for section in (1, 2):
-            gate = f"x{half}_xm{section}_m"
-            state = f"x{half}_n{section}"
-            diodes, outputs = [], []
-            for name, drain, gate_net, source in fingers:
-                terminals = {drain.lower(), source.lower()}
-                if gate_net.lower() != gate:
-                    continue
-                device = f"@n.xdut.xcore.{name.lower()}.nsg13_hv_pmos[ids]"
-                if gate in terminals:
-                    diodes.append(device)
-                elif state in terminals:
-                    outputs.append(device)
+            gate = f"{core}.xm{section}.m"
+            diodes = macro.find("sg13_hv_pmos", g=gate, d=gate)
+            outputs = macro.find("sg13_hv_pmos", g=gate, d=f"{core}.n{section}")
             if not diodes or len(diodes) != len(outputs):
                 raise SimulationError(f"term mirror {section} of half {half}: {len(diodes)} diode and "
-                                      f"{len(outputs)} output fingers in the extracted core")
-            mirrors[half, section] = (diodes, outputs)
+                                      f"{len(outputs)} output fingers")
+            mirrors[half, section] = tuple([f"@n.{device.path}.nsg13_hv_pmos[ids]" for device in group]
+                                           for group in (diodes, outputs))
     return mirrors
 
 

@@ -18,6 +18,7 @@ from onevra.model import (
     worst_error,
 )
 from onevra.netlist import Macro
+from onevra.ngspice import PINS
 from onevra.ngspice import SimulationError
 
 FREQS = np.array([0.5e6, 1e6, 2e6])
@@ -239,9 +240,16 @@ X10 xp_xtune1_g vtp vdda vdda sg13_hv_pmos w=10u l=6u
 """
 
 
+PORTS = "vdda vddd vss inp inn outp outn " + " ".join(PINS)
+
+
+def with_top(core):
+    return f".subckt onevra {PORTS}\nxcore vdda vss core_pair\n.ends\n{core}"
+
+
 def test_mirror_devices_by_their_nets(tmp_path):
     netlist = tmp_path / "core.spice"
-    netlist.write_text(CORE)
+    netlist.write_text(with_top(CORE))
     mirrors = mirror_devices(netlist)
     assert mirrors["p", 1] == (["@n.xdut.xcore.x2.nsg13_hv_pmos[ids]"], ["@n.xdut.xcore.x1.nsg13_hv_pmos[ids]"])
     assert mirrors["p", 2] == (["@n.xdut.xcore.x5.nsg13_hv_pmos[ids]"], ["@n.xdut.xcore.x4.nsg13_hv_pmos[ids]"])
@@ -253,7 +261,7 @@ def test_mirror_devices_by_their_nets(tmp_path):
 @pytest.mark.parametrize("text", [CORE.replace("X9 ", "* X9 "), CORE.replace(".subckt core_pair", ".subckt other")])
 def test_mirror_devices_fail_on_a_missing_finger(tmp_path, text):
     netlist = tmp_path / "core.spice"
-    netlist.write_text(text)
+    netlist.write_text(with_top(text))
     with pytest.raises(SimulationError):
         mirror_devices(netlist)
 
