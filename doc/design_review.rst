@@ -340,8 +340,11 @@ core unless the entry names another run.
        function 7.8, noise 7.8, ftrim 7.7, thd 7.5, fall 5.9, vce 5.5, flow 2.1, the rest under 1 each), its
        faults 7.4 (c2_units 4.5, lossy_section2 2.7, logic_walk 0.2) and the drawn core's configuration 7.3;
        these add up to 194 minutes, a little over the user time, because the two configurations overlapped on
-       the cores at first. Met, with 49 CPU-minutes to spare; on a loaded machine earlier runs took up to 45%
-       more.
+       the cores at first. Met, with 49 CPU-minutes to spare. The clean-clone run of 61707fa, which changes only
+       how the model bench finds the term mirrors, gave the same figures row by row in 37.8 minutes wall and
+       230.7 CPU-minutes, with nothing else running; benches that did not change took 25 to 35% longer (cmrr
+       54.1, testmode 18.2, thd 9.9 minutes), so the host's speed moves the figure by about 40 CPU-minutes and
+       the budget holds with 9 to 49 to spare.
    * - R23
      - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
        aimed elsewhere is not caught; a fault inside core_pair that patches only the schematic changes nothing
