@@ -28,8 +28,11 @@ bholdp 0 nsp i=(v(inp)-v(nsp))
 bholdn 0 nsn i=(v(inn)-v(nsn))
 
 .option method=gear reltol=1e-4
-.save i(vdda) i(voutp) i(voutn)
 .control
+save i(vdda) i(voutp) i(voutn)
+* vdda and the collector and emitter of every npn13G2, found by model in the netlist
+.include npn_saves.inc
+set filetype=ascii
 let logic_end = logic_start + edge
 let low_start = dip_start + edge
 let low_end = recover - edge
@@ -55,6 +58,7 @@ end
 * a coarse step limit for the time budget; at 20 and 50 ns the settle times of two
 * slow_cold runs (codes 1 and 31) moved by at most 0.03 us
 tran 100n $&stop 0 100n uic
+write macro_startup.raw
 
 * settled values from the last 5 us, or from the 5 us before a dip, and the
 * settle time from the end of the vdda ramp that ends last

@@ -407,3 +407,18 @@ def transient_currents(netlist):
     before = "\n".join(current_saves(units) for units in groups.values())
     after = "\n".join(current_sum(units, name) for name, units in groups.items())
     return before, after
+
+
+def voltage_saves(nets, per_line=8):
+    """Control lines that keep the voltages of these nets through a transient."""
+    names = sorted(set(nets) - {GROUND})
+    return "\n".join("save " + " ".join(f"v({net})" for net in names[k:k + per_line])
+                     for k in range(0, len(names), per_line))
+
+
+def npn_voltages(netlist):
+    """Control lines that keep vdda and the collector and emitter voltages of every npn13G2."""
+    devices = Macro.read(netlist).find("npn13g2")
+    if not devices:
+        raise SimulationError("no npn13G2 in the netlist")
+    return voltage_saves(["vdda"] + [device.net(terminal) for device in devices for terminal in "ce"])

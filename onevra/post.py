@@ -160,6 +160,26 @@ def fullscale(where, netlist):
     report("mirrored_vbc_max_v", max(mirrored_vbc))
 
 
+# the supply range of the specification, over which every npn13G2 Vce is held below its limit at
+# power-up; the pwl source sits at its end value to within rounding, hence the microvolt
+SUPPLY_RANGE = (2.3 - 1e-6, 2.7 + 1e-6)
+
+
+def startup_vce(where, netlist, name="macro_startup.raw"):
+    """Largest Vce of any npn13G2 at the time steps of a power-up at which vdda is in its range."""
+    record = read_raw(where / name)
+    # the next case writes its own, and a case that writes none must not be read from this one
+    (where / name).unlink()
+    vdda = record["v(vdda)"]
+    inside = (vdda >= SUPPLY_RANGE[0]) & (vdda <= SUPPLY_RANGE[1])
+    if np.count_nonzero(inside) < 10:
+        raise SimulationError(f"{name} has under 10 time steps with vdda in {SUPPLY_RANGE[0]:.2f} to {SUPPLY_RANGE[1]:.2f} V")
+    worst = max((float(np.max((voltage(record, device.net("c")) - voltage(record, device.net("e")))[inside])),
+                 device.label()) for device in npn_devices(netlist))
+    print(f"largest vce in the supply range at {worst[1]}")
+    return {"vce_max_v": worst[0]}
+
+
 BENCHES = {"function": function, "vce": vce, "fullscale": fullscale}
 
 # the benches that read devices of the netlist

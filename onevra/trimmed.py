@@ -35,6 +35,12 @@ def unit_probes(setup, folder):
     (folder / "unit_sums.inc").write_text(sums)
 
 
+def npn_probes(setup, folder):
+    """The file that the start-up deck includes to keep vdda and the collector and emitter of every
+    npn13G2, found by model in the netlist."""
+    (folder / "npn_saves.inc").write_text(netlist.npn_voltages(setup.netlist) + "\n")
+
+
 # the start-up cases: vdda ramps of 1 and 100 us, codes 1 and 31, vddd before and after vdda
 START_CASES = [{"ramp": ramp, "code": code, "vddd_first": first} for ramp in ("1u", "100u") for code in (1, 31) for first in (1, 0)]
 
@@ -43,7 +49,7 @@ BENCHES = {
     "fall": ("fall.sp", lambda folder, cells: transient.fall(folder), unit_probes, [{}]),
     "fullscale": ("fullscale.sp", post.fullscale, None, [{}]),
     "im3": ("im3.sp", lambda folder, cells: transient.im3(folder), None, [{}]),
-    "macro_startup": ("macro_startup.sp", None, None, START_CASES),
+    "macro_startup": ("macro_startup.sp", lambda folder, cells: post.startup_vce(folder, cells), npn_probes, START_CASES),
 }
 
 

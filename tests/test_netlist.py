@@ -191,3 +191,12 @@ def test_unreadable_netlists_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(SimulationError, match=message):
         Macro.read(path)
+
+
+def test_npn_voltages_keep_collectors_and_emitters(schematic):
+    lines = netlist.npn_voltages(schematic).splitlines()
+    assert all(line.startswith("save v(") and len(line.split()) <= 9 for line in lines)
+    saved = {word for line in lines for word in line.split()[1:]}
+    assert {"v(vdda)", "v(xdut.xcore.xp.xf1.c)", "v(xdut.xcore.xn.e3)", "v(xdut.xoutp.cf)", "v(outn)"} <= saved
+    assert "v(0)" not in saved
+    assert "v(xdut.xinp.nf)" not in saved

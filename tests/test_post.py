@@ -126,3 +126,26 @@ def test_voltage_inside_the_extracted_core():
     assert post.voltage({"v(xdut.xcore.xp.xf1.c)": np.array([1.4])}, "xdut.xcore.xp.xf1.c")[0] == 1.4
     with pytest.raises(SimulationError):
         post.voltage(flat, "xdut.xcore.xp.xf2.c")
+
+
+def test_startup_vce_reads_only_the_supply_range(tmp_path, schematic, capsys):
+    t = np.linspace(0, 10e-6, 101)
+    vectors = record(t, (0.1, 0.1, 0.1), 0.5, schematic)
+    vectors["v(vdda)"] = np.minimum(t / 5e-6, 1.0) * 2.7
+    # a follower's collector up at vdda while vdda ramps, then 1.35 v over its emitter in the range
+    ramping = vectors["v(vdda)"] < 2.3
+    vectors["v(xdut.xcore.xp.xf2.c)"] = np.where(ramping, vectors["v(vdda)"], 1.2 + 1.35)
+    write_raw(tmp_path / "macro_startup.raw", t, vectors)
+    figures = post.startup_vce(tmp_path, schematic)
+    assert figures == {"vce_max_v": pytest.approx(1.35, abs=0.005)}
+    assert "xdut.xcore.xp.xf2." in capsys.readouterr().out
+    assert not (tmp_path / "macro_startup.raw").exists()
+
+
+def test_startup_vce_fails_without_the_supply_range(tmp_path, schematic):
+    t = np.linspace(0, 10e-6, 101)
+    vectors = record(t, (0.1, 0.1, 0.1), 0.5, schematic)
+    vectors["v(vdda)"] = np.full_like(t, 2.0)
+    write_raw(tmp_path / "macro_startup.raw", t, vectors)
+    with pytest.raises(SimulationError, match="under 10 time steps"):
+        post.startup_vce(tmp_path, schematic)
