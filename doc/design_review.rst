@@ -557,3 +557,9 @@ Found while measuring the built design
        clean-clone CI of 500966d all 21 searches chose 8, 14 and 3 at tt, slow_cold and fast_hot, the codes of
        ftrim's full search, in 3 sweeps at tt and 4 at slow_cold and fast_hot; every row is met (step 6 to 28 settles in 0.89 us at fast_hot,
        fullscale 0.211 at slow_cold, least loop margin 47.7 degrees at slow_cold).
+   * - R39
+     - After a 1 us ramp, follower and Q_ef1 collectors sit at vdda.
+     - high
+     - Clamps tried five ways.
+     - macro_startup vce_max_v.
+     - Unmet: 2.68 V at fast_hot; pending.

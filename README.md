@@ -34,6 +34,8 @@ blocks' schematic netlists with estimated wire loads. Every row that holds core_
 simulates the extracted core. The rows of loops, noise, step, fall, fullscale, im3 and macro_startup are read at
 each corner's trim code (8 at tt, 14 at slow_cold, 3 at fast_hot); the others at the untrimmed code 8. Rows marked
 with an asterisk are the project's own; the datasheet gives the edges, the notes and the earlier figures.
+The row marked ** came after that run; its figure is the macro_startup bench's at fast_hot (trim 3, extracted
+core, `signoff sim`) on the same circuit, and it is not met.
 
 | Figure | Limit | Result | Bench |
 |---|---|---|---|
@@ -46,6 +48,7 @@ with an asterisk are the project's own; the datasheet gives the edges, the notes
 | THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0087% worst (fast_hot, code 31) | thd |
 | Quiescent power, code 1 | at most 600 uW | 412 uW | power, tt |
 | Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.26 V worst (slow_cold) | vce |
+| Largest npn13G2 Vce at power-up, vdda in 2.3 to 2.7 V ** | at most 1.4 V | **2.68 V (fast_hot), unmet, pending** | macro_startup |
 | Step disturbance, code 6 to 28 | at most 5% | 2.5% worst (tt) | step |
 | Bias settling, code 6 to 28 | at most 1 us | 0.73 us at tt, 0.89 us worst (fast_hot) | step |
 | Least state under the step tone * | at least 0.1 | 0.49 worst (slow_cold) | step |

@@ -125,6 +125,8 @@ Every figure below is from the release run, the clean-clone CI run of commit 500
 empty HOME, which runs `signoff run` on each configuration), at tt, slow_cold and fast_hot. The run took 31 min 46
 s and 191.2 CPU-minutes of user time. Both configurations read SIGNOFF PASS, the macro with spec 35 of 35 and faults
 3 of 3, and the pending list was empty.
+The specification's row for the largest Vce at power-up came after that run and is not met; its row below and
+the section Margins give its figure from a `signoff sim` run of the same circuit.
 
 The column Netlist names what was simulated. "Extracted core" is the macro with its drawn core extracted
 (Magic, capacitance only) and the other five blocks as schematic netlists with estimated loads on the straps
@@ -150,6 +152,7 @@ the row has more than one figure.
 | THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0087% (0.0031 to 0.0087) | fast_hot, code 31 | 8 | extracted core | thd |
 | Quiescent power, code 1 | at most 600 uW | 412 uW | tt | 8 | extracted core | power |
 | Largest npn13G2 Vce at 2.7 V | at most 1.4 V | 1.26 V (0.98 to 1.26) | slow_cold | 8 | extracted core | vce |
+| Largest npn13G2 Vce at power-up, vdda in 2.3 to 2.7 V | at most 1.4 V | 2.68 V, unmet | fast_hot, 1 us ramp | 3 | extracted core | macro_startup |
 | Trim range, code 0 over code 8 | at most -25% | -30.7% (-30.9 to -30.7) | slow_cold | 0 and 8 | reference | trim |
 | Trim range, code 15 over code 8 | at least 25% | +26.9% (+26.9 to +27.0) | slow_cold | 15 and 8 | reference | trim |
 | Largest trim step | at most 4% | 3.86% (3.84 to 3.86) | fast_hot | 0 to 15 | reference | trim |
@@ -402,6 +405,12 @@ same run. At 2.3 V the vce bench read 1.24 V at slow_cold and 0.96 V at fast_hot
 and 0.88 V against the DAC's 0.45 V compliance (`signoff sim`, schematic before the core was drawn, lift of
 0.75). That run was not repeated with the lift of 1.25, which puts 9 uA a code through each half's DAC outputs
 against 7 uA then.
+
+At power-up the largest Vce is not met. After a 1 us vdda ramp the unit sources turn on while the states are still
+near 0.4 V, so the core followers and Q_ef1 are off and their I_g sources pull their collectors up to vdda: 2.68 V
+at fast_hot while vdda is within 2.3 to 2.7 V, for several microseconds (macro_startup, trim 3, extracted core,
+`signoff sim`). After 100 us ramps the same run reads 0.92 to 0.95 V. The row stands on the pending list; the
+clamps tried on it are in the failure notes.
 
 The largest trim step is one unit of the 26 that make I_tune at code 8, 3.85% by construction, plus the spread of
 the switch drops. It reads 3.84 to 3.86% at every corner and crossing, so its margin of 0.14 points is held by

@@ -513,3 +513,48 @@ code 6 to 28 settled in 0.997 us against 1 us, the fall from 28 to 6 in 1.37 us 
 each), so the rates rise by 11%: with the lift of 1.25, fast_hot at trim 3 reads 0.893, 1.24 and 2.64 us, slow_cold
 at trim 14 reads 0.711, 0.864 and 1.91 us, and tt reads 0.730, 1.01 and 2.22 us. The step disturbance moves by at
 most 0.2 points (2.49% at fast_hot, 2.11% at slow_cold, 2.50% at tt), and the fall disturbance reads 2.37 to 2.55%.
+
+## Collectors at the supply during power-up
+
+After a 1 us vdda ramp the collectors of the three core followers, of Q_ef1 and of the mirrored terms t1b and t2b
+rose to vdda for several microseconds: the largest npn13G2 Vce read 2.68 V at fast_hot (macro_startup, extracted
+core, `signoff sim`, vdda within 2.3 to 2.7 V), against 1.4 V. The unit sources turn on while the states are still
+near 0.4 V. The followers and Q_ef1 are then off, their feedback sinks hold their emitters at ground, and the I_g
+sources pull their collectors up to vdda; the term mirrors' cascodes pull k1 and k2 up to vcol less a threshold,
+2.43 V while vcol overshoots. The reference's q_2 reached 1.58 V at slow_cold in the same way, off while V_BB
+overshot to 1.6 V. 100 us ramps read 0.92 to 0.95 V.
+
+Each attempt holds those collectors a drop above the device's own base, so that I_g flows into the state while
+the state is low, and the state comes up on it. Five attempts, on the schematic core with single start-up
+cases (1 us ramps, codes 1 and 31, either supply first) and on the trim search's operating point:
+
+| Clamps | Largest Vce at power-up | Operating point |
+|---|---|---|
+| npn13G2 diodes, 4 units on the followers and Q_ef1, 1 unit on k1, k2 and q_2 | 1.399 V (slow_cold) | not run |
+| as above, 16 units on the followers and Q_ef1 | 1.38 V (slow_cold), 1.30 V (tt), 1.25 V (fast_hot) | fails at all three corners |
+| npn13G2 diodes on the followers and Q_ef1, sg13_hv_nmos 4u/1u on k1 and k2 | as above | fails at fast_hot |
+| sg13_hv_nmos 20u/1u on the followers and Q_ef1 | 1.645 V (slow_cold), 1.50 V (tt) | converges |
+| sg13_lv_pmos 2u/1u (Q_ef1 4u/1u) in a well on the collector, sg13_hv_nmos on k1 and k2, npn13G2 on q_2 | 1.385 V (slow_cold), 1.35 V (tt), 1.245 V (fast_hot) | converges |
+
+"Fails" means that the trim search's operating point, from the hints of its settling run, failed gmin and source
+stepping and fell back on a transient operating point, which voids every AC bench. Any npn13G2 junction between a
+follower's or Q_ef1's collector and its base did this, even one unit alone on Q_ef1 (at fast_hot), while a 100 MOhm
+resistor in its place did not; the cause inside ngspice was not found. A four-unit diode on q_2 stopped two tt
+start-ups on a time step too small in the reference, so q_2 keeps one unit. With a clamp the peak is the clamp's
+drop plus the follower's Vbe as the follower takes I_g back, so it does not fall with a faster state; slow_cold's
+larger drops set it, and the hv nmos adds its threshold. The thin-oxide pmos sees at most its own drop between
+its terminals and its well.
+
+The last row met the row on the extracted core (macro_startup, `signoff sim`): 1.383 V at slow_cold (q_2, as V_BB
+overshoots), 1.326 V at tt and 1.241 V at fast_hot, with start-up in 10.5, 9.3 and 7.2 us, and the least loop
+margin at slow_cold read 47.45 degrees. But the drawn core's passband gain at code 16 then read -5.27 dB at
+fast_hot, and a second corner also fell outside -1 to 1 dB (function bench of core_pair, `signoff run`), and the
+trim search's -3 dB frequency at code 8 fell by 2.3% (fast_hot, 1.224 to 1.196 MHz). The thin-oxide pmos sits
+0.15 to 0.22 V below its threshold in operation, and at fast_hot its leakage into the states is no longer small
+against I_tune; a narrower one would not carry I_g at slow_cold below the drop that the row allows. The gain loss
+was not taken apart further.
+
+No attempt met the row and kept every other row, so the circuit stays as it was and vce_startup stands in the
+pending list with the figure of the circuit as built. The next step is a start-up that holds the I_g sources off
+until the states are up, or a clamp whose drop tracks the follower's operating point, so that nothing sits between
+a collector and its base in operation.
