@@ -355,7 +355,7 @@ core unless the entry names another run.
      - the fault in CI; ftrim at every corner on the faulted copy; the model bench on the faulted copy.
      - ftrim on the faulted copy (``signoff sim``): trim code 0 and 1.043 / 1.036 MHz at tt, code 3 and 1.006 /
        1.000 MHz at slow_cold, code 0 and 1.282 / 1.272 MHz at fast_hot (codes 1 / 31), so f3db_trimmed fails at
-       fast_hot only; flatness stays under 0.39 dB. DRC and LVS of the faulted drawing pass (372 devices). At
+       fast_hot only; the peaking stays under 0.39 dB. DRC and LVS of the faulted drawing pass (372 devices). At
        trim code 8 the model reads 1.471 MHz against the transistors' 1.517 MHz at tt, code 1, against 0.976
        and 1.000 MHz without the fault. In CI the fault is caught by f3db_trimmed at fast_hot, 1.282 MHz.
    * - R24
@@ -563,3 +563,10 @@ Found while measuring the built design
      - Clamps tried five ways.
      - macro_startup vce_max_v.
      - Unmet: 2.68 V at fast_hot; pending.
+   * - R40
+     - The documents named the peaking row flatness, gave the bal and shape steps as a uniform 1%, and left out
+       the S/IM3 tone level.
+     - low
+     - Row renamed; steps and tone level stated.
+     - None; documents only.
+     - No run.

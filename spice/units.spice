@@ -11,7 +11,7 @@ xm g vtp vdda vdda sg13_hv_pmos w=30u l=6u as=10.2p ad=10.2p ps=60.68u pd=60.68u
 xmc out vtpc g vdda sg13_hv_pmos w=30u l=1u as=10.2p ad=10.2p ps=60.68u pd=60.68u ; cascode, keeps xm near 0.27 v vds
 .ends
 
-* 6-bit sink trim, lsb 1% of i_g, code 32 untrimmed
+* 6-bit sink trim, about 1% of i_g a code on average, code 32 untrimmed
 .subckt trim_sink node vbn vss b0 b1 b2 b3 b4 b5
 xs0 node vbn d0 vss sg13_hv_nmos w=0.4u l=32u as=0.14p ad=0.14p ps=1.48u pd=1.48u ; 37 na from the 1.5 ua vbn unit
 xs1 node vbn d1 vss sg13_hv_nmos w=0.8u l=32u as=0.27p ad=0.27p ps=2.28u pd=2.28u

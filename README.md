@@ -42,7 +42,7 @@ core, `signoff sim`) on the same circuit, and it is not met.
 | Passband gain at 100 kHz, code 16 | -1 to 1 dB | -0.11 dB at tt, -0.23 to +0.08 dB over all | function |
 | Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 31.3 dB at tt, 25.5 dB worst (fast_hot) | function |
 | -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 0.980 to 1.014 MHz | ftrim |
-| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.038 dB worst | ftrim |
+| Passband peaking, largest gain from 1 kHz to 700 kHz over the gain at 100 kHz * | at most 0.5 dB | 0.038 dB worst | ftrim |
 | Output noise, 1 kHz to 3 MHz, code 1 | at most 20 nA | 14.2 nA at tt, 15.2 nA worst (fast_hot) | noise |
 | DC gain change over codes 1 to 31 | at most 1 dB | 0.21 dB worst (slow_cold) | dcgain |
 | THD at 100 kHz, codes 5 and 31 | at most 1% | 0.0087% worst (fast_hot, code 31) | thd |
@@ -64,7 +64,7 @@ core, `signoff sim`) on the same circuit, and it is not met.
 | Phase margin of every loop, codes 1 and 31 | at least 45 deg | 47.7 deg worst (slow_cold) | loops |
 | Reference start-up | at most 20 us | 14.8 us worst | startup |
 | Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.0 us worst (tt) | macro_startup |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 65.6 dB worst | im3 |
+| S/IM3 at 1 MHz +- 20 kHz, code 31, two tones together peaking at half the bias (stretch) | at least 40 dB | 65.6 dB worst | im3 |
 | Model f3db against the transistors, codes 1 and 31 | at most 5% | 2.27% worst (tt) | model |
 | Model noise against the transistors, code 1 * | at most 1 dB | 0.18 dB worst (slow_cold) | model |
 | Input range on the model (stretch) | at least 75 dB | 88.9 dB worst (slow_cold) | model |

@@ -9,12 +9,13 @@ Biasing" (N. Krishnapura and Y. P. Tsividis), Sections II.A and II.B.
 
 ## Operation
 
-The signal enters as currents into inp and inn, which sit near 1.5 V. The outputs are the collector currents of
-the output transistors and must be held between 1.0 and 1.6 V by the next stage. Each carries its half's DAC
-current, 9 uA times the code (the 4 uA bias of the specification and a 5 uA lift, lambda = 1.25), plus the
-filtered signal current. The differential current gain is 0 dB in the passband. The lift keeps every state of
-the ladder away from zero when the signal peak reaches the bias near the corner. Its mirrors are 260u/2u against
-208u/2u for the bias mirrors.
+The signal enters as currents into inp and inn, which sit near 1.5 V. The outputs are the collector currents of the
+output transistors and must be held between 1.0 and 1.6 V by the next stage. Each carries its half's DAC current,
+9 uA times the code (the 4 uA bias of the specification and a 5 uA lift, lambda = 1.25), plus the filtered signal
+current. The differential current gain is 0 dB in the passband. Toward the corner the gain falls as the Butterworth
+response does, and the row of passband peaking reads only the rise of the gain above its level at 100 kHz, not that
+fall. The lift keeps every state of the ladder away from zero when the signal peak reaches the bias near the
+corner. Its mirrors are 260u/2u against 208u/2u for the bias mirrors.
 
 When the code changes, the DAC current moves at a fixed rate in the logarithm of the current, rising at 2.27 and
 falling at 1.61 e-folds per us at tt and trim 8 (dac_settle bench, section Bias edges). Both halves take their
@@ -42,8 +43,8 @@ production tester set bal and check every code from its own clock (section Test 
 | outp, outn | out | 1.0 to 1.6 V | output currents, 9 uA x code plus signal |
 | code[4:0] | in | vddd | bias code 1 to 31, I_bias = 4 uA x code per half, with a lift of 5 uA x code |
 | trim[3:0] | in | vddd | corner trim, I_tune = I_8 (18 + code) / 26 |
-| bal[5:0] | in | vddd | DC gain trim of half p, 1% of its gain a code |
-| shape[5:0] | in | vddd | I_g trim of the section 2 follower of half p, 1% of I_g a code |
+| bal[5:0] | in | vddd | DC gain trim of half p, about 1% of its gain a code on average, in steps that are not uniform: smaller at the lowest bits and largest between codes 31 and 32 |
+| shape[5:0] | in | vddd | I_g trim of the section 2 follower of half p, about 1% of I_g a code on average, in steps that are not uniform: smaller at the lowest bits and largest between codes 31 and 32 |
 | test_mode | in | vddd | high: production test sequence |
 | tclk | in | vddd | tester clock, at most 12 MHz |
 | rst_n | in | vddd | asynchronous reset of the sequencer, low active |
@@ -171,12 +172,12 @@ the row has more than one figure.
 | Step disturbance, code 31 to 1, 1 uA tone * | at most 5% | 2.54% (2.37 to 2.54) | slow_cold | 8 / 14 / 3 | extracted core | fall |
 | Bias edge, code 31 to 1 * | at most 3 us | 2.64 us (1.91 to 2.64) | fast_hot | 8 / 14 / 3 | extracted core | fall |
 | Least state, full-scale 1 MHz tone * | at least 0.1 | 0.211 (0.211 to 0.370) | slow_cold, code 1 | 8 / 14 / 3 | extracted core | fullscale |
-| Passband flatness, 1 kHz to 700 kHz over 100 kHz * | at most 0.5 dB | 0.038 dB (0.030 to 0.038) | fast_hot | searched, 8 / 14 / 3 | extracted core | ftrim |
+| Passband peaking, largest gain from 1 kHz to 700 kHz over the gain at 100 kHz * | at most 0.5 dB | 0.038 dB (0.030 to 0.038) | fast_hot | searched, 8 / 14 / 3 | extracted core | ftrim |
 | Passband gain after trims, 20 mismatch samples * | -1 to 1 dB | +0.86 dB (-0.84 to +0.86) | tt, sample 2, code 31 | 8 | extracted core | cmrr |
 | Model noise against the transistors, code 1 * | at most 1 dB | 0.18 dB (0.17 to 0.18) | slow_cold | 8 | model and extracted core | model |
 | Macro start-up from 1 and 100 us ramps * | at most 20 us | 11.0 us (24 cases, 0 to 11.0) | tt, code 31, 1 us ramp, vddd first | 8 / 14 / 3 | extracted core | macro_startup |
 | Input range on the model (stretch) | at least 75 dB | 88.9 dB (88.9 to 90.0) | slow_cold | 8 | model | model |
-| S/IM3 at 1 MHz +- 20 kHz, code 31 (stretch) | at least 40 dB | 65.6 dB (65.6 to 67.1) | slow_cold | 8 / 14 / 3 | extracted core | im3 |
+| S/IM3 at 1 MHz +- 20 kHz, code 31, two tones together peaking at half the bias (stretch) | at least 40 dB | 65.6 dB (65.6 to 67.1) | slow_cold | 8 / 14 / 3 | extracted core | im3 |
 | Passband gain of the drawn core alone, code 16 | -1 to 1 dB | -0.23 dB (-0.23 to +0.08) | fast_hot | 8 | extracted core | function (signoff/core_pair.toml) |
 
 In this run every planted fault is caught. The walk that ends at code 30 fails logic_bench with 16 failures. The
@@ -353,7 +354,7 @@ The present design's figures are those of the Performance section, at the three 
 | Gain at 100 kHz over gain at 3 MHz | at least 20 dB | 36.3 dB | 25.2 dB | 36.6 dB | 24.9 dB | function |
 | -3 dB frequency after trim, codes 1 and 31 | 0.9 to 1.1 MHz | 1.013 to 1.021 MHz | 0.985 to 0.993 MHz | 1.009 to 1.022 MHz | 0.993 to 0.999 MHz | ftrim |
 | Trim code chosen | | 14 | 3 | 14 | 3 | ftrim |
-| Passband flatness | at most 0.5 dB | 0.026 dB | 0.027 dB | 0.024 dB | 0.027 dB | ftrim |
+| Passband peaking, largest gain from 1 kHz to 700 kHz over the gain at 100 kHz | at most 0.5 dB | 0.026 dB | 0.027 dB | 0.024 dB | 0.027 dB | ftrim |
 | Least phase margin of any loop | at least 45 deg | 52.7 deg | 54.1 deg | 54.0 deg | 53.1 deg | loops |
 | Largest npn13G2 Vce, at 2.7 V | at most 1.4 V | 1.25 V | 0.96 V | 0.99 V | 1.20 V | vce |
 | Step disturbance, 6 to 28 and 28 to 6 | at most 5% | 2.99, 2.08% | 2.27, 0.97% | 3.17, 1.93% | 1.96, 0.92% | step |
@@ -383,7 +384,7 @@ were:
 | Bias edge, 28 to 6 | 1.30 us | fast_hot_wcs |
 | Least state under the step tone | 0.35 | slow_cold |
 | -3 dB frequency after trim | 0.975 to 1.015 MHz | all |
-| Passband flatness | 0.040 dB | slow_cold_bcs |
+| Passband peaking, largest gain from 1 kHz to 700 kHz over the gain at 100 kHz | 0.040 dB | slow_cold_bcs |
 | Least phase margin | 47.9 deg | slow_cold |
 | Largest npn13G2 Vce | 1.25 V | slow_cold |
 | Reference start-up | 14.8 us | slow_cold |
@@ -480,7 +481,7 @@ itself made.
 | Step disturbance, 31 to 1 * | at most 5% | 1.63 / 2.24 / 1.10% | 2.32 / 3.15 / 1.75% |
 | Least state under the step tone * | at least 0.1 | 0.38 / 0.28 / 0.47 | 0.38 / 0.28 / 0.47 |
 | -3 dB frequency after trim | 0.9 to 1.1 MHz | 0.990 to 1.021 MHz | 0.981 to 1.016 MHz |
-| Passband flatness * | at most 0.5 dB | 0.026 dB | 0.037 dB |
+| Passband peaking, largest gain from 1 kHz to 700 kHz over the gain at 100 kHz * | at most 0.5 dB | 0.026 dB | 0.037 dB |
 | THD, worst | at most 1% | 0.0085% | 0.012% |
 | Least phase margin | at least 45 deg | 52.7 deg | 47.9 deg (follower 1, slow_cold) |
 | CM to DM rejection, 20 samples | at least 30 dB | 36.9 to 48.0 dB | 35.6 to 46.4 dB |
