@@ -343,8 +343,12 @@ core unless the entry names another run.
        the cores at first. Met, with 49 CPU-minutes to spare. The clean-clone run of 61707fa, which changes only
        how the model bench finds the term mirrors, gave the same figures row by row in 37.8 minutes wall and
        230.7 CPU-minutes, with nothing else running; benches that did not change took 25 to 35% longer (cmrr
-       54.1, testmode 18.2, thd 9.9 minutes), so the host's speed moves the figure by about 40 CPU-minutes and
-       the budget holds with 9 to 49 to spare.
+       54.1, testmode 18.2, thd 9.9 minutes). The clean-clone run of 48c9e1d, whose circuit and benches are
+       those of 61707fa but for macro_startup's Vce record, took 55.1 minutes wall and 366.1 CPU-minutes with
+       nothing else running (that of e34cf5d 55.3 and 361.1): every group took 1.6 to 2.2 times its time in the
+       run of 500966d (cmrr 98.6, macro_startup 34.4, testmode 26.0, thd 14.3 minutes), and the two thd cases
+       at tt took 92 CPU-seconds each on the idle host (``signoff sim``) against 128 and 151 in that run. Not
+       met in these runs: the figure moves with the host's speed and load by more than the margin.
    * - R23
      - The trim hides a C2 at half its units at tt and slow_cold, and passband_flatness never sees it, so a fault
        aimed elsewhere is not caught; a fault inside core_pair that patches only the schematic changes nothing
