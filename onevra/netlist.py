@@ -416,9 +416,14 @@ def voltage_saves(nets, per_line=8):
                      for k in range(0, len(names), per_line))
 
 
-def npn_voltages(netlist):
-    """Control lines that keep vdda and the collector and emitter voltages of every npn13G2."""
+def npn_devices(netlist):
+    """Every npn13G2 of the macro, with its collector, base and emitter nets as ngspice names them."""
     devices = Macro.read(netlist).find("npn13g2")
     if not devices:
         raise SimulationError("no npn13G2 in the netlist")
-    return voltage_saves(["vdda"] + [device.net(terminal) for device in devices for terminal in "ce"])
+    return devices
+
+
+def npn_voltages(netlist):
+    """Control lines that keep vdda and the collector and emitter voltages of every npn13G2."""
+    return voltage_saves(["vdda"] + [device.net(terminal) for device in npn_devices(netlist) for terminal in "ce"])

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from onevra import measure
-from onevra.netlist import GROUND, HALVES, Macro, canonical, half_nets
+from onevra.netlist import GROUND, HALVES, Macro, canonical, half_nets, npn_devices
 from onevra.ngspice import SimulationError, report
 
 
@@ -63,14 +63,6 @@ def read_raw(path):
 
 def netlist_path():
     return runner_path("SIGNOFF_NETLIST")
-
-
-def npn_devices(netlist):
-    """Every npn13G2 of the macro, with its collector, base and emitter nets as ngspice names them."""
-    devices = Macro.read(netlist).find("npn13g2")
-    if not devices:
-        raise SimulationError("no npn13G2 in the netlist")
-    return devices
 
 
 def voltage(record, net):
