@@ -410,8 +410,9 @@ against 7 uA then.
 At power-up the largest Vce is not met. After a 1 us vdda ramp the unit sources turn on while the states are still
 near 0.4 V, so the core followers and Q_ef1 are off and their I_g sources pull their collectors up to vdda: 2.68 V
 at fast_hot while vdda is within 2.3 to 2.7 V, for several microseconds (macro_startup, trim 3, extracted core,
-`signoff sim`). After 100 us ramps the same run reads 0.92 to 0.95 V. The row stands on the pending list; the
-clamps tried on it are in the failure notes.
+`signoff sim`). After 100 us ramps the same run reads 0.92 to 0.95 V; the clean-clone CI run of 48c9e1d reads
+1.12 to 1.20 V at tt and 1.20 to 1.33 V at slow_cold after them. The row stands on the pending list; the clamps
+tried on it are in the failure notes.
 
 The largest trim step is one unit of the 26 that make I_tune at code 8, 3.85% by construction, plus the spread of
 the switch drops. It reads 3.84 to 3.86% at every corner and crossing, so its margin of 0.14 points is held by

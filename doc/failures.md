@@ -522,7 +522,8 @@ core, `signoff sim`, vdda within 2.3 to 2.7 V), against 1.4 V. The unit sources 
 near 0.4 V. The followers and Q_ef1 are then off, their feedback sinks hold their emitters at ground, and the I_g
 sources pull their collectors up to vdda; the term mirrors' cascodes pull k1 and k2 up to vcol less a threshold,
 2.43 V while vcol overshoots. The reference's q_2 reached 1.58 V at slow_cold in the same way, off while V_BB
-overshot to 1.6 V. 100 us ramps read 0.92 to 0.95 V.
+overshot to 1.6 V. 100 us ramps read 0.92 to 0.95 V at fast_hot, and 1.12 to 1.20 V at tt and 1.20 to 1.33 V at
+slow_cold in the clean-clone CI run of 48c9e1d.
 
 Each attempt holds those collectors a drop above the device's own base, so that I_g flows into the state while
 the state is low, and the state comes up on it. Five attempts, on the schematic core with single start-up
