@@ -227,20 +227,22 @@ def npn_row(name, units, npn):
     return row
 
 
-def well_strip(width, y, name):
-    """An ntap1 strip along a pmos row's half, 1 um tall (NBL.a), its stub up to vdda."""
-    pc = pcell("ntap1", f"w={width:.2f}u;l=1u", f"ntap_{width:.2f}x1".replace(".", "p"))
+def tie_strip(kind, net, width, y, y0, name):
+    """A tie strip along a MOS row's half, 1 um tall (NBL.a for an ntap1), its stub up to
+    net: ptap1 in an nmos row, ntap1 in a pmos row. y0 is the row's MOS frame."""
+    pc = pcell("ntap1" if kind == "n" else "ptap1", f"w={width:.2f}u;l=1u",
+               f"{kind}tap_{width:.2f}x1".replace(".", "p"))
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pc, (0, y)))
     via(cell, 0.6, y + 0.5, V1, M1, M2)
-    return Device(cell, width, -0.62, y + 1.24, [("vdda", 0.6, y + 0.5, True)])
+    return Device(cell, width, y0, y + pc.bounding_box()[1][1], [(net, 0.6, y + 0.5, True)])
 
 
 def mos_row(name, devices, tap_kind, tap_net):
     """Half p's devices from the centre line out to the left, half n's as their mirror
-    image to the right. An nmos row has a substrate tie beside every device; a pmos row
-    has a well tie along the top of each half, so that no p+ active lies more than 20 um
-    from one (LU.a)."""
+    image to the right. Every row has a tie strip along the top of each half, so that no part
+    of an n+ active lies more than 20 um from a substrate tie (LU.b) and no p+ active more
+    than 20 um from a well tie (LU.a); an nmos row also has a substrate tie beside every device."""
     gap = 1.2
     centre = 3.0       # the two halves' first ties keep their nBuLay 1.5 um apart (NBL.b)
     seq = []
@@ -250,7 +252,7 @@ def mos_row(name, devices, tap_kind, tap_net):
     if tap_kind == "p":
         seq.append(("tap", None))
     row = Row(name)
-    placed = []
+    placed, frames = [], []
     x = 0.0
     for k, (what, spec) in enumerate(seq):
         if what == "tap":
@@ -260,6 +262,7 @@ def mos_row(name, devices, tap_kind, tap_net):
             kind, w, l, pnets, nnets, label = spec
             dev, bx0 = mos_device(kind, w, l, pnets, f"m_{label}_p")
             twin = mos_device(kind, w, l, nnets, f"m_{label}_n")[0]
+            frames.append(dev.y0)
         placed.append((dev, bx0, twin, x))
         x += dev.width + gap
     half = x - gap
@@ -267,10 +270,11 @@ def mos_row(name, devices, tap_kind, tap_net):
         # half p mirrored, so that both halves read outward from the centre line
         row.items.append((dev, half - xl - dev.width, True, bx0))
         row.items.append((twin, half + centre + xl, False, bx0))
-    if tap_kind == "n":
-        ytop = max(d.y1 for d, _, _, _ in placed) + 0.6
-        for k, (x, mirrored) in enumerate([(0.0, True), (half + centre, False)]):
-            row.items.append((well_strip(half, ytop, f"well_{name}_{k}"), x, mirrored, 0.0))
+    # the strip 0.6 um above the row's highest device, in the MOS PCells' frame
+    y0 = min(frames)
+    ytop = max(d.y1 - d.y0 for d, _, _, _ in placed) + y0 + 0.6
+    for k, (x, mirrored) in enumerate([(0.0, True), (half + centre, False)]):
+        row.items.append((tie_strip(tap_kind, tap_net, half, ytop, y0, f"ties_{name}_{k}"), x, mirrored, 0.0))
     return row
 
 
