@@ -574,3 +574,10 @@ Found while measuring the built design
      - Row renamed; steps and tone level stated.
      - None; documents only.
      - No run.
+   * - R41
+     - The 65.6 um long trim source of code 32 had n+ active more than 20 um from a substrate tie (LU.b).
+     - medium
+     - A substrate tie strip along each nmos row.
+     - A KLayout region measure of each part on the GDS of bdc1fc8, run once; the drc check of the drawn core's
+       configuration on bdc1fc8.
+     - No part beyond 20 um; no drc violation.

@@ -424,7 +424,7 @@ core_pair, both halves' cores with their 24 capacitor units, is drawn by layout/
 kit's npn13G2 cells (sg13g2_pr.gds) and its MOS, tie and cap_cmim PCells, which KLayout makes one at a time
 (layout/pcell.py) and which are cached in build/pcells. The script reads its devices from the schematic
 (spice/core_pair.spice and spice/units.spice) and flattens them, so the drawing holds the schematic's devices and
-nets one for one. It measures 516 by 959 um (494,700 um2, the layout script), of which the capacitor array with
+nets one for one. It measures 516 by 969 um (499,900 um2, the layout script), of which the capacitor array with
 its ring of dummies takes 518 by 518 um. It holds 378 devices: 268 npn13G2 units and 18 dummies at the row ends,
 86 MOS in 138 fingers of at most 10 um, and 24 cap_cmim of 70.8 um square, 120,303 um2 of MIM (68.8% of the
 kit's recommended chip total of 174,800 um2, MIM.gR; the whole macro holds 121,680 um2, `make sizing`).
@@ -440,8 +440,11 @@ would turn the common-mode bias edge into a differential step.
 
 Every matched npn group, the 16 units of a term or of a follower, shares a row with its twin of the other half,
 interleaved p n n p. In each MOS row the devices of half p are placed from the centre line outward to the left,
-and those of half n are their mirror image to the right. An nmos row has a substrate tie beside every device, and
-a pmos row has a well tie along the top of each half.
+and those of half n are their mirror image to the right. Every MOS row has a tie strip along the top of each
+half, substrate ties in an nmos row and well ties in a pmos row, so that no part of an n+ active outside a well
+lies more than 20 um from a substrate tie (LU.b), the 65.6 um long trim source of code 32 included, and no part of
+a p+ active in a well more than 20 um from a well tie (LU.a). An nmos row also has a substrate tie beside every
+device.
 
 Every device terminal drops a Metal2 stub into the channel above or below its row. Each net of a channel has its
 own Metal3 track there, on a pitch of 1.2 um. A net that leaves its channel runs on a Metal4 trunk near the middle
@@ -450,21 +453,22 @@ of half n at the mirrored places. The ports are labelled on the Metal4 of their 
 
 ![Layout of core_pair](layout.png)
 
-In the CI run of commit 500966d (signoff/core_pair.toml) the drawing has no DRC violation in the kit's deck, its
-378 devices and 17 ports match the schematic in LVS, and Magic extracts 4,628 fF of wiring capacitance in 848
-capacitors. The netlist that every bench simulates is that extraction with the schematic's selft=0 on each npn13G2
-and the shorted row-end dummies left out, as LVS leaves them out (layout/extracted.py). Its wiring on the nodes
-that set the filter's behaviour, in fF, total (to vss):
+In the drc, lvs and pex checks of signoff/core_pair.toml on commit bdc1fc8 (`signoff run --only drc,lvs,pex`)
+the drawing has no DRC violation in the kit's deck, its 378 devices and 17 ports match the schematic in LVS, and
+Magic extracts 4,662 fF of wiring capacitance in 848 capacitors. The netlist that every bench simulates is that
+extraction with the schematic's selft=0 on each npn13G2 and the shorted row-end dummies left out, as LVS leaves
+them out (layout/extracted.py). Its wiring on the nodes that set the filter's behaviour, in fF, total (to vss),
+summed from the capacitors on each node of the same commit's `make layout` netlist:
 
 | Node | Half p | Half n |
 |---|---|---|
-| state of section 1 (C1 22.5 pF) | 436 (176) | 453 (156) |
-| state of section 2 (C2 45 pF) | 717 (265) | 695 (250) |
-| state of section 3 (C3 22.5 pF) | 483 (182) | 465 (195) |
+| state of section 1 (C1 22.5 pF) | 437 (176) | 453 (157) |
+| state of section 2 (C2 45 pF) | 718 (265) | 696 (250) |
+| state of section 3 (C3 22.5 pF) | 484 (183) | 466 (196) |
 | emitters of the followers, e1 / e2 / e3 | 104 / 148 / 103 | 97 / 138 / 94 |
-| follower collectors, sections 1 / 2 / 3 | 70 / 94 / 77 | 69 / 94 / 78 |
+| follower collectors, sections 1 / 2 / 3 | 71 / 95 / 78 | 70 / 95 / 79 |
 | term mirror gates, sections 1 / 2 | 20 / 19 | 19 / 17 |
-| mirrored term collectors, sections 1 / 2 | 40 / 39 | 42 / 40 |
+| mirrored term collectors, sections 1 / 2 | 40 / 40 | 42 / 41 |
 
 The rows that move with the drawing are compared below, from the CI run of commit adcc51b (extracted core,
 lift of 0.75, every bench at code 8) against the CI run of the same macro with the core's schematic and estimated

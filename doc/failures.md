@@ -317,6 +317,18 @@ first ties at the centre of a pmos row kept their buried layer less than 1.5 um 
 notch between a 0.29 um via pad and a 0.26 um track (M3.b) made every shape snap to the grid, tracks at least
 0.6 um long and wires as wide as the pads.
 
+## Drawn core: n+ active more than 20 um from a substrate tie
+
+The trim source of code 32 in follower 2's trim sink (w=12.8u, l=32u, two fingers of 32 um) is 65.6 um of n+
+active in one PCell, and its nmos row tied the substrate only beside each device, so the middle 28 um of it lay
+more than 20 um from a tie (LU.b, read on each part of the active: one part in each half, centred at x = -36.56
+and 36.56 um, y = 364.19 um). The kit's deck flags an active only when all of it is that far, so the drawn core
+passed the drc check. Fix: every MOS row carries a tie strip along the top of each half, 0.6 um above its
+highest device, as the pmos rows already did for LU.a: ptap1 to vss in an nmos row. Measured on the drawn GDS of
+commit bdc1fc8 with KLayout's region operations (each part of the n+ active outside a well, less the substrate
+ties grown by 20 um), no part is left, and the same measure of the p+ active in a well against the well ties
+leaves none; the kit's deck stays clean in the drc check.
+
 ## Drawn core: operating points failed on the extracted core
 
 With the extracted core every command bench whose operating point starts from the hints of a settling
